@@ -1,0 +1,78 @@
+# enfold-sleep views and tests
+
+CELLS ?= cvg_inv_f_1 cvg_nand2_f_1 cvg_nor2_h_1
+CORNERS := tt_025C_1v80 ss_100C_1v60
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; point it at the folder that holds sky130A)
+endif
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+TCLSH := tclsh
+
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+SPICE := $(CELLS:%=build/spice/%.spice)
+LIB := $(CORNERS:%=build/lib/cvg_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+
+.PHONY: all views update signoff unit test clean
+.SECONDEXPANSION:
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: views
+
+views: $(GDS) $(LEF) $(SPICE) $(LIB) $(VERILOG)
+
+# Check the cell's sources before Magic sees them
+build/check/%.ok: $$(wildcard cells/$$*/$$*.mag cells/$$*/$$*.cdl) cells/cells.tcl scripts/check_cell.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) scripts/check_cell.tcl $*
+	@touch $@
+
+# Frame the hand-placed layout and write its GDS
+build/gds/%.gds build/mag/%.mag: build/check/%.ok $$(wildcard cells/$$*/$$*.mag) tech/template.tcl scripts/magic/frame.tcl scripts/magic/gds.tcl
+	@mkdir -p build/log
+	CELL=$* $(MAGIC) scripts/magic/gds.tcl </dev/null >build/log/gds_$*.log 2>&1 || { tail -5 build/log/gds_$*.log; exit 1; }
+	@grep "^$*: magic drc" build/log/gds_$*.log || true
+
+build/lef/%.lef: build/mag/%.mag scripts/magic/lef.tcl
+	CELL=$* $(MAGIC) scripts/magic/lef.tcl </dev/null >build/log/lef_$*.log 2>&1 || { tail -5 build/log/lef_$*.log; exit 1; }
+
+build/spice/%.spice: build/mag/%.mag scripts/magic/extract.tcl
+	CELL=$* $(MAGIC) scripts/magic/extract.tcl </dev/null >build/log/extract_$*.log 2>&1 || { tail -5 build/log/extract_$*.log; exit 1; }
+
+build/lib/cvg_%.lib: $(LEF) cells/cells.tcl char/liberty.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) char/liberty.tcl -lef build/lef $* $@ $(CELLS)
+
+build/verilog/%.v: cells/cells.tcl char/verilog.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) char/verilog.tcl build/verilog $*
+
+# Copy the built views over the committed ones
+update: views
+	cp $(LEF) lef/
+	cp $(LIB) lib/
+	cp $(VERILOG) verilog/
+
+signoff: views
+	signoff run signoff/cvg.toml
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+# Sign-off first, unit tests last, so the run ends on the test totals
+test: views
+	@status=0; \
+	start=$$(date +%s); \
+	signoff run signoff/cvg.toml || status=1; \
+	echo "signoff run: $$(( $$(date +%s) - start )) s"; \
+	echo "pending (signoff/pending):"; sed 's/^/  /' signoff/pending; \
+	start=$$(date +%s); \
+	$(TCLSH) tests/all.tcl || status=1; \
+	echo "unit tests: $$(( $$(date +%s) - start )) s" >&2; \
+	exit $$status
+
+clean:
+	rm -rf build
