@@ -69,9 +69,7 @@ test: views
 	signoff run signoff/cvg.toml || status=1; \
 	echo "signoff run: $$(( $$(date +%s) - start )) s"; \
 	echo "pending (signoff/pending):"; sed 's/^/  /' signoff/pending; \
-	start=$$(date +%s); \
 	$(TCLSH) tests/all.tcl || status=1; \
-	echo "unit tests: $$(( $$(date +%s) - start )) s" >&2; \
 	exit $$status
 
 clean:

@@ -1,6 +1,7 @@
 # Unit test runner
 
 set folder [file dirname [file normalize [info script]]]
+set started [clock milliseconds]
 set passed 0
 set failed 0
 set skipped 0
@@ -42,5 +43,6 @@ foreach file [lsort [glob -directory $folder *.test]] {
 if {$skipped > 0} {
     puts "$skipped skipped"
 }
+puts [format "unit tests took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,87 @@
+# enfold-sleep
+
+enfold-sleep is a small cell library for SKY130 (sky130A) that sits beside
+sky130_fd_sc_hd. Each cell carries its own sleep transistor and is put to sleep by a
+signal that your design already has: the other input of the gate it drives.
+
+## How a gated cell is wired
+
+A gated cell drives one input of a receiver, an AND or NAND, or an OR or NOR. The
+receiver's other input (its side input) goes straight to the gated cell's sleep pin.
+When the side input sits at the receiver's controlling value, the receiver's output no
+longer depends on the gated cell, so the cell is cut from one rail and stops switching
+and leaking. No power controller or isolation cell is needed.
+
+| Kind | Suffix | Sleep device | Sleep pin | Awake while | Receiver |
+|---|---|---|---|---|---|
+| Footer | `_f` | nfet_01v8 between the pull-down and VGND | S | S = 1 | AND, NAND (side input on S) |
+| Header | `_h` | pfet_01v8_hvt between VPWR and the pull-up | S_B | S_B = 0 | OR, NOR (side input on S_B) |
+
+A sleeping footer cell still drives its output high wherever its pull-up conducts, and
+floats only where its pull-down would have pulled low. A header cell is the mirror
+image. The Liberty `three_state` and the Verilog models give the exact floating
+condition of each cell.
+
+A gated output must drive only receivers of that kind whose side input is the cell's
+sleep net, or gated cells of the same sleep net. Never let it reach a port or an
+ungated load. Every transistor that the receiving pin drives must sit in a stack that
+the side input cuts off, so pins such as A_N of nand2b_1 (an inner inverter) and A or B
+of cvg_xor2_f_1 (an ungated input NOR) must never take a gated output, because a
+floating input draws crowbar current there.
+
+## Cells
+
+| Cell | Function | Sleep pin | Output floats when | Width (sites) | State |
+|---|---|---|---|---|---|
+| cvg_inv_f_1 | Y = !A | S | A & !S | 4 | drawn |
+| cvg_nand2_f_1 | Y = !(A&B) | S | A & B & !S | 4 | drawn |
+| cvg_nor2_h_1 | Y = !(A\|B) | S_B | !A & !B & S_B | 6 | drawn |
+| cvg_a21oi_f_1 | Y = !((A1&A2)\|B1) | S | ((A1&A2)\|B1) & !S | | planned |
+| cvg_o21ai_h_1 | Y = !((A1\|A2)&B1) | S_B | !((A1\|A2)&B1) & S_B | | planned |
+| cvg_inv_f_2, cvg_nand2_f_2, cvg_nor2_h_2, cvg_xor2_f_1 | | | | | planned |
+
+The cells abut sky130_fd_sc_hd on the unithd site, 2.72 um tall, with the kit's rails,
+wells and implant edges. Use the kit's tapvpwrvgnd_1 in your rows, because the cells
+have no taps.
+
+## Tools
+
+You need these on your PATH, with `PDK_ROOT` pointing at the folder that holds sky130A:
+
+- Magic 8.3 (it reads the kit's sky130A tech file), netgen and KLayout
+- ngspice 45
+- OpenSTA (`sta`), Yosys and Icarus Verilog
+- OpenROAD-flow-scripts, for the routed block
+- tclsh 8.6 with tcllib
+- `signoff`, the project's sign-off command
+
+## Building and testing
+
+Two commands do everything:
+
+```
+make        # builds every view of every drawn cell into build/
+make test   # runs signoff on what make built, then the unit tests
+```
+
+`make update` copies the built LEF, Liberty and Verilog views over the committed ones
+in lef/, lib/ and verilog/. `signoff run` checks that the committed views equal the
+built ones, so run it after you change a layout or the cell table.
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/cvg.toml` means the
+library is signed off. `SIGNOFF OPEN` means every failing item is listed in
+signoff/pending with its reason. That list also holds every cell, bench, view and
+fault that is not built yet. A release is cut only when the list is empty.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | cells.tcl (the cell table) and one folder a cell with its hand-placed .mag and hand-written CDL |
+| tech/ | template.tcl, the row template constants |
+| scripts/magic/ | Magic batch scripts for GDS, LEF and extracted SPICE |
+| char/ | Liberty and Verilog writers |
+| lef/, lib/, verilog/ | committed views, each generated and naming its generator on its first line |
+| signoff/ | the locked specification, the sign-off configuration and the pending list |
+| doc/ | design review table and CI timings |
+| tests/ | unit tests (tcltest), with the project's own inputs in cases/ |
