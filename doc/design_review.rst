@@ -47,8 +47,10 @@ The first review worked every case in ngspice 45 on schematic netlists.
        pull-ups. Footer cells at kit widths give 1.33 to 1.38.
      - serious
      - A width cap of twice the kit twin's sites. Footer cells narrow the pull-down
-       toward 0.42 um. See also case 3 of the second review, which changed how header
-       cells are balanced.
+       toward 0.42 um. Narrowing alone stops at 1.27 to 1.28 in a schematic chain, so
+       cvg_inv_f_1 has two 0.84 um pull-up fingers over 0.42 um nfets, and
+       cvg_nand2_f_1 has a 0.65 um A nfet over 0.42 um B and footer nfets. Header
+       cells are balanced as in case 3 of the second review.
      - fo4 benches and the fo4_ratio rows, plan step 4.
    * - 5
      - An enable or disable arc written with both rise and fall tables draws OpenSTA
@@ -119,8 +121,9 @@ decks that are not kept in the repository. Every case held.
        width cap. In a schematic FO4 chain, cvg_nor2_h_1 with single 0.42 um nfets
        gives 1.48.
      - cvg_nor2_h_1 is drawn with each input's pull-down as two series 0.42 um nfets,
-       at L = 0.15 um and 6 sites. The schematic chain gives 1.207, at about twice the
-       kit nor2_1's delay.
+       at L = 0.15 um and 6 sites. The schematic chain gives 1.207, and the same chain
+       of the netlists from ``signoff extract`` gives 1.235, at about twice the kit
+       nor2_1's delay.
      - Drawn. The ratio on the extracted netlist is measured by the fo4 bench (plan
        step 4), row cvg:spec:nor2_h_1_fo4_ratio.
    * - 4

@@ -1,34 +1,40 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797717728
+timestamp 1797718503
 << checkpaint >>
 rect -1141 1757 1593 1821
 rect -1149 1525 1601 1757
 rect -1237 1509 1601 1525
-rect -1243 -1045 1601 1509
-rect -1237 -1061 1601 -1045
-rect -1233 -1213 1601 -1061
+rect -1243 1425 1601 1509
+rect -1243 -1045 1609 1425
+rect -1237 -1061 1609 -1045
+rect -1233 -1204 1609 -1061
+rect -1233 -1213 1601 -1204
 rect -1225 -1239 1549 -1213
 rect -1225 -1277 1329 -1239
 << scnmos >>
 rect 79 47 109 131
 rect 163 47 193 131
-rect 259 47 289 131
+rect 259 47 289 177
 << scpmoshvt >>
 rect 163 297 193 497
 rect 259 297 289 497
 << ndiff >>
+rect 209 131 259 177
 rect 27 106 79 131
 rect 27 72 35 106
 rect 69 72 79 106
 rect 27 47 79 72
 rect 109 47 163 131
 rect 193 47 259 131
-rect 289 106 341 131
-rect 289 72 299 106
-rect 333 72 341 106
-rect 289 47 341 72
+rect 289 165 341 177
+rect 289 131 299 165
+rect 333 131 341 165
+rect 289 97 341 131
+rect 289 63 299 97
+rect 333 63 341 97
+rect 289 47 341 63
 << pdiff >>
 rect 111 485 163 497
 rect 111 451 119 485
@@ -62,7 +68,8 @@ rect 333 315 341 349
 rect 289 297 341 315
 << ndiffc >>
 rect 35 72 69 106
-rect 299 72 333 106
+rect 299 131 333 165
+rect 299 63 333 97
 << pdiffc >>
 rect 119 451 153 485
 rect 119 383 153 417
@@ -92,7 +99,7 @@ rect 331 215 341 249
 rect 259 199 341 215
 rect 79 131 109 199
 rect 163 131 193 199
-rect 259 131 289 199
+rect 259 177 289 199
 rect 79 21 109 47
 rect 163 21 193 47
 rect 259 21 289 47
@@ -120,15 +127,17 @@ rect 161 249 195 265
 rect 17 215 33 249
 rect 67 215 83 249
 rect 161 199 195 215
-rect 229 122 263 299
+rect 229 165 263 299
 rect 297 249 331 265
 rect 297 199 331 215
+rect 229 131 299 165
+rect 333 131 349 165
 rect 35 106 69 122
 rect 35 -17 69 72
-rect 229 106 341 122
-rect 229 72 299 106
-rect 333 72 341 106
-rect 229 56 341 72
+rect 229 97 349 131
+rect 229 63 299 97
+rect 333 63 349 97
+rect 229 56 349 63
 << labels >>
 rlabel locali 17 215 83 249 0 S
 port 3 nsew signal input
