@@ -10,16 +10,11 @@ if {[catch {
     file mkdir build/spice build/extract
     cd build/extract
 
-    # Extract resistance and capacitance
-    extract do resistance
+    # Extract devices and wiring capacitance; no wire resistance, as in the
+    # netlist that signoff simulates
     extract all
-    ext2sim labels on
-    ext2sim
-    extresist tolerance 10
-    extresist
     ext2spice lvs
     ext2spice cthresh 0
-    ext2spice extresist on
     ext2spice -o ../spice/$cell.spice
     cd ../..
     puts "extract: $cell written"
