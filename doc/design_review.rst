@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan of the library was reviewed twice before and during the first layouts. This
-page keeps each finding with the test or run that covers it. Where the covering part
-is not built yet, the plan step that builds it is named, and the item stands in
-signoff/pending until then.
+Two reviews of the plan found the cases on this page. Each finding is kept here with
+the test or run that covers it. Where the covering part is not built yet, the plan
+step that builds it is named, and the item stands in signoff/pending until then.
 
 First review of the plan
 ------------------------
