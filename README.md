@@ -40,6 +40,18 @@ floating input draws crowbar current there.
 | cvg_o21ai_h_1 | Y = !((A1\|A2)&B1) | S_B | !((A1\|A2)&B1) & S_B | | planned |
 | cvg_inv_f_2, cvg_nand2_f_2, cvg_nor2_h_2, cvg_xor2_f_1 | | | | | planned |
 
+The drawn cells use these devices (width in um, L = 0.15 um):
+
+| Cell | Pull-up (pfet_01v8_hvt) | Pull-down (nfet_01v8) | Sleep device |
+|---|---|---|---|
+| cvg_inv_f_1 | A, two fingers of 0.84 | A 0.42 | footer 0.42 |
+| cvg_nand2_f_1 | A 1.0, B 1.0 | A 0.65, B 0.42 in series | footer 0.42 |
+| cvg_nor2_h_1 | A 1.0, B 1.0 in series | each input two series 0.42 | header 1.0 |
+
+The sizes balance rise and fall delay in a fanout-of-4 chain, so the gated cells are
+slower than their kit twins. cvg_nor2_h_1 in particular is about twice as slow as
+nor2_1, because its pull-down is slowed to match three series pull-ups.
+
 The cells abut sky130_fd_sc_hd on the unithd site, 2.72 um tall, with the kit's rails,
 wells and implant edges. Use the kit's tapvpwrvgnd_1 in your rows, because the cells
 have no taps.
