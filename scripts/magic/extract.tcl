@@ -1,7 +1,10 @@
 # Extracted SPICE with parasitics of one framed cell
 
-set cell $env(CELL)
 if {[catch {
+    if {![info exists env(CELL)]} {
+        error "set CELL to the cell to build"
+    }
+    set cell $env(CELL)
     set path build/mag/$cell.mag
     if {![file exists $path]} {
         error "$cell: framed layout $path is missing; build the GDS first"

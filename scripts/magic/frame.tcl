@@ -65,9 +65,9 @@ proc cvg_frame {cell} {
         }
     }
 
-    # Implants, hvtp and the poly-contact strip as mask hints, so they match the
-    # kit's cells at every edge;
-    # Magic reads the hint values in the display units, hence internal units here
+    # Implants, hvtp and the poly-contact strip go in as mask hints, so that they
+    # meet the kit's cells at every edge. Magic reads hint values in its display
+    # units, so switch those to internal units first.
     units internal
     set hints [list \
         NSDM [list 0 $template(nsdm_bottom) $width $template(nsdm_top)] \

@@ -2,8 +2,11 @@
 
 source [file join [file dirname [info script]] frame.tcl]
 
-set cell $env(CELL)
 if {[catch {
+    if {![info exists env(CELL)]} {
+        error "set CELL to the cell to build"
+    }
+    set cell $env(CELL)
     cvg_load $cell
 
     # Report Magic's full rules; a lone cell always breaks the tap rules, so
