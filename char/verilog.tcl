@@ -150,7 +150,7 @@ proc verilog::model {cell} {
     lappend lines "`ifdef USE_POWER_PINS"
     set ports {}
     foreach supply $supplies {
-        lappend ports "    inout  $supply"
+        lappend ports "    input  $supply"
     }
     lappend lines "   ,[string trimleft [join $ports ,\n]]"
     lappend lines "`endif"

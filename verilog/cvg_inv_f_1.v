@@ -8,10 +8,10 @@ module cvg_inv_f_1 (
     input  A,
     input  S
 `ifdef USE_POWER_PINS
-   ,inout  VPWR,
-    inout  VGND,
-    inout  VPB,
-    inout  VNB
+   ,input  VPWR,
+    input  VGND,
+    input  VPB,
+    input  VNB
 `endif
 );
 

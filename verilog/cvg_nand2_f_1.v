@@ -9,10 +9,10 @@ module cvg_nand2_f_1 (
     input  B,
     input  S
 `ifdef USE_POWER_PINS
-   ,inout  VPWR,
-    inout  VGND,
-    inout  VPB,
-    inout  VNB
+   ,input  VPWR,
+    input  VGND,
+    input  VPB,
+    input  VNB
 `endif
 );
 

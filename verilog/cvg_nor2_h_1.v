@@ -9,10 +9,10 @@ module cvg_nor2_h_1 (
     input  B,
     input  S_B
 `ifdef USE_POWER_PINS
-   ,inout  VPWR,
-    inout  VGND,
-    inout  VPB,
-    inout  VNB
+   ,input  VPWR,
+    input  VGND,
+    input  VPB,
+    input  VNB
 `endif
 );
 
