@@ -29,6 +29,11 @@ the side input cuts off, so pins such as A_N of nand2b_1 (an inner inverter) and
 of cvg_xor2_f_1 (an ungated input NOR) must never take a gated output, because a
 floating input draws crowbar current there.
 
+In OpenROAD-flow-scripts, keep the resizer off the floating nets by marking the nets
+that cvg cells drive dont_touch (for example in a POST_SYNTH_TCL hook). Mark the nets,
+not the cells, because global_connect skips dont-touch instances and leaves their
+supply pins unconnected.
+
 ## Cells
 
 | Cell | Function | Sleep pin | Output floats when | Width (sites) | State |
