@@ -36,10 +36,10 @@ build/gds/%.gds build/mag/%.mag: build/check/%.ok $$(wildcard cells/$$*/$$*.mag)
 	CELL=$* $(MAGIC) scripts/magic/gds.tcl </dev/null >build/log/gds_$*.log 2>&1 || { tail -5 build/log/gds_$*.log; exit 1; }
 	@grep "^$*: magic drc" build/log/gds_$*.log || true
 
-build/lef/%.lef: build/mag/%.mag scripts/magic/lef.tcl
+build/lef/%.lef: build/mag/%.mag scripts/magic/frame.tcl scripts/magic/lef.tcl
 	CELL=$* $(MAGIC) scripts/magic/lef.tcl </dev/null >build/log/lef_$*.log 2>&1 || { tail -5 build/log/lef_$*.log; exit 1; }
 
-build/spice/%.spice: build/mag/%.mag scripts/magic/extract.tcl
+build/spice/%.spice: build/mag/%.mag scripts/magic/frame.tcl scripts/magic/extract.tcl
 	CELL=$* $(MAGIC) scripts/magic/extract.tcl </dev/null >build/log/extract_$*.log 2>&1 || { tail -5 build/log/extract_$*.log; exit 1; }
 
 build/lib/cvg_%.lib: $(LEF) cells/cells.tcl char/liberty.tcl

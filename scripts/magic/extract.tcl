@@ -1,15 +1,10 @@
 # Extracted SPICE with parasitics of one framed cell
 
+source [file join [file dirname [info script]] frame.tcl]
+
 if {[catch {
-    if {![info exists env(CELL)]} {
-        error "set CELL to the cell to build"
-    }
-    set cell $env(CELL)
-    set path build/mag/$cell.mag
-    if {![file exists $path]} {
-        error "$cell: framed layout $path is missing; build the GDS first"
-    }
-    load $path -dereference
+    set cell [cvg_cell_to_build]
+    cvg_load_framed $cell
     file mkdir build/spice build/extract
     cd build/extract
 

@@ -115,3 +115,21 @@ proc cvg_load {cell} {
     cvg_frame $cell
     select top cell
 }
+
+# Name the cell to build from the environment
+proc cvg_cell_to_build {} {
+    global env
+    if {![info exists env(CELL)]} {
+        error "set CELL to the cell to build"
+    }
+    return $env(CELL)
+}
+
+# Load a cell framed by the GDS step
+proc cvg_load_framed {cell} {
+    set path build/mag/$cell.mag
+    if {![file exists $path]} {
+        error "$cell: framed layout $path is missing; build the GDS first"
+    }
+    load $path -dereference
+}

@@ -3,10 +3,7 @@
 source [file join [file dirname [info script]] frame.tcl]
 
 if {[catch {
-    if {![info exists env(CELL)]} {
-        error "set CELL to the cell to build"
-    }
-    set cell $env(CELL)
+    set cell [cvg_cell_to_build]
     cvg_load $cell
 
     # Report Magic's full rules; a lone cell always breaks the tap rules, so
