@@ -41,6 +41,13 @@ proc read_text {path} {
     return $text
 }
 
+# Write a whole file
+proc write_text {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
 # Find an external tool
 proc have_tool {name} {
     return [expr {[auto_execok $name] ne ""}]

@@ -10,49 +10,48 @@ proc frame_tree {name bbox} {
         file copy [file join $root $item] $folder
     }
     set path [file join $folder cells cvg_inv_f_1 cvg_inv_f_1.mag]
+    if {$bbox eq "missing"} {
+        file delete $path
+        return $folder
+    }
     set text [read_text $path]
     if {$bbox eq "none"} {
         regsub {string FIXED_BBOX [^\n]*\n} $text {} text
-    } elseif {$bbox eq "missing"} {
-        file delete $path
-        return $folder
     } else {
         regsub {string FIXED_BBOX [^\n]*} $text "string FIXED_BBOX $bbox" text
     }
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    write_text $path $text
     return $folder
 }
 
-# Run the GDS script on the cell, returning the exit code and the output
+# Run the GDS script in a tree, returning the exit code and the output
 proc run_gds {folder} {
     global env
     set rc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set here [pwd]
+    cd $folder
     set code [catch {
         exec env CELL=cvg_inv_f_1 magic -dnull -noconsole -rcfile $rc \
             scripts/magic/gds.tcl </dev/null 2>@1
     } output]
+    cd $here
     return [list $code $output]
 }
 
+# Frame a variant of the layout and check that it fails with the message
 proc frame_result {name bbox pattern} {
     set folder [frame_tree $name $bbox]
-    set here [pwd]
-    cd $folder
     lassign [run_gds $folder] code output
-    cd $here
+    file delete -force $folder
     list [expr {$code != 0}] [string match $pattern $output]
 }
 
 test frame-1.1 {the drawn cell frames and writes its GDS} -body {
     set folder [frame_tree good "0 0 368 544"]
-    set here [pwd]
-    cd $folder
     lassign [run_gds $folder] code output
-    cd $here
-    list $code [string match "*gds: cvg_inv_f_1 written*" $output] \
-        [file exists [file join $folder build gds cvg_inv_f_1.gds]]
+    set written [file exists [file join $folder build gds cvg_inv_f_1.gds]]
+    file delete -force $folder
+    list $code [string match "*gds: cvg_inv_f_1 written*" $output] $written
 } -result {0 1 1}
 
 test frame-1.2 {a width one unit past four sites fails} -body {

@@ -14,11 +14,9 @@ proc scratch_tree {name} {
 
 # Run make in a tree, returning the exit code and the output
 proc run_make {folder args} {
-    set code [catch {exec make -C $folder {*}$args 2>@1} output options]
-    if {$code == 0} {
-        return [list 0 $output]
-    }
-    return [list 1 $output]
+    set code [catch {exec make -C $folder {*}$args 2>@1} output]
+    file delete -force $folder
+    return [list [expr {$code != 0}] $output]
 }
 
 test make-1.1 {a cell with no layout stops make, naming the cell and file} -body {
@@ -30,10 +28,7 @@ test make-1.1 {a cell with no layout stops make, naming the cell and file} -body
 test make-1.2 {a CDL with an unknown device stops make, naming the cell and file} -body {
     set folder [scratch_tree bad_device]
     set path [file join $folder cells cvg_inv_f_1 cvg_inv_f_1.cdl]
-    set text [string map {sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8_nokit} [read_text $path]]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    write_text $path [string map {sky130_fd_pr__pfet_01v8_hvt sky130_fd_pr__pfet_01v8_nokit} [read_text $path]]
     lassign [run_make $folder CELLS=cvg_inv_f_1 views] code output
     list $code [string match "*check_cell: cvg_inv_f_1: cells/cvg_inv_f_1/cvg_inv_f_1.cdl*sky130_fd_pr__pfet_01v8_nokit*" $output]
 } -result {1 1}

@@ -82,8 +82,8 @@ make test   # runs signoff on what make built, then the unit tests
 ```
 
 `make update` copies the built LEF, Liberty and Verilog views over the committed ones
-in lef/, lib/ and verilog/. `signoff run` checks that the committed views equal the
-built ones, so run it after you change a layout or the cell table.
+in lef/, lib/ and verilog/. Run it after you change a layout or the cell table, because
+`signoff run` fails when a committed view differs from the one just built.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/cvg.toml` means the
 library is signed off. `SIGNOFF OPEN` means every failing item is listed in
