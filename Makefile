@@ -12,6 +12,8 @@ TCLSH := tclsh
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/spice/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.tcl))
 LIB := $(CORNERS:%=build/lib/cvg_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
@@ -42,13 +44,28 @@ build/lef/%.lef: build/mag/%.mag scripts/magic/frame.tcl scripts/magic/lef.tcl
 build/spice/%.spice: build/mag/%.mag scripts/magic/frame.tcl scripts/magic/extract.tcl
 	CELL=$* $(MAGIC) scripts/magic/extract.tcl </dev/null >build/log/extract_$*.log 2>&1 || { tail -5 build/log/extract_$*.log; exit 1; }
 
-build/lib/cvg_%.lib: $(LEF) cells/cells.tcl char/liberty.tcl
+# Extract every cell the way signoff simulates it
+build/extracted/stamp: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl) signoff/cvg.toml
 	@mkdir -p $(@D)
-	$(TCLSH) char/liberty.tcl -lef build/lef $* $@ $(CELLS)
+	signoff extract signoff/cvg.toml $(CELLS) >build/log/extract_signoff.log 2>&1 || { tail -5 build/log/extract_signoff.log; exit 1; }
+	@touch $@
 
-build/verilog/%.v: cells/cells.tcl char/verilog.tcl
+$(EXTRACTED): build/extracted/stamp
+
+# Characterise one cell at one corner in one ngspice session
+CHARACTERISER := char/characterise.tcl char/arcs.tcl char/waveform.tcl char/verilog.tcl cells/cells.tcl
+build/char/%.tcl: build/extracted/$$(notdir $$*).spice $(CHARACTERISER)
 	@mkdir -p $(@D)
-	$(TCLSH) char/verilog.tcl build/verilog $*
+	$(TCLSH) char/characterise.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $< build/char/$* $@
+
+build/lib/cvg_%.lib: $(LEF) $(foreach cell,$(CELLS),build/char/%/$(cell).tcl) cells/cells.tcl char/liberty.tcl
+	@mkdir -p $(@D)
+	$(TCLSH) char/liberty.tcl -lef build/lef -results build/char/$* $* $@ $(CELLS)
+
+# Models take their specify delays from the typical Liberty
+build/verilog/%.v: cells/cells.tcl char/verilog.tcl build/lib/cvg_tt_025C_1v80.lib
+	@mkdir -p $(@D)
+	$(TCLSH) char/verilog.tcl -lib build/lib/cvg_tt_025C_1v80.lib build/verilog $*
 
 # Copy the built views over the committed ones
 update: views

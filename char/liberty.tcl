@@ -20,6 +20,9 @@ namespace eval liberty {
         nom_process nom_voltage nom_temperature
     }
     variable supplies {VPWR VGND VPB VNB}
+
+    # Slew index in ns, as the characteriser steps it
+    variable slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
 }
 
 # Load the cell table
@@ -161,9 +164,10 @@ proc liberty::lef_area {cell lefdir} {
 }
 
 # Format a number for Liberty
-proc liberty::number {value} {
-    set text [format %.6f $value]
-    return [regsub {(\.[0-9]*?)0+$} $text {\1}]
+proc liberty::number {value {digits 6}} {
+    set text [format %.${digits}f $value]
+    set text [regsub {(\.[0-9]*?)0+$} $text {\1}]
+    return [regsub {\.$} $text {}]
 }
 
 # Write the library header
@@ -200,13 +204,50 @@ proc liberty::write_header {channel corner header} {
     dict for {supply value} [dict get $header voltage_map] {
         puts $channel "    voltage_map (\"$supply\", $value);"
     }
+    puts $channel ""
+
+    # Table templates; each table gives its own index
+    puts $channel "    lu_table_template (\"delay_7x7\") \{"
+    puts $channel "        variable_1 : \"input_net_transition\";"
+    puts $channel "        variable_2 : \"total_output_net_capacitance\";"
+    puts $channel "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");"
+    puts $channel "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");"
+    puts $channel "    \}"
+    puts $channel "    power_lut_template (\"energy_7x7\") \{"
+    puts $channel "        variable_1 : \"input_transition_time\";"
+    puts $channel "        variable_2 : \"total_output_net_capacitance\";"
+    puts $channel "        index_1 (\"1, 2, 3, 4, 5, 6, 7\");"
+    puts $channel "        index_2 (\"1, 2, 3, 4, 5, 6, 7\");"
+    puts $channel "    \}"
 }
 
 # Write one cell
-proc liberty::write_cell {channel cell area} {
+#
+# result is the characteriser's dict for the cell at this corner, or empty for a
+# functional view with no tables.
+proc liberty::write_cell {channel cell area {result ""}} {
     puts $channel ""
     puts $channel "    cell (\"$cell\") \{"
     puts $channel "        area : [number $area];"
+
+    # Write the leakage of every input state
+    if {$result ne ""} {
+        set total 0.0
+        foreach entry [dict get $result leakage] {
+            lassign $entry state watts
+            set when {}
+            dict for {pin value} $state {
+                lappend when [expr {$value ? $pin : "!$pin"}]
+            }
+            puts $channel "        leakage_power () \{"
+            puts $channel "            when : \"[join $when &]\";"
+            puts $channel "            value : [number [expr {$watts * 1e9}] 9];"
+            puts $channel "        \}"
+            set total [expr {$total + $watts}]
+        }
+        set mean [expr {$total / [llength [dict get $result leakage]]}]
+        puts $channel "        cell_leakage_power : [number [expr {$mean * 1e9}] 9];"
+    }
 
     # Write the supply pins
     foreach {pin type bias} {
@@ -230,6 +271,13 @@ proc liberty::write_cell {channel cell area} {
     foreach pin [concat [cvg_cell $cell inputs] [cvg_cell $cell sleep]] {
         puts $channel "        pin (\"$pin\") \{"
         puts $channel "            direction : \"input\";"
+        if {$result ne ""} {
+            set rise [dict get $result capacitance [list $pin rise]]
+            set fall [dict get $result capacitance [list $pin fall]]
+            puts $channel "            capacitance : [picofarads [expr {0.5 * ($rise + $fall)}]];"
+            puts $channel "            rise_capacitance : [picofarads $rise];"
+            puts $channel "            fall_capacitance : [picofarads $fall];"
+        }
         puts $channel "            related_power_pin : \"VPWR\";"
         puts $channel "            related_ground_pin : \"VGND\";"
         puts $channel "        \}"
@@ -240,15 +288,90 @@ proc liberty::write_cell {channel cell area} {
     puts $channel "            direction : \"output\";"
     puts $channel "            function : \"[cvg_cell $cell function]\";"
     puts $channel "            three_state : \"[cvg_cell $cell three_state]\";"
+    if {$result ne ""} {
+        puts $channel "            capacitance : [picofarads [dict get $result output_capacitance_f]];"
+        puts $channel "            max_capacitance : [number [lindex [dict get $result loads] end]];"
+    }
     puts $channel "            power_down_function : \"(!VPWR + VGND)\";"
     puts $channel "            related_power_pin : \"VPWR\";"
     puts $channel "            related_ground_pin : \"VGND\";"
+    if {$result ne ""} {
+        write_arcs $channel $result
+    }
     puts $channel "        \}"
     puts $channel "    \}"
 }
 
+# Write the timing and internal power groups of an output
+#
+# Each arc carries the tables of the directions it was measured in, and nothing
+# else, because OpenSTA warns about a table an arc cannot use.
+proc liberty::write_arcs {channel result} {
+    variable slews
+    set loads [dict get $result loads]
+    foreach arc [dict get $result arcs] {
+        set tables [dict get $arc tables]
+        puts $channel "            timing () \{"
+        puts $channel "                related_pin : \"[dict get $arc pin]\";"
+        puts $channel "                timing_type : \"[dict get $arc type]\";"
+        puts $channel "                timing_sense : \"[dict get $arc sense]\";"
+        puts $channel "                when : \"[dict get $arc when]\";"
+        foreach output {rise fall} {
+            if {![dict exists $tables $output]} {
+                continue
+            }
+            write_table $channel cell_$output delay_7x7 $loads \
+                [dict get $tables $output delay_s] 1e9
+            write_table $channel ${output}_transition delay_7x7 $loads \
+                [dict get $tables $output slew_s] 1e9
+        }
+        puts $channel "            \}"
+    }
+
+    # Energy of the arcs that move the output to a rail
+    foreach arc [dict get $result arcs] {
+        set tables [dict get $arc tables]
+        set energies {}
+        foreach output {rise fall} {
+            if {[dict exists $tables $output energy_j]} {
+                lappend energies $output
+            }
+        }
+        if {[llength $energies] == 0} {
+            continue
+        }
+        puts $channel "            internal_power () \{"
+        puts $channel "                related_pin : \"[dict get $arc pin]\";"
+        puts $channel "                when : \"[dict get $arc when]\";"
+        foreach output $energies {
+            write_table $channel ${output}_power energy_7x7 $loads \
+                [dict get $tables $output energy_j] 1e12
+        }
+        puts $channel "            \}"
+    }
+}
+
+# Write one 7 by 7 table, scaling SI values to the library's units
+proc liberty::write_table {channel name template loads rows scale} {
+    variable slews
+    puts $channel "                $name (\"$template\") \{"
+    puts $channel "                    index_1 (\"[join $slews {, }]\");"
+    puts $channel "                    index_2 (\"[join [lmap load $loads {number $load 9}] {, }]\");"
+    set lines {}
+    foreach row $rows {
+        lappend lines "\"[join [lmap value $row {number [expr {$value * $scale}] 6}] {, }]\""
+    }
+    puts $channel "                    values ([join $lines ", \\\n                        "]);"
+    puts $channel "                \}"
+}
+
+# Capacitance in pF from farads
+proc liberty::picofarads {farads} {
+    return [number [expr {$farads * 1e12}] 6]
+}
+
 # Write a library for some cells at one corner
-proc liberty::write {corner output cells {lefdir ""}} {
+proc liberty::write {corner output cells {lefdir ""} {results ""}} {
     variable root
     load_cells
     if {$lefdir eq ""} {
@@ -267,25 +390,116 @@ proc liberty::write {corner output cells {lefdir ""}} {
         }
         dict set areas $cell [lef_area $cell $lefdir]
     }
+    set figures [dict create]
+    if {$results ne ""} {
+        foreach cell $cells {
+            dict set figures $cell [read_result $cell $corner $results]
+        }
+    }
 
     set temporary $output.tmp
     set channel [open $temporary w]
-    puts $channel "/* Generated by char/liberty.tcl from cells/cells.tcl and lef/; do not edit */"
+    if {$results eq ""} {
+        puts $channel "/* Generated by char/liberty.tcl from cells/cells.tcl and lef/; do not edit */"
+    } else {
+        puts $channel "/* Generated by char/liberty.tcl from cells/cells.tcl, lef/ and char/characterise.tcl; do not edit */"
+    }
     write_header $channel $corner $header
     dict for {cell area} $areas {
-        write_cell $channel $cell $area
+        set result ""
+        if {[dict exists $figures $cell]} {
+            set result [dict get $figures $cell]
+        }
+        write_cell $channel $cell $area $result
     }
     puts $channel "\}"
     close $channel
     file rename -force $temporary $output
 }
 
+# Read a characterisation result and check its shape
+proc liberty::read_result {cell corner folder} {
+    set path [file join $folder $cell.tcl]
+    if {![file readable $path]} {
+        error "liberty.tcl: cell $cell has no characterisation result $path"
+    }
+    set reader [interp create -safe]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {$reader eval $text} message] || [catch {$reader eval {set result}} result]} {
+        interp delete $reader
+        error "liberty.tcl: cell $cell: $path is not a readable result"
+    }
+    interp delete $reader
+    if {[catch {dict size $result}]} {
+        error "liberty.tcl: cell $cell: $path is not a readable result"
+    }
+    foreach key {cell corner loads leakage capacitance output_capacitance_f arcs} {
+        if {![dict exists $result $key]} {
+            error "liberty.tcl: cell $cell: $path has no $key"
+        }
+    }
+    if {[dict get $result cell] ne $cell || [dict get $result corner] ne $corner} {
+        error "liberty.tcl: cell $cell: $path holds [dict get $result cell] at\
+            [dict get $result corner], not $cell at $corner"
+    }
+
+    # Check every figure is a number, so a garbled entry names its arc
+    set numbers [concat [dict get $result loads] [dict get $result output_capacitance_f] \
+        [dict values [dict get $result capacitance]]]
+    foreach entry [dict get $result leakage] {
+        lappend numbers [lindex $entry 1]
+    }
+    foreach value $numbers {
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "liberty.tcl: cell $cell: $path has \"$value\" where a number belongs"
+        }
+    }
+    foreach arc [dict get $result arcs] {
+        set name "[dict get $arc type] [dict get $arc pin]"
+        dict for {output figures} [dict get $arc tables] {
+            dict for {figure rows} $figures {
+                if {[llength $rows] != 7} {
+                    error "liberty.tcl: cell $cell: arc $name $output $figure has\
+                        [llength $rows] rows, not 7"
+                }
+                set slew 0
+                foreach row $rows {
+                    if {[llength $row] != 7} {
+                        error "liberty.tcl: cell $cell: arc $name $output $figure slew\
+                            $slew has [llength $row] loads, not 7"
+                    }
+                    set load 0
+                    foreach value $row {
+                        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                            error "liberty.tcl: cell $cell: arc $name $output $figure at\
+                                slew $slew, load $load is \"$value\""
+                        }
+                        incr load
+                    }
+                    incr slew
+                }
+            }
+        }
+    }
+    return $result
+}
+
 # Run from the command line
 proc liberty::main {argv} {
-    set usage "usage: tclsh char/liberty.tcl ?-lef DIR? CORNER OUTPUT.lib CELL ..."
+    set usage "usage: tclsh char/liberty.tcl ?-lef DIR? ?-results DIR? CORNER OUTPUT.lib CELL ..."
     set lefdir ""
-    if {[lindex $argv 0] eq "-lef"} {
-        set lefdir [lindex $argv 1]
+    set results ""
+    while {[string match -* [lindex $argv 0]]} {
+        switch -- [lindex $argv 0] {
+            -lef {set lefdir [lindex $argv 1]}
+            -results {set results [lindex $argv 1]}
+            default {
+                puts stderr $usage
+                exit 2
+            }
+        }
         set argv [lrange $argv 2 end]
     }
     if {[llength $argv] < 3} {
@@ -293,7 +507,7 @@ proc liberty::main {argv} {
         exit 2
     }
     set cells [lassign $argv corner output]
-    if {[catch {write $corner $output $cells $lefdir} message]} {
+    if {[catch {write $corner $output $cells $lefdir $results} message]} {
         puts stderr $message
         exit 1
     }

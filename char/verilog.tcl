@@ -124,8 +124,205 @@ proc verilog::parse_factor {} {
     }
 }
 
+# Parse a Liberty file into nested groups
+#
+# A group is a list {name arguments attributes children}; attributes is a dict of
+# simple and complex attributes (values keep their quotes stripped). Comments and
+# line continuations are removed first.
+proc verilog::read_liberty {path} {
+    if {![file readable $path]} {
+        error "verilog.tcl: Liberty file $path not found"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    regsub -all {/\*.*?\*/} $text {} text
+    regsub -all {\\\n} $text { } text
+
+    variable liberty_tokens [regexp -all -inline {"[^"]*"|[{}();:,]|[^\s{}();:,"]+} $text]
+    variable liberty_position 0
+    variable liberty_path $path
+    set group [parse_group]
+    if {$liberty_position < [llength $liberty_tokens]} {
+        error "verilog.tcl: $path has text after its library group"
+    }
+    return $group
+}
+
+proc verilog::next_token {} {
+    variable liberty_tokens
+    variable liberty_position
+    variable liberty_path
+    if {$liberty_position >= [llength $liberty_tokens]} {
+        error "verilog.tcl: $liberty_path ends inside a group"
+    }
+    set token [lindex $liberty_tokens $liberty_position]
+    incr liberty_position
+    return [string trim $token \"]
+}
+
+# Parse NAME (ARGUMENTS) { ... } from the current token
+proc verilog::parse_group {} {
+    variable liberty_path
+    set name [next_token]
+    if {[next_token] ne "("} {
+        error "verilog.tcl: $liberty_path: group $name has no argument list"
+    }
+    set arguments [parse_arguments]
+    if {[next_token] ne "\{"} {
+        error "verilog.tcl: $liberty_path: group $name has no body"
+    }
+    return [parse_body $name $arguments]
+}
+
+# Parse a group's body after its opening brace
+proc verilog::parse_body {name arguments} {
+    variable liberty_path
+    set attributes [dict create]
+    set children {}
+    while 1 {
+        set token [next_token]
+        if {$token eq "\}"} {
+            break
+        }
+        set kind [next_token]
+        if {$kind eq ":"} {
+            set value [next_token]
+            if {[next_token] ne ";"} {
+                error "verilog.tcl: $liberty_path: attribute $token has no semicolon"
+            }
+            dict set attributes $token $value
+        } elseif {$kind eq "("} {
+            set inner [parse_arguments]
+            set after [next_token]
+            if {$after eq ";"} {
+                dict set attributes $token $inner
+            } elseif {$after eq "\{"} {
+                lappend children [parse_body $token $inner]
+            } else {
+                error "verilog.tcl: $liberty_path: $token (...) is followed by \"$after\""
+            }
+        } else {
+            error "verilog.tcl: $liberty_path: unexpected \"$kind\" after $token"
+        }
+    }
+    return [list $name $arguments $attributes $children]
+}
+
+proc verilog::parse_arguments {} {
+    set arguments {}
+    while 1 {
+        set token [next_token]
+        if {$token eq ")"} {
+            return $arguments
+        }
+        if {$token ne ","} {
+            lappend arguments $token
+        }
+    }
+}
+
+# Children of a group with one name, optionally with one first argument
+proc verilog::children {group name {argument *}} {
+    set result {}
+    foreach child [lindex $group 3] {
+        if {[lindex $child 0] eq $name && [string match $argument [lindex $child 1 0]]} {
+            lappend result $child
+        }
+    }
+    return $result
+}
+
+# Specify delays of a cell from its Liberty output pin
+#
+# Each delay is the table's entry at the middle of its grid (fourth slew, fourth
+# load), in ns. Returns a dict from input pin to a dict from transition (01 10 0z z1
+# 1z z0) to delay.
+proc verilog::liberty_delays {library cell} {
+    set cells [children $library cell $cell]
+    if {[llength $cells] != 1} {
+        error "verilog.tcl: the Liberty file has no cell $cell"
+    }
+    set output [cvg_cell $cell output]
+    set pins [children [lindex $cells 0] pin $output]
+    if {[llength $pins] != 1} {
+        error "verilog.tcl: cell $cell has no pin $output in the Liberty file"
+    }
+    set delays [dict create]
+    foreach timing [children [lindex $pins 0] timing] {
+        set attributes [lindex $timing 2]
+        foreach key {related_pin timing_type} {
+            if {![dict exists $attributes $key]} {
+                error "verilog.tcl: cell $cell has a timing group with no $key"
+            }
+        }
+        set pin [dict get $attributes related_pin]
+        set type [dict get $attributes timing_type]
+        foreach table {cell_rise cell_fall} {
+            set groups [children $timing $table]
+            if {[llength $groups] == 0} {
+                continue
+            }
+            set values [dict get [lindex $groups 0 2] values]
+            if {[llength $values] != 7} {
+                error "verilog.tcl: cell $cell $pin $type $table has [llength $values] rows, not 7"
+            }
+            set row [split [lindex $values 3] ,]
+            if {[llength $row] != 7} {
+                error "verilog.tcl: cell $cell $pin $type $table has a row of [llength $row], not 7"
+            }
+            set value [string trim [lindex $row 3]]
+            if {![string is double -strict $value]} {
+                error "verilog.tcl: cell $cell $pin $type $table holds \"$value\""
+            }
+            set transition [dict get {
+                combinational,cell_rise 01 combinational,cell_fall 10
+                three_state_enable,cell_rise z1 three_state_enable,cell_fall z0
+                three_state_disable,cell_rise 0z three_state_disable,cell_fall 1z
+            } $type,$table]
+            dict set delays $pin $transition $value
+        }
+    }
+    return $delays
+}
+
+# Specify block lines of a cell
+#
+# A path gives all six transitions. One that the cell never makes from that pin
+# takes the delay of the nearest it does make, so the simulator has no zero delay.
+proc verilog::specify {cell delays} {
+    set lines {}
+    lappend lines "    specify"
+    foreach pin [concat [cvg_cell $cell inputs] [cvg_cell $cell sleep]] {
+        if {![dict exists $delays $pin]} {
+            continue
+        }
+        set known [dict get $delays $pin]
+        set values {}
+        foreach transition {01 10 0z z1 1z z0} {
+            set value ""
+            foreach candidate [dict get {
+                01 {01 z1 0z} 10 {10 z0 1z} 0z {0z 01 1z} z1 {z1 01 z0}
+                1z {1z 10 0z} z0 {z0 10 z1}
+            } $transition] {
+                if {[dict exists $known $candidate]} {
+                    set value [dict get $known $candidate]
+                    break
+                }
+            }
+            if {$value eq ""} {
+                set value [lindex [dict values $known] 0]
+            }
+            lappend values [format %.3f $value]
+        }
+        lappend lines "        ($pin => [cvg_cell $cell output]) = ([join $values {, }]);"
+    }
+    lappend lines "    endspecify"
+    return $lines
+}
+
 # Build one cell's model text
-proc verilog::model {cell} {
+proc verilog::model {cell {delays ""}} {
     variable supplies
     set output [cvg_cell $cell output]
     set inputs [concat [cvg_cell $cell inputs] [cvg_cell $cell sleep]]
@@ -133,7 +330,11 @@ proc verilog::model {cell} {
     set floating [expression [cvg_cell $cell three_state] $inputs]
 
     set lines {}
-    lappend lines "// Generated by char/verilog.tcl from cells/cells.tcl; do not edit"
+    if {$delays eq ""} {
+        lappend lines "// Generated by char/verilog.tcl from cells/cells.tcl; do not edit"
+    } else {
+        lappend lines "// Generated by char/verilog.tcl from cells/cells.tcl and the typical Liberty; do not edit"
+    }
     lappend lines "`timescale 1ns/1ps"
     lappend lines "`default_nettype none"
     lappend lines ""
@@ -168,6 +369,10 @@ proc verilog::model {cell} {
     # Float exactly where the sleep device cuts the only conducting network
     lappend lines "    assign $output = ($floating) ? 1'bz : ($function);"
     lappend lines ""
+    if {$delays ne ""} {
+        lappend lines {*}[specify $cell $delays]
+        lappend lines ""
+    }
     lappend lines "endmodule"
     lappend lines "`endcelldefine"
     lappend lines ""
@@ -176,7 +381,7 @@ proc verilog::model {cell} {
 }
 
 # Write models for some cells
-proc verilog::write {directory cells} {
+proc verilog::write {directory cells {liberty ""}} {
     variable root
     load_cells
     if {[llength $cells] == 0} {
@@ -187,9 +392,17 @@ proc verilog::write {directory cells} {
             error "verilog.tcl: unknown cell $cell (not in [file join $root cells cells.tcl])"
         }
     }
+    set library ""
+    if {$liberty ne ""} {
+        set library [read_liberty $liberty]
+    }
     file mkdir $directory
     foreach cell $cells {
-        set text [model $cell]
+        set delays ""
+        if {$library ne ""} {
+            set delays [liberty_delays $library $cell]
+        }
+        set text [model $cell $delays]
         set path [file join $directory $cell.v]
         set channel [open $path.tmp w]
         puts -nonewline $channel $text
@@ -201,12 +414,17 @@ proc verilog::write {directory cells} {
 
 # Run from the command line
 proc verilog::main {argv} {
+    set liberty ""
+    if {[lindex $argv 0] eq "-lib"} {
+        set liberty [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] < 2} {
-        puts stderr "usage: tclsh char/verilog.tcl OUTPUT_DIR CELL ..."
+        puts stderr "usage: tclsh char/verilog.tcl ?-lib LIBERTY? OUTPUT_DIR CELL ..."
         exit 2
     }
     set cells [lassign $argv directory]
-    if {[catch {write $directory $cells} message]} {
+    if {[catch {write $directory $cells $liberty} message]} {
         puts stderr $message
         exit 1
     }
