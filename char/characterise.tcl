@@ -199,7 +199,7 @@ proc characterise::plan {cell corner} {
                         if {$type eq "three_state_disable"} {
                             set stop [expr {$start + $ramp + 5e-9}]
                         }
-                        set step [expr {max(min($ramp / 20.0, 10e-12), 0.001 * ($stop - $start))}]
+                        set step [expr {max(min($ramp / 50.0, 4e-12), 0.001 * ($stop - $start))}]
                         lappend runs [dict create kind $type arc $arc_number pin $pin \
                             edge $edge output $output side $side_number \
                             slew_index $slew_index load_index $load_index \

@@ -32,15 +32,20 @@ proc waveform::read {path names} {
     set number 1
     foreach line [lrange $lines 1 end] {
         incr number
-        set values [regexp -all -inline {\S+} $line]
-        if {[llength $values] != $columns} {
-            error "$path line $number has [llength $values] values, expected $columns"
+        if {[catch {llength $line} count] || $count != $columns} {
+            error "$path line $number has [expr {[string is integer -strict $count] ? $count : "unreadable"}] values, expected $columns"
+        }
+
+        # Check the whole row at once; a word that is no number makes the sum fail
+        if {[regexp -nocase {nan|inf} $line] || [catch {::tcl::mathop::+ {*}$line}]} {
+            foreach value $line {
+                if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                    error "$path line $number has \"$value\", which is not a number"
+                }
+            }
         }
         set index 0
-        foreach value $values {
-            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-                error "$path line $number has \"$value\", which is not a number"
-            }
+        foreach value $line {
             lappend column($index) $value
             incr index
         }

@@ -61,6 +61,43 @@ The cells abut sky130_fd_sc_hd on the unithd site, 2.72 um tall, with the kit's 
 wells and implant edges. Use the kit's tapvpwrvgnd_1 in your rows, because the cells
 have no taps.
 
+## Timing and power views
+
+The Liberty files in lib/ hold a cell's delays, slews, pin capacitances, internal
+energy and leakage at tt_025C_1v80 and ss_100C_1v60. `make` builds them from the
+netlists that `signoff extract` writes into build/extracted/, because `signoff`
+simulates exactly those netlists. The characteriser (char/characterise.tcl) runs one
+ngspice session for each cell and corner and steps every grid point inside it, so the
+kit's models load once per session. Each table has seven input slews (the kit's, 0.01
+to 1.5 ns) by seven loads (0.5 fF to 80 fF, times the drive). Delays are taken at 50%,
+slews from 20% to 80%, and every input is a straight ramp.
+
+Each arc is taken in the slowest side state that its `when` allows:
+
+| Arc | Cell state | What is measured |
+|---|---|---|
+| combinational | awake | delay and slew of both output edges, internal energy |
+| three_state_enable | asleep, output floating at the other rail | delay and slew to the driven level, internal energy |
+| three_state_disable | asleep after the edge | delay to a move of 10% of the supply |
+
+An enable arc starts with the floating output held at the opposite rail, released
+before the edge. A floating output is never driven by anything else in a gated
+design, so a disable arc is measured under a weak pull: a current of 5 uA times the
+drive that pulls the output toward the rail it leaves. The disable delay runs from the
+input's 50% point until the output has moved 10% of the supply, at the smallest load,
+and the table repeats that value across the load index. Its slew is the 20% to 80%
+time under the same pull. A footer cell's sleep pin disables from
+0 (cell_rise) and its data pins from 1 (cell_fall). A header cell is the mirror image.
+Each enable or disable arc carries only the tables of the direction it was measured
+in.
+
+Internal energy is the supply energy of a transition less leakage and, on a rising
+output, the load's C V^2. The output pin's capacitance is the charge over swing with
+the driver off, in the floating state that cells/cells.tcl names for the cell, so it
+includes the stack and virtual-rail nodes that follow the output. The Verilog
+models' specify delays are the typical Liberty's entries at the fourth slew and the
+fourth load.
+
 ## Tools
 
 You need these on your PATH, with `PDK_ROOT` pointing at the folder that holds sky130A:
@@ -77,7 +114,7 @@ You need these on your PATH, with `PDK_ROOT` pointing at the folder that holds s
 Two commands do everything:
 
 ```
-make        # builds every view of every drawn cell into build/
+make        # builds every view of every drawn cell into build/, Liberty included
 make test   # runs signoff on what make built, then the unit tests
 ```
 
