@@ -571,39 +571,47 @@ proc characterise::summarise {cell corner measured} {
             lappend outputs [lindex $transition 1]
         }
         set entry [dict remove $arc transitions]
+        set figures_wanted {delay_s slew_s energy_j}
+        if {[dict get $arc type] eq "three_state_disable"} {
+            set figures_wanted {delay_s slew_s}
+        }
         foreach output [lsort -unique $outputs] {
-            foreach figure {delay_s slew_s energy_j} {
+            set side_count 0
+            foreach transition [dict get $arc transitions] {
+                if {[lindex $transition 1] eq $output} {
+                    incr side_count [llength [lindex $transition 2]]
+                }
+            }
+            foreach figure $figures_wanted {
                 set rows {}
                 for {set slew 0} {$slew < 7} {incr slew} {
                     set row {}
                     for {set load 0} {$load < 7} {incr load} {
                         set column [expr {[dict get $arc type] eq "three_state_disable" ? 0 : $load}]
                         set key [list $arc_number $output $slew $column]
+                        set place "arc [dict get $arc type] [dict get $arc pin] $output, slew $slew, load $column"
                         if {![dict exists $tables $key]} {
-                            error "characterise.tcl: $cell $corner has no result for arc\
-                                [dict get $arc type] [dict get $arc pin] $output, slew $slew, load $column"
+                            error "characterise.tcl: $cell $corner has no result for $place"
+                        }
+
+                        # Every side state must be there, or the slowest could be missing
+                        set runs [dict get $tables $key]
+                        if {[llength $runs] != $side_count} {
+                            error "characterise.tcl: $cell $corner has [llength $runs] of\
+                                $side_count side states for $place"
                         }
                         set values {}
-                        foreach figures [dict get $tables $key] {
-                            if {[dict exists $figures $figure]} {
-                                lappend values [dict get $figures $figure]
+                        foreach figures $runs {
+                            if {![dict exists $figures $figure]} {
+                                error "characterise.tcl: $cell $corner has no $figure for $place"
                             }
-                        }
-                        if {[llength $values] == 0} {
-                            set row {}
-                            break
+                            lappend values [dict get $figures $figure]
                         }
                         lappend row [expr {$figure eq "energy_j" ? [mean $values] : [greatest $values]}]
                     }
-                    if {[llength $row] == 0} {
-                        set rows {}
-                        break
-                    }
                     lappend rows $row
                 }
-                if {[llength $rows] > 0} {
-                    dict set entry tables $output $figure $rows
-                }
+                dict set entry tables $output $figure $rows
             }
         }
         dict lappend result arcs $entry

@@ -236,7 +236,7 @@ proc verilog::children {group name {argument *}} {
 # Specify delays of a cell from its Liberty output pin
 #
 # Each delay is the table's entry at the middle of its grid (fourth slew, fourth
-# load), in ns. Returns a dict from input pin to a dict from transition (01 10 0z z1
+# load), in ns; where two arcs of a pin give the same transition, the slower wins. Returns a dict from input pin to a dict from transition (01 10 0z z1
 # 1z z0) to delay.
 proc verilog::liberty_delays {library cell} {
     set cells [children $library cell $cell]
@@ -280,6 +280,9 @@ proc verilog::liberty_delays {library cell} {
                 three_state_enable,cell_rise z1 three_state_enable,cell_fall z0
                 three_state_disable,cell_rise 0z three_state_disable,cell_fall 1z
             } $type,$table]
+            if {[dict exists $delays $pin $transition]} {
+                set value [expr {max($value, [dict get $delays $pin $transition])}]
+            }
             dict set delays $pin $transition $value
         }
     }

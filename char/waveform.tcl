@@ -36,13 +36,16 @@ proc waveform::read {path names} {
             error "$path line $number has [expr {[string is integer -strict $count] ? $count : "unreadable"}] values, expected $columns"
         }
 
-        # Check the whole row at once; a word that is no number makes the sum fail
-        if {[regexp -nocase {nan|inf} $line] || [catch {::tcl::mathop::+ {*}$line}]} {
-            foreach value $line {
-                if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        # Check the whole row at once; only digits, signs, points and exponents pass
+        if {![regexp {^[-+0-9.eE\s]*$} $line] || [catch {::tcl::mathop::+ {*}$line} sum]
+                || ![string is double -strict $sum] || [regexp -nocase {nan|inf} $sum]} {
+            foreach value [regexp -all -inline {\S+} $line] {
+                if {![regexp {^[-+0-9.eE]+$} $value] || ![string is double -strict $value]
+                        || [regexp -nocase {nan|inf} [expr {double($value)}]]} {
                     error "$path line $number has \"$value\", which is not a number"
                 }
             }
+            error "$path line $number does not add up to a finite number"
         }
         set index 0
         foreach value $line {

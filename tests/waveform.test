@@ -29,7 +29,7 @@ test waveform-1.2 {a header and two rows are enough} -body {
     rounded [dict get $data v(a)]
 } -result {0 1.8}
 
-# Every bad file fails with a message that names it
+# Check every bad file fails and names it
 foreach {number name label pattern} {
     3 wave_missing.txt {a missing file} {*no result file*}
     4 wave_short.txt {a header and one row} {*too few*}
@@ -37,6 +37,8 @@ foreach {number name label pattern} {
     6 wave_header.txt {a header with wrong columns} {*columns*v(z)*}
     7 wave_nan.txt {a NaN value} {*NaN*not a number*}
     8 wave_inf.txt {an inf value} {*inf*not a number*}
+    9 wave_overflow.txt {a value beyond the range of a double} {*1.000000000e+400*}
+    10 wave_quoted.txt {a quoted value} {*9.0e-01*}
 } {
     test waveform-1.$number "$label fails" -body {
         set path [file join $folder $name]

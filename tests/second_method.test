@@ -1,0 +1,556 @@
+# Output capacitance and disable arcs by a second method
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set scratch [scratch_folder second_method]
+set templates [file join $cases second_method]
+set library [file join $root lib]
+set extracted [file join $root build extracted]
+
+set corners {
+    tt_025C_1v80 {process tt res nom cap nom rescap typical vdd 1.80 temp 25}
+    ss_100C_1v60 {process ss res high cap high rescap high vdd 1.60 temp 100}
+}
+
+# At 1 MHz inner nodes also follow Y through devices in weak inversion, which the
+# characteriser's 1 ns charge step leaves behind, so the AC figure reads 3% to 14% high.
+# 20% allows that and still fails a factor of 2 or the output net alone.
+set capacitance_tolerance 0.20
+set frequency 1e6
+
+# Both transients use the same models and thresholds and differ only in time step and
+# integration method, worth well under a picosecond, so 2% or 2 ps suffices.
+set delay_tolerance 0.02
+set delay_floor 2e-12
+
+# Grid point and pull of the disable arcs
+set disable_slew 0.122474
+set disable_load 0.0005
+set disable_pull 5e-6
+
+# Look up a corner, failing on an unknown one
+proc corner {name} {
+    global corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner $name"
+    }
+    return [dict get $corners $name]
+}
+
+# List a corner's model lines from the kit's combined library
+proc kit_models {name} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set settings [corner $name]
+    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
+    set process [dict get $settings process]
+    set rescap [dict get $settings rescap]
+    set lines {
+        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0"
+        ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"
+    }
+    foreach file [list \
+            continuous/parameters_fet_$process.spice \
+            continuous/parameters_res_[dict get $settings res].spice \
+            continuous/parameters_cap_[dict get $settings cap].spice \
+            continuous/models_global.spice continuous/models_fet.spice \
+            continuous/models_bjt.spice continuous/models_diodes.spice \
+            continuous/models_resistors.spice continuous/models_capacitors.spice \
+            corners/$process.spice corners/$process/specialized_cells.spice \
+            rescap/res_${rescap}__cap_${rescap}.spice \
+            rescap/res_${rescap}__cap_${rescap}__lin.spice] {
+        set path [file join $folder $file]
+        if {![file readable $path]} {
+            error "kit model file $path not found"
+        }
+        lappend lines ".include $path"
+    }
+    return [join $lines \n]
+}
+
+# Map a cell's ports to instance nodes in the extracted order
+#
+# Supplies keep their names and every other port becomes prefix_port.
+proc subckt_nodes {netlist cell prefix pins} {
+    if {![file readable $netlist]} {
+        error "$cell has no extracted netlist $netlist"
+    }
+    set text [regsub -all {\n\+} [read_text $netlist] " "]
+    if {![regexp -nocase -line "^\\.subckt\\s+$cell\\s+(.*)$" $text -> ports]} {
+        error "$netlist has no .subckt $cell"
+    }
+    set nodes {}
+    set signals {}
+    foreach port [regexp -all -inline {\S+} $ports] {
+        set name [string tolower $port]
+        if {$port in {VGND VNB VPB VPWR}} {
+            lappend nodes $name
+        } else {
+            lappend nodes ${prefix}_$name
+            lappend signals $port
+        }
+    }
+    if {[lsort $signals] ne [lsort $pins]} {
+        error "$netlist: $cell has ports \"$ports\", expected $pins and the supplies"
+    }
+    return $nodes
+}
+
+# Fill a deck template and write it to the scratch folder
+proc write_deck {template values path} {
+    global templates
+    set text [string map $values [read_text [file join $templates $template]]]
+    if {[regexp {@[A-Z0-9_]+@} $text left]} {
+        error "$template: $left has no value"
+    }
+    write_text $path $text
+    return $path
+}
+
+# Run one ngspice session in the deck's folder and return its output
+proc run_ngspice {deck} {
+    unset -nocomplain ::auto_execs(ngspice)
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {exec ngspice -b [file tail $deck] 2>@1} log]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck: $log"
+    }
+    foreach pattern {{(?i)\merror\M[^\n]*} {(?i)[^\n]*\mfailed\M[^\n]*}
+            {(?i)timestep too small[^\n]*} {(?i)singular matrix[^\n]*}} {
+        if {[regexp $pattern $log found]} {
+            error "ngspice reported \"[string trim $found]\" on $deck"
+        }
+    }
+    return $log
+}
+
+# Read a corner's committed Liberty file
+proc read_liberty {name {folder ""}} {
+    global library
+    if {$folder eq ""} {
+        set folder $library
+    }
+    set path [file join $folder cvg_$name.lib]
+    if {![file readable $path]} {
+        error "no Liberty file $path"
+    }
+    return [read_text $path]
+}
+
+# Find the body of every group "keyword (name) {...}" in a Liberty text
+proc liberty_groups {text keyword {name ""}} {
+    if {$name eq ""} {
+        set name {[^)"]*}
+    }
+    set pattern [format {\m%s\s*\(\s*"?%s"?\s*\)\s*\{} $keyword $name]
+    set bodies {}
+    foreach match [regexp -all -indices -inline $pattern $text] {
+        set start [lindex $match 1]
+        set depth 0
+        set end -1
+        for {set index $start} {$index < [string length $text]} {incr index} {
+            set character [string index $text $index]
+            if {$character eq "\{"} {
+                incr depth
+            } elseif {$character eq "\}"} {
+                incr depth -1
+                if {$depth == 0} {
+                    set end $index
+                    break
+                }
+            }
+        }
+        if {$end < 0} {
+            error "unbalanced braces in the $keyword group $name"
+        }
+        lappend bodies [string range $text [expr {$start + 1}] [expr {$end - 1}]]
+    }
+    return $bodies
+}
+
+# Find a group that must occur exactly once
+proc liberty_group {text keyword name where} {
+    set bodies [liberty_groups $text $keyword $name]
+    if {[llength $bodies] != 1} {
+        error "$where has [llength $bodies] $keyword groups named $name, expected 1"
+    }
+    return [lindex $bodies 0]
+}
+
+# Find the block of a cell's output pin Y
+proc output_pin {text cell} {
+    set block [liberty_group $text cell $cell "the Liberty"]
+    return [liberty_group $block pin Y $cell]
+}
+
+# Read the output pin capacitance in pF
+proc output_capacitance {text cell} {
+    set pin [output_pin $text $cell]
+    set values [regexp -all -inline -line {^\s*capacitance\s*:\s*([^;]*);} $pin]
+    if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
+        error "$cell pin Y has no single readable capacitance"
+    }
+    return [lindex $values 1]
+}
+
+# Find the timing group of an arc by its related pin and type
+proc timing_group {text cell related type} {
+    set found {}
+    foreach body [liberty_groups [output_pin $text $cell] timing] {
+        if {[regexp "related_pin\\s*:\\s*\"$related\"\\s*;" $body]
+                && [regexp "timing_type\\s*:\\s*\"$type\"\\s*;" $body]} {
+            lappend found $body
+        }
+    }
+    if {[llength $found] != 1} {
+        error "$cell has [llength $found] $type arcs from $related, expected 1"
+    }
+    return [lindex $found 0]
+}
+
+# Read the timing sense and table names of an arc
+proc arc_shape {timing} {
+    if {![regexp {timing_sense\s*:\s*"(\w+)"\s*;} $timing -> sense]} {
+        error "arc has no timing_sense"
+    }
+    set tables {}
+    foreach {-> name} [regexp -all -inline {\m(\w+)\s*\(\s*"delay_7x7"\s*\)} $timing] {
+        lappend tables $name
+    }
+    return [list $sense [lsort $tables]]
+}
+
+# Read one table entry at the named slew and load
+proc table_entry {timing name slew load} {
+    set body [liberty_group $timing $name delay_7x7 "the arc"]
+    foreach key {index_1 index_2 values} {
+        if {![regexp "$key\\s*\\((\[^;\]*)\\)\\s*;" $body -> $key]} {
+            error "table $name has no $key"
+        }
+    }
+    set slews [split [string map {\" "" " " ""} $index_1] ,]
+    set loads [split [string map {\" "" " " ""} $index_2] ,]
+    set row [lsearch -real $slews $slew]
+    set column [lsearch -real $loads $load]
+    if {$row < 0 || $column < 0} {
+        error "table $name has no entry at slew $slew ns, load $load pF"
+    }
+    set rows [regexp -all -inline {"[^"]*"} $values]
+    set value [string trim [lindex [split [string trim [lindex $rows $row] \"] ,] $column]]
+    if {![string is double -strict $value]} {
+        error "table $name at slew $slew ns, load $load pF is \"$value\""
+    }
+    return $value
+}
+
+# Read the capacitance at each bias from the AC output
+proc read_capacitance {log cell biases} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {![regexp "^\\s*capacitance\\s+$cell\\s+(.*)$" $line -> rest]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $rest]
+        lassign $words bias farads
+        if {[llength $words] != 2 || ![string is double -strict $bias]
+                || ![string is double -strict $farads] || [string match -nocase *n* $farads]} {
+            error "$cell: unparsable ngspice line \"[string trim $line]\""
+        }
+        dict set found [format %.4f $bias] $farads
+    }
+    set values {}
+    foreach bias $biases {
+        set key [format %.4f $bias]
+        if {![dict exists $found $key]} {
+            error "$cell: no AC capacitance at $bias V in the ngspice output"
+        }
+        set farads [dict get $found $key]
+        if {$farads <= 0} {
+            error "$cell: AC capacitance at $bias V is $farads F, not positive"
+        }
+        lappend values $farads
+    }
+    if {[dict size $found] != [llength $biases]} {
+        error "$cell: [dict size $found] AC points in the ngspice output, expected [llength $biases]"
+    }
+    return $values
+}
+
+# Compare the mean AC capacitance over the swing with the Liberty, returning the ratio
+proc compare_capacitance {log cell biases picofarads} {
+    global capacitance_tolerance
+    set values [read_capacitance $log $cell $biases]
+    set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+    set ratio [expr {$mean / ($picofarads * 1e-12)}]
+    set text [format "%s: AC %.4f fF against Liberty %.4f fF, ratio %.3f" \
+        $cell [expr {$mean * 1e15}] [expr {$picofarads * 1e3}] $ratio]
+    if {!(abs($ratio - 1) <= $capacitance_tolerance)} {
+        error "$text, outside [expr {round($capacitance_tolerance * 100)}]%"
+    }
+    return $text
+}
+
+# Read the figures from the transient output
+proc read_figures {log names} {
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^\s*figure\s+(\w+)\s*(.*)$} $line -> name value]} {
+            continue
+        }
+        set value [string trim $value]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "unparsable ngspice line \"[string trim $line]\""
+        }
+        if {[dict exists $figures $name]} {
+            error "figure $name appears twice in the ngspice output"
+        }
+        dict set figures $name $value
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "no figure $name in the ngspice output"
+        }
+    }
+    return $figures
+}
+
+# Compare a time from the transient with a Liberty entry in ns
+proc compare_time {what seconds nanoseconds} {
+    global delay_tolerance delay_floor
+    set liberty [expr {$nanoseconds * 1e-9}]
+    set limit [expr {max($delay_tolerance * abs($liberty), $delay_floor)}]
+    set text [format "%s: transient %.2f ps against Liberty %.2f ps" \
+        $what [expr {$seconds * 1e12}] [expr {$liberty * 1e12}]]
+    if {!(abs($seconds - $liberty) <= $limit)} {
+        error "$text, more than [format %.2f [expr {$limit * 1e12}]] ps apart"
+    }
+    return $text
+}
+
+# List bias points across the swing, 0.1 to 0.9 of the supply
+proc biases {vdd} {
+    set points {}
+    for {set step 1} {$step <= 9} {incr step} {
+        lappend points [format %.4f [expr {0.1 * $step * $vdd}]]
+    }
+    return $points
+}
+
+# Run the AC session of a corner once and keep its output
+proc capacitance_log {name} {
+    global scratch extracted frequency capacitance_runs
+    if {[info exists capacitance_runs($name)]} {
+        lassign $capacitance_runs($name) code result
+        return -code $code $result
+    }
+    set code [catch {
+        set vdd [dict get [corner $name] vdd]
+        set deck [write_deck output_capacitance.sp [list \
+            @CORNER@ $name @MODELS@ [kit_models $name] \
+            @TEMP@ [dict get [corner $name] temp] @VDD@ $vdd \
+            @NAND2_NETLIST@ [file join $extracted cvg_nand2_f_1.spice] \
+            @NOR2_NETLIST@ [file join $extracted cvg_nor2_h_1.spice] \
+            @NAND2_NODES@ [subckt_nodes [file join $extracted cvg_nand2_f_1.spice] \
+                cvg_nand2_f_1 nand2 {A B S Y}] \
+            @NOR2_NODES@ [subckt_nodes [file join $extracted cvg_nor2_h_1.spice] \
+                cvg_nor2_h_1 nor2 {A B S_B Y}] \
+            @BIASES@ [biases $vdd] @FREQUENCY@ $frequency @VAC@ 1] \
+            [file join $scratch capacitance_$name.sp]]
+        puts "  AC session at $name, [llength [biases $vdd]] biases at $frequency Hz"
+        flush stdout
+        run_ngspice $deck
+    } result]
+    set capacitance_runs($name) [list $code $result]
+    return -code $code $result
+}
+
+# Run the disable transient of a corner once and keep its figures
+proc disable_figures {name} {
+    global scratch extracted disable_slew disable_load disable_pull disable_runs
+    if {[info exists disable_runs($name)]} {
+        lassign $disable_runs($name) code result
+        return -code $code $result
+    }
+    set code [catch {
+        set vdd [dict get [corner $name] vdd]
+        set netlist [file join $extracted cvg_nand2_f_1.spice]
+        set start 0.5e-9
+        set ramp [expr {$disable_slew * 1e-9 / 0.6}]
+        set deck [write_deck disable.sp [list \
+            @CORNER@ $name @MODELS@ [kit_models $name] \
+            @TEMP@ [dict get [corner $name] temp] @VDD@ $vdd @NETLIST@ $netlist \
+            @SLEEP_NODES@ [subckt_nodes $netlist cvg_nand2_f_1 sleep {A B S Y}] \
+            @DATA_NODES@ [subckt_nodes $netlist cvg_nand2_f_1 data {A B S Y}] \
+            @START@ $start @END@ [format %.6g [expr {$start + $ramp}]] \
+            @LOAD@ [expr {$disable_load * 1e-12}] @PULL@ $disable_pull \
+            @STEP@ 1e-12 @STOP@ [format %.6g [expr {$start + $ramp + 3e-9}]] \
+            @HALF@ [expr {0.5 * $vdd}] @TENTH@ [expr {0.1 * $vdd}] \
+            @LOW@ [expr {0.2 * $vdd}] @HIGH@ [expr {0.8 * $vdd}]] \
+            [file join $scratch disable_$name.sp]]
+        puts "  disable transient at $name, slew $disable_slew ns, load $disable_load pF"
+        flush stdout
+        read_figures [run_ngspice $deck] \
+            {sleep_level sleep_delay sleep_slew data_level data_delay data_slew}
+    } result]
+    set disable_runs($name) [list $code $result]
+    return -code $code $result
+}
+
+# Check the simulated states against the cell table
+test second_method-1.0 {the decks use the cells' named floating states} -body {
+    source [file join $root cells cells.tcl]
+    list [cvg_cell cvg_nand2_f_1 float_state] [cvg_cell cvg_nor2_h_1 float_state]
+} -result {{A 1 B 1 S 0} {A 0 B 0 S_B 1}}
+
+# Compare output capacitance with AC admittance
+foreach name [dict keys $corners] {
+    foreach {cell state} {
+        cvg_nand2_f_1 {A=1 B=1 S=0}
+        cvg_nor2_h_1 {A=0 B=0 S_B=1}
+    } {
+        test second_method-1.1-$cell-$name "$cell output capacitance at $name, $state" -body {
+            set picofarads [output_capacitance [read_liberty $name] $cell]
+            set text [compare_capacitance [capacitance_log $name] $cell \
+                [biases [dict get [corner $name] vdd]] $picofarads]
+            puts "  $text"
+            return within
+        } -result within
+    }
+}
+
+# Compare disable arcs with a separate transient
+foreach name [dict keys $corners] {
+    test second_method-2.1-$name "S falling disables Y from 0 at $name" -body {
+        set timing [timing_group [read_liberty $name] cvg_nand2_f_1 S three_state_disable]
+        set figures [disable_figures $name]
+        set vdd [dict get [corner $name] vdd]
+        if {[dict get $figures sleep_level] > 0.1 * $vdd} {
+            error "Y starts at [dict get $figures sleep_level] V, not near 0"
+        }
+        foreach {figure table} {sleep_delay cell_rise sleep_slew rise_transition} {
+            set text [compare_time "$table of S" [dict get $figures $figure] \
+                [table_entry $timing $table $disable_slew $disable_load]]
+            puts "  $text"
+        }
+        return within
+    } -result within
+
+    test second_method-2.2-$name "A rising disables Y from 1 at $name" -body {
+        set timing [timing_group [read_liberty $name] cvg_nand2_f_1 A three_state_disable]
+        set figures [disable_figures $name]
+        set vdd [dict get [corner $name] vdd]
+        if {[dict get $figures data_level] < 0.9 * $vdd} {
+            error "Y starts at [dict get $figures data_level] V, not near $vdd"
+        }
+        foreach {figure table} {data_delay cell_fall data_slew fall_transition} {
+            set text [compare_time "$table of A" [dict get $figures $figure] \
+                [table_entry $timing $table $disable_slew $disable_load]]
+            puts "  $text"
+        }
+        return within
+    } -result within
+
+    test second_method-2.3-$name "the S disable arc is 0 to Z only at $name" -body {
+        arc_shape [timing_group [read_liberty $name] cvg_nand2_f_1 S three_state_disable]
+    } -result {negative_unate {cell_rise rise_transition}}
+
+    test second_method-2.4-$name "the A disable arc is 1 to Z only at $name" -body {
+        arc_shape [timing_group [read_liberty $name] cvg_nand2_f_1 A three_state_disable]
+    } -result {positive_unate {cell_fall fall_transition}}
+}
+
+# Fail on missing inputs and bad results
+set empty [file join $scratch empty]
+file mkdir $empty
+
+test second_method-3.1 {a missing Liberty file fails} -body {
+    read_liberty tt_025C_1v80 $empty
+} -returnCodes error -match glob -result "no Liberty file *cvg_tt_025C_1v80.lib"
+
+test second_method-3.2 {a missing netlist fails} -body {
+    subckt_nodes [file join $empty cvg_nand2_f_1.spice] cvg_nand2_f_1 nand2 {A B S Y}
+} -returnCodes error -match glob -result "cvg_nand2_f_1 has no extracted netlist *"
+
+test second_method-3.3 {a missing ngspice fails} -setup {
+    set path $::env(PATH)
+    set ::env(PATH) $empty
+} -body {
+    run_ngspice [file join $scratch capacitance_tt_025C_1v80.sp]
+} -cleanup {
+    set ::env(PATH) $path
+    unset -nocomplain ::auto_execs(ngspice)
+} -returnCodes error -result "ngspice is not on PATH"
+
+test second_method-3.4 {an ngspice error fails} -body {
+    set deck [file join $scratch broken.sp]
+    write_text $deck "* broken\n.include [file join $empty none.spice]\n.end\n"
+    run_ngspice $deck
+} -returnCodes error -match glob -result "ngspice failed on *"
+
+set nine [biases 1.80]
+
+# Write an AC output with every point at one value
+proc flat_log {cell farads} {
+    global nine
+    set lines {}
+    foreach bias $nine {
+        lappend lines "capacitance $cell $bias $farads"
+    }
+    return [join $lines \n]
+}
+
+test second_method-3.5 {a garbled AC output fails} -body {
+    set log [string map {3.085E-15 3.08.5E-15} [flat_log cvg_nand2_f_1 3.085E-15]]
+    compare_capacitance $log cvg_nand2_f_1 $nine 0.003085
+} -returnCodes error -match glob -result "cvg_nand2_f_1: unparsable ngspice line *"
+
+test second_method-3.6 {an AC output with a missing point fails} -body {
+    set log [join [lrange [split [flat_log cvg_nand2_f_1 3.085E-15] \n] 1 end] \n]
+    compare_capacitance $log cvg_nand2_f_1 $nine 0.003085
+} -returnCodes error -match glob -result "cvg_nand2_f_1: no AC capacitance at 0.1800 V*"
+
+test second_method-3.7 {half the Liberty capacitance fails} -body {
+    compare_capacitance [flat_log cvg_nand2_f_1 1.5425E-15] cvg_nand2_f_1 $nine 0.003085
+} -returnCodes error -match glob -result "*ratio 0.500, outside 20%"
+
+test second_method-3.8 {capacitance just inside the tolerance passes} -body {
+    list [string match *1.199 [compare_capacitance [flat_log cvg_nand2_f_1 3.699E-15] \
+            cvg_nand2_f_1 $nine 0.003085]] \
+        [string match *0.801 [compare_capacitance [flat_log cvg_nand2_f_1 2.472E-15] \
+            cvg_nand2_f_1 $nine 0.003085]]
+} -result {1 1}
+
+test second_method-3.9 {capacitance just outside the tolerance fails} -body {
+    list [catch {compare_capacitance [flat_log cvg_nand2_f_1 3.705E-15] cvg_nand2_f_1 \
+            $nine 0.003085}] \
+        [catch {compare_capacitance [flat_log cvg_nand2_f_1 2.465E-15] cvg_nand2_f_1 \
+            $nine 0.003085}]
+} -result {1 1}
+
+test second_method-3.10 {a garbled transient output fails} -body {
+    read_figures "figure sleep_level 0.03\nfigure sleep_delay 2.09e-1O\n" \
+        {sleep_level sleep_delay}
+} -returnCodes error -match glob -result "unparsable ngspice line *"
+
+test second_method-3.11 {a transient output without a figure fails} -body {
+    read_figures "figure sleep_level 0.03\n" {sleep_level sleep_delay}
+} -returnCodes error -result "no figure sleep_delay in the ngspice output"
+
+test second_method-3.12 {delays just inside the tolerance pass} -body {
+    list [compare_time d 213.0e-12 0.209] [compare_time d 68.9e-12 0.067]
+} -result {{d: transient 213.00 ps against Liberty 209.00 ps} {d: transient 68.90 ps against Liberty 67.00 ps}}
+
+test second_method-3.13 {delays just outside the tolerance fail} -body {
+    list [catch {compare_time d 213.3e-12 0.209}] [catch {compare_time d 69.1e-12 0.067}] \
+        [catch {compare_time d 104.5e-12 0.209}]
+} -result {1 1 1}
+
+file delete -force $scratch
+cleanupTests
