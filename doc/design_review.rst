@@ -40,7 +40,9 @@ The first review worked every case in ngspice 45 on schematic netlists.
        would take hours.
      - serious
      - One ngspice session per cell and corner, every grid point stepped inside it.
-     - The characteriser and its session-count test, plan step 2.
+     - char/characterise.tcl runs one session per cell and corner;
+       tests/sessions.test counts the sessions of cvg_inv_f_1 at tt through a
+       wrapper on PATH. .ci/run prints the wall time of each step.
    * - 4
      - Header cells need about 14 to 18 sites to reach the FO4 window by widening the
        pull-ups. Footer cells at kit widths give 1.33 to 1.38.
@@ -56,8 +58,9 @@ The first review worked every case in ngspice 45 on schematic netlists.
        warnings 1210 and 1211.
      - moderate
      - Each such arc carries only the table of its measured direction.
-     - signoff's liberty item at both corners, once the characteriser writes arcs
-       (plan step 2).
+     - signoff's liberty item at both corners for the three drawn cells. The
+       characterise tests check that each disable arc of cvg_inv_f_1 carries one
+       table only.
    * - 6
      - A second method that sums only the output net's capacitance fails a correct
        cell by 2.4 to 3 times.
@@ -65,8 +68,10 @@ The first review worked every case in ngspice 45 on schematic netlists.
      - Each cell names one floating state for its output capacitance. The second
        method is an AC capacitance at that bias, or a hand sum over every node joined
        to the output through conducting devices.
-     - The float_state field in cells/cells.tcl names the state now. The check
-       against the second method comes with the characteriser (plan step 2).
+     - The float_state field in cells/cells.tcl names the state.
+       tests/second_method.test compares the Liberty output capacitance of
+       cvg_nand2_f_1 and cvg_nor2_h_1 at both corners with an AC capacitance averaged
+       over nine bias points of the swing.
    * - 7
      - The sleep-width energy falls to the least width on the grid, which is the
        model's least width of 0.42 um.

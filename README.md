@@ -134,8 +134,8 @@ fault that is not built yet. A release is cut only when the list is empty.
 | cells/ | cells.tcl (the cell table) and one folder a cell with its hand-placed .mag and hand-written CDL |
 | tech/ | template.tcl, the row template constants |
 | scripts/magic/ | Magic batch scripts for GDS, LEF and extracted SPICE |
-| char/ | Liberty and Verilog writers |
+| char/ | characteriser (ngspice sessions, waveform measurements, arcs) and the Liberty and Verilog writers |
 | lef/, lib/, verilog/ | committed views, each generated and naming its generator on its first line |
 | signoff/ | the locked specification, the sign-off configuration and the pending list |
 | doc/ | design review table and CI timings |
-| tests/ | unit tests (tcltest), with the project's own inputs in cases/ |
+| tests/ | unit tests (tcltest), with the project's own inputs in cases/; second_method.test checks the output capacitance and the disable arcs against separate simulations |
