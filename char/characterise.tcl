@@ -14,6 +14,10 @@ namespace eval characterise {
     }
 
     # Stimulus timing in seconds
+    #
+    # An enable arc's output is held at the other rail for almost 5 ns first, so the
+    # stack nodes behind it charge as far as they would in a long sleep and the
+    # delay is the slowest one.
     variable edge_start 0.1e-9
     variable enable_start 5.5e-9
     variable settle 1.0e-9
@@ -159,6 +163,8 @@ proc characterise::plan {cell corner} {
                 set slew_index -1
                 foreach slew $slews {
                     incr slew_index
+
+                    # Stretch the ramp so that its 20% to 80% time is the slew
                     set ramp [expr {$slew * 1e-9 / 0.6}]
                     set load_list $loads
                     if {$type eq "three_state_disable"} {
