@@ -53,17 +53,19 @@ build/extracted/stamp: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 $(EXTRACTED): build/extracted/stamp
 
 # Characterise one cell at one corner in one ngspice session
-CHARACTERISER := char/characterise.tcl char/arcs.tcl char/waveform.tcl char/verilog.tcl cells/cells.tcl
+CHARACTERISER := char/characterise.tcl char/arcs.tcl char/waveform.tcl char/corners.tcl char/verilog.tcl \
+    char/liberty_read.tcl cells/cells.tcl
 build/char/%.tcl: build/extracted/$$(notdir $$*).spice $(CHARACTERISER)
 	@mkdir -p $(@D)
 	$(TCLSH) char/characterise.tcl $(notdir $*) $(patsubst %/,%,$(dir $*)) $< build/char/$* $@
 
-build/lib/cvg_%.lib: $(LEF) $(foreach cell,$(CELLS),build/char/%/$(cell).tcl) cells/cells.tcl char/liberty.tcl
+build/lib/cvg_%.lib: $(LEF) $(foreach cell,$(CELLS),build/char/%/$(cell).tcl) cells/cells.tcl char/liberty.tcl \
+    char/corners.tcl
 	@mkdir -p $(@D)
 	$(TCLSH) char/liberty.tcl -lef build/lef -results build/char/$* $* $@ $(CELLS)
 
 # Models take their specify delays from the typical Liberty
-build/verilog/%.v: cells/cells.tcl char/verilog.tcl build/lib/cvg_tt_025C_1v80.lib
+build/verilog/%.v: cells/cells.tcl char/verilog.tcl char/liberty_read.tcl build/lib/cvg_tt_025C_1v80.lib
 	@mkdir -p $(@D)
 	$(TCLSH) char/verilog.tcl -lib build/lib/cvg_tt_025C_1v80.lib build/verilog $*
 

@@ -7,12 +7,6 @@ namespace eval characterise {
     variable slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
     variable loads {0.0005 0.00116575 0.00271794 0.00633687 0.0147743 0.0344461 0.08}
 
-    # Corners: model files of the kit's combined library, supply and temperature
-    variable corners {
-        tt_025C_1v80 {process tt res nom cap nom rescap typical vdd 1.80 temp 25}
-        ss_100C_1v60 {process ss res high cap high rescap high vdd 1.60 temp 100}
-    }
-
     # Stimulus timing in seconds
     #
     # An enable arc's output is held at the other rail for almost 5 ns first, so the
@@ -32,6 +26,7 @@ namespace eval characterise {
     variable capacitance_load 0.0005
 }
 
+source [file join $characterise::root char corners.tcl]
 source [file join $characterise::root char waveform.tcl]
 source [file join $characterise::root char arcs.tcl]
 
@@ -43,11 +38,10 @@ proc characterise::load_cells {} {
 
 # Corner settings, failing on an unknown corner
 proc characterise::corner {name} {
-    variable corners
-    if {![dict exists $corners $name]} {
-        error "characterise.tcl: unknown corner $name (known: [dict keys $corners])"
+    if {[catch {corners::get $name} settings]} {
+        error "characterise.tcl: $settings"
     }
-    return [dict get $corners $name]
+    return $settings
 }
 
 # Load index of a cell in pF
@@ -59,42 +53,6 @@ proc characterise::load_index {cell} {
         lappend result [expr {$load * $drive}]
     }
     return $result
-}
-
-# Model lines of a corner from the kit's combined library
-proc characterise::model_lines {corner} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "characterise.tcl: PDK_ROOT is not set"
-    }
-    set settings [characterise::corner $corner]
-    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set process [dict get $settings process]
-    set rescap [dict get $settings rescap]
-    set files [list \
-        continuous/parameters_fet_$process.spice \
-        continuous/parameters_res_[dict get $settings res].spice \
-        continuous/parameters_cap_[dict get $settings cap].spice \
-        continuous/models_global.spice continuous/models_fet.spice \
-        continuous/models_bjt.spice continuous/models_diodes.spice \
-        continuous/models_resistors.spice continuous/models_capacitors.spice \
-        corners/$process.spice corners/$process/specialized_cells.spice \
-        rescap/res_${rescap}__cap_${rescap}.spice \
-        rescap/res_${rescap}__cap_${rescap}__lin.spice]
-    set lines {}
-    foreach name {MC_MM_SWITCH MC_PR_SWITCH} {
-        lappend lines ".param $name=0"
-    }
-    foreach name {corner_factor process_mc_factor mismatch_factor} {
-        lappend lines ".param $name=1"
-    }
-    foreach file $files {
-        set path [file join $folder $file]
-        if {![file readable $path]} {
-            error "characterise.tcl: kit model file $path not found"
-        }
-        lappend lines ".include $path"
-    }
-    return $lines
 }
 
 # Port order of the extracted subcircuit
@@ -143,7 +101,7 @@ proc characterise::plan {cell corner} {
     variable capacitance_slew
     variable capacitance_load
 
-    set vdd [dict get [characterise::corner $corner] vdd]
+    set vdd [dict get [characterise::corner $corner] voltage]
     set pins [concat [cvg_cell $cell inputs] [cvg_cell $cell sleep]]
     set drive [cvg_cell $cell drive]
     set loads [load_index $cell]
@@ -304,14 +262,18 @@ proc characterise::saved {cell} {
 # Write the session's deck: the cell, its sources, and one run after another
 proc characterise::deck {cell corner netlist runs folder} {
     set settings [characterise::corner $corner]
-    set vdd [dict get $settings vdd]
+    set vdd [dict get $settings voltage]
     set output [string tolower [cvg_cell $cell output]]
     set pins [concat [cvg_cell $cell inputs] [cvg_cell $cell sleep]]
 
     set lines [list "* $cell characterisation at $corner"]
-    lappend lines {*}[model_lines $corner]
+    characterise::corner $corner
+    if {[catch {corners::model_lines $corner} models]} {
+        error "characterise.tcl: $models"
+    }
+    lappend lines {*}$models
     lappend lines ".option seed=1 gmin=1e-15"
-    lappend lines ".temp [dict get $settings temp]"
+    lappend lines ".temp [dict get $settings temperature]"
     lappend lines ".include \"[file normalize $netlist]\""
 
     # Place the cell with its ports in the extracted order
@@ -404,7 +366,8 @@ proc characterise::session {deck_path log_path} {
 # Returns a dict of figures; every missing crossing or unreadable file is an error
 # that names the run.
 proc characterise::measure {cell corner run path} {
-    set vdd [dict get [characterise::corner $corner] vdd]
+    variable settle
+    set vdd [dict get [characterise::corner $corner] voltage]
     set data [waveform::read $path [saved $cell]]
     set times [dict get $data time]
     set output [string tolower [cvg_cell $cell output]]
@@ -437,7 +400,7 @@ proc characterise::measure {cell corner run path} {
         }
         output_capacitance {
             set meter [dict get $data i(vmeter)]
-            set middle [expr {$start + $ramp + [set [namespace current]::settle]}]
+            set middle [expr {$start + $ramp + $settle}]
             set rise [waveform::integral $times $meter $start $middle]
             set fall [waveform::integral $times $meter $middle [lindex $times end]]
             return [dict create rise_f [expr {abs($rise) / $vdd}] \
@@ -563,7 +526,8 @@ proc characterise::summarise {cell corner measured} {
         }
     }
 
-    set result [dict create cell $cell corner $corner loads $loads \
+    variable slews
+    set result [dict create cell $cell corner $corner slews $slews loads $loads \
         output_capacitance_f $output_capacitance leakage $leakage]
     dict for {key values} $capacitance {
         dict set result capacitance $key [mean $values]

@@ -3,12 +3,6 @@
 namespace eval liberty {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # Corners and their kit libraries
-    variable corners {
-        tt_025C_1v80 {process tt voltage 1.80 temperature 25 kit sky130_fd_sc_hd__tt_025C_1v80.lib}
-        ss_100C_1v60 {process ss voltage 1.60 temperature 100 kit sky130_fd_sc_hd__ss_100C_1v60.lib}
-    }
-
     variable units {
         time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit
     }
@@ -20,10 +14,9 @@ namespace eval liberty {
         nom_process nom_voltage nom_temperature
     }
     variable supplies {VPWR VGND VPB VNB}
-
-    # Slew index in ns, as the characteriser steps it
-    variable slews {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
 }
+
+source [file join $liberty::root char corners.tcl]
 
 # Load the cell table
 proc liberty::load_cells {} {
@@ -33,15 +26,14 @@ proc liberty::load_cells {} {
 
 # Find a corner's kit Liberty file
 proc liberty::kit_file {corner} {
-    variable corners
-    if {![dict exists $corners $corner]} {
-        error "liberty.tcl: unknown corner $corner (known: [dict keys $corners])"
+    if {[catch {corners::get $corner} settings]} {
+        error "liberty.tcl: $settings"
     }
     if {![info exists ::env(PDK_ROOT)]} {
         error "liberty.tcl: PDK_ROOT is not set"
     }
     set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
-        [dict get $corners $corner kit]]
+        [dict get $settings kit]]
     if {![file readable $path]} {
         error "liberty.tcl: kit Liberty file $path not found"
     }
@@ -56,7 +48,6 @@ proc liberty::kit_header {corner} {
     variable units
     variable thresholds
     variable supplies
-    variable corners
 
     set path [kit_file $corner]
     set channel [open $path r]
@@ -105,7 +96,7 @@ proc liberty::kit_header {corner} {
     }
 
     # Check the kit file against the corner
-    set expected [dict get $corners $corner]
+    set expected [corners::get $corner]
     foreach {name key} {nom_voltage voltage nom_temperature temperature} {
         if {abs([dict get $header $name] - [dict get $expected $key]) > 1e-6} {
             error "liberty.tcl: $path gives $name [dict get $header $name],\
@@ -307,7 +298,7 @@ proc liberty::write_cell {channel cell area {result ""}} {
 # Each arc carries the tables of the directions it was measured in, and nothing
 # else, because OpenSTA warns about a table an arc cannot use.
 proc liberty::write_arcs {channel result} {
-    variable slews
+    set slews [dict get $result slews]
     set loads [dict get $result loads]
     foreach arc [dict get $result arcs] {
         set tables [dict get $arc tables]
@@ -320,9 +311,9 @@ proc liberty::write_arcs {channel result} {
             if {![dict exists $tables $output]} {
                 continue
             }
-            write_table $channel cell_$output delay_7x7 $loads \
+            write_table $channel cell_$output delay_7x7 $slews $loads \
                 [dict get $tables $output delay_s] 1e9
-            write_table $channel ${output}_transition delay_7x7 $loads \
+            write_table $channel ${output}_transition delay_7x7 $slews $loads \
                 [dict get $tables $output slew_s] 1e9
         }
         puts $channel "            \}"
@@ -344,7 +335,7 @@ proc liberty::write_arcs {channel result} {
         puts $channel "                related_pin : \"[dict get $arc pin]\";"
         puts $channel "                when : \"[dict get $arc when]\";"
         foreach output $energies {
-            write_table $channel ${output}_power energy_7x7 $loads \
+            write_table $channel ${output}_power energy_7x7 $slews $loads \
                 [dict get $tables $output energy_j] 1e12
         }
         puts $channel "            \}"
@@ -352,8 +343,7 @@ proc liberty::write_arcs {channel result} {
 }
 
 # Write one 7 by 7 table, scaling SI values to the library's units
-proc liberty::write_table {channel name template loads rows scale} {
-    variable slews
+proc liberty::write_table {channel name template slews loads rows scale} {
     puts $channel "                $name (\"$template\") \{"
     puts $channel "                    index_1 (\"[join $slews {, }]\");"
     puts $channel "                    index_2 (\"[join [lmap load $loads {number $load 9}] {, }]\");"
@@ -435,7 +425,7 @@ proc liberty::read_result {cell corner folder} {
     if {[catch {dict size $result}]} {
         error "liberty.tcl: cell $cell: $path is not a readable result"
     }
-    foreach key {cell corner loads leakage capacitance output_capacitance_f arcs} {
+    foreach key {cell corner slews loads leakage capacitance output_capacitance_f arcs} {
         if {![dict exists $result $key]} {
             error "liberty.tcl: cell $cell: $path has no $key"
         }
@@ -446,7 +436,11 @@ proc liberty::read_result {cell corner folder} {
     }
 
     # Check every figure is a number, so a garbled entry names its arc
-    set numbers [concat [dict get $result loads] [dict get $result output_capacitance_f] \
+    if {[llength [dict get $result slews]] != 7 || [llength [dict get $result loads]] != 7} {
+        error "liberty.tcl: cell $cell: $path needs 7 slews and 7 loads"
+    }
+    set numbers [concat [dict get $result slews] [dict get $result loads] \
+        [dict get $result output_capacitance_f] \
         [dict values [dict get $result capacitance]]]
     foreach entry [dict get $result leakage] {
         lappend numbers [lindex $entry 1]

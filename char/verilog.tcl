@@ -5,6 +5,8 @@ namespace eval verilog {
     variable supplies {VPWR VGND VPB VNB}
 }
 
+source [file join $verilog::root char liberty_read.tcl]
+
 # Load the cell table
 proc verilog::load_cells {} {
     variable root
@@ -124,132 +126,23 @@ proc verilog::parse_factor {} {
     }
 }
 
-# Parse a Liberty file into nested groups
-#
-# A group is a list {name arguments attributes children}; attributes is a dict of
-# simple and complex attributes (values keep their quotes stripped). Comments and
-# line continuations are removed first.
-proc verilog::read_liberty {path} {
-    if {![file readable $path]} {
-        error "verilog.tcl: Liberty file $path not found"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    regsub -all {/\*.*?\*/} $text {} text
-    regsub -all {\\\n} $text { } text
-
-    variable liberty_tokens [regexp -all -inline {"[^"]*"|[{}();:,]|[^\s{}();:,"]+} $text]
-    variable liberty_position 0
-    variable liberty_path $path
-    set group [parse_group]
-    if {$liberty_position < [llength $liberty_tokens]} {
-        error "verilog.tcl: $path has text after its library group"
-    }
-    return $group
-}
-
-proc verilog::next_token {} {
-    variable liberty_tokens
-    variable liberty_position
-    variable liberty_path
-    if {$liberty_position >= [llength $liberty_tokens]} {
-        error "verilog.tcl: $liberty_path ends inside a group"
-    }
-    set token [lindex $liberty_tokens $liberty_position]
-    incr liberty_position
-    return [string trim $token \"]
-}
-
-# Parse NAME (ARGUMENTS) { ... } from the current token
-proc verilog::parse_group {} {
-    variable liberty_path
-    set name [next_token]
-    if {[next_token] ne "("} {
-        error "verilog.tcl: $liberty_path: group $name has no argument list"
-    }
-    set arguments [parse_arguments]
-    if {[next_token] ne "\{"} {
-        error "verilog.tcl: $liberty_path: group $name has no body"
-    }
-    return [parse_body $name $arguments]
-}
-
-# Parse a group's body after its opening brace
-proc verilog::parse_body {name arguments} {
-    variable liberty_path
-    set attributes [dict create]
-    set children {}
-    while 1 {
-        set token [next_token]
-        if {$token eq "\}"} {
-            break
-        }
-        set kind [next_token]
-        if {$kind eq ":"} {
-            set value [next_token]
-            if {[next_token] ne ";"} {
-                error "verilog.tcl: $liberty_path: attribute $token has no semicolon"
-            }
-            dict set attributes $token $value
-        } elseif {$kind eq "("} {
-            set inner [parse_arguments]
-            set after [next_token]
-            if {$after eq ";"} {
-                dict set attributes $token $inner
-            } elseif {$after eq "\{"} {
-                lappend children [parse_body $token $inner]
-            } else {
-                error "verilog.tcl: $liberty_path: $token (...) is followed by \"$after\""
-            }
-        } else {
-            error "verilog.tcl: $liberty_path: unexpected \"$kind\" after $token"
-        }
-    }
-    return [list $name $arguments $attributes $children]
-}
-
-proc verilog::parse_arguments {} {
-    set arguments {}
-    while 1 {
-        set token [next_token]
-        if {$token eq ")"} {
-            return $arguments
-        }
-        if {$token ne ","} {
-            lappend arguments $token
-        }
-    }
-}
-
-# Children of a group with one name, optionally with one first argument
-proc verilog::children {group name {argument *}} {
-    set result {}
-    foreach child [lindex $group 3] {
-        if {[lindex $child 0] eq $name && [string match $argument [lindex $child 1 0]]} {
-            lappend result $child
-        }
-    }
-    return $result
-}
-
 # Specify delays of a cell from its Liberty output pin
 #
 # Each delay is the table's entry at the middle of its grid (fourth slew, fourth
 # load), in ns; where two arcs of a pin give the same transition, the slower wins. Returns a dict from input pin to a dict from transition (01 10 0z z1
 # 1z z0) to delay.
 proc verilog::liberty_delays {library cell} {
-    set cells [children $library cell $cell]
+    set cells [liberty_read::children $library cell $cell]
     if {[llength $cells] != 1} {
         error "verilog.tcl: the Liberty file has no cell $cell"
     }
     set output [cvg_cell $cell output]
-    set pins [children [lindex $cells 0] pin $output]
+    set pins [liberty_read::children [lindex $cells 0] pin $output]
     if {[llength $pins] != 1} {
         error "verilog.tcl: cell $cell has no pin $output in the Liberty file"
     }
     set delays [dict create]
-    foreach timing [children [lindex $pins 0] timing] {
+    foreach timing [liberty_read::children [lindex $pins 0] timing] {
         set attributes [lindex $timing 2]
         foreach key {related_pin timing_type} {
             if {![dict exists $attributes $key]} {
@@ -259,7 +152,7 @@ proc verilog::liberty_delays {library cell} {
         set pin [dict get $attributes related_pin]
         set type [dict get $attributes timing_type]
         foreach table {cell_rise cell_fall} {
-            set groups [children $timing $table]
+            set groups [liberty_read::children $timing $table]
             if {[llength $groups] == 0} {
                 continue
             }
@@ -397,7 +290,7 @@ proc verilog::write {directory cells {liberty ""}} {
     }
     set library ""
     if {$liberty ne ""} {
-        set library [read_liberty $liberty]
+        set library [liberty_read::read $liberty]
     }
     file mkdir $directory
     foreach cell $cells {

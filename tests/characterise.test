@@ -368,30 +368,30 @@ foreach {number label results pattern} [list \
 set snippet [file join $folder snippet.lib]
 
 test characterise-6.1 {a Liberty snippet reads into nested groups} -body {
-    set library [verilog::read_liberty $snippet]
+    set library [liberty_read::read $snippet]
     lassign $library name arguments attributes children
     set cell [lindex $children 0]
-    set pin [lindex [verilog::children $cell pin Y] 0]
-    set timing [lindex [verilog::children $pin timing] 0]
-    set rise [lindex [verilog::children $timing cell_rise] 0]
+    set pin [lindex [liberty_read::children $cell pin Y] 0]
+    set timing [lindex [liberty_read::children $pin timing] 0]
+    set rise [lindex [liberty_read::children $timing cell_rise] 0]
     list $name $arguments $attributes [lindex $cell 0] [lindex $cell 1] [dict get [lindex $cell 2] area] \
-        [llength [verilog::children $pin timing]] [dict get [lindex $timing 2] timing_type] \
+        [llength [liberty_read::children $pin timing]] [dict get [lindex $timing 2] timing_type] \
         [lindex $rise 1] [llength [dict get [lindex $rise 2] values]] \
         [lindex [dict get [lindex $rise 2] values] 6]
 } -result {library cvg_snippet {time_unit 1ns capacitive_load_unit {1.0 pf}} cell cvg_nand2_f_1 6.256 5 combinational delay_7x7 7 {0.71, 0.72, 0.73, 0.74, 0.75, 0.76, 0.77}}
 
 test characterise-6.2 {a truncated Liberty file fails} -body {
     set path [file join $folder snippet_truncated.lib]
-    set message [failure {verilog::read_liberty $path}]
+    set message [failure {liberty_read::read $path}]
     list [string match "*ends inside a group*" $message] [string match "*$path*" $message]
 } -result {1 1}
 
 test characterise-6.3 {a missing Liberty file fails} -body {
-    verilog::read_liberty [file join $folder snippet_missing.lib]
+    liberty_read::read [file join $folder snippet_missing.lib]
 } -returnCodes error -match glob -result {*snippet_missing.lib not found*}
 
 test characterise-6.4 {specify delays take the fourth row and column of each table} -body {
-    set delays [verilog::liberty_delays [verilog::read_liberty $snippet] cvg_nand2_f_1]
+    set delays [verilog::liberty_delays [liberty_read::read $snippet] cvg_nand2_f_1]
     list [lsort -stride 2 [dict get $delays A]] [lsort -stride 2 [dict get $delays S]]
 } -result {{01 0.44 10 1.44 1z 3.44 z1 2.44} {0z 5.44 z0 4.44}}
 
@@ -412,13 +412,13 @@ test characterise-6.5 {two groups of one pin give the greater delay in both orde
     set found {}
     foreach {first second} {0.3 0.2 0.2 0.3} {
         write_text $path [two_groups $first $second]
-        lappend found [dict get [verilog::liberty_delays [verilog::read_liberty $path] cvg_xor2_f_1] A 01]
+        lappend found [dict get [verilog::liberty_delays [liberty_read::read $path] cvg_xor2_f_1] A 01]
     }
     set found
 } -result {0.3 0.3}
 
 test characterise-6.6 {delays from a library the writer made} -body {
-    set delays [verilog::liberty_delays [verilog::read_liberty [file join $output good.lib]] $inverter]
+    set delays [verilog::liberty_delays [liberty_read::read [file join $output good.lib]] $inverter]
     list [lsort -stride 2 [dict get $delays A]] [lsort -stride 2 [dict get $delays S]]
 } -result {{01 0.1 10 0.1 1z 0.1 z1 0.1} {0z 0.1 z0 0.1}}
 

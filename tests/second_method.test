@@ -7,10 +7,9 @@ set templates [file join $cases second_method]
 set library [file join $root lib]
 set extracted [file join $root build extracted]
 
-set corners {
-    tt_025C_1v80 {process tt res nom cap nom rescap typical vdd 1.80 temp 25}
-    ss_100C_1v60 {process ss res high cap high rescap high vdd 1.60 temp 100}
-}
+source [file join $root char corners.tcl]
+source [file join $root char liberty_read.tcl]
+set corner_names [dict keys $corners::table]
 
 # At 1 MHz inner nodes also follow Y through devices in weak inversion, which the
 # characteriser's 1 ns charge step leaves behind, so the AC figure reads 3% to 14% high.
@@ -28,45 +27,15 @@ set disable_slew 0.122474
 set disable_load 0.0005
 set disable_pull 5e-6
 
-# Look up a corner, failing on an unknown one
+# Look up a corner's supply and temperature
 proc corner {name} {
-    global corners
-    if {![dict exists $corners $name]} {
-        error "unknown corner $name"
-    }
-    return [dict get $corners $name]
+    set settings [corners::get $name]
+    return [dict create vdd [dict get $settings voltage] temp [dict get $settings temperature]]
 }
 
 # List a corner's model lines from the kit's combined library
 proc kit_models {name} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set settings [corner $name]
-    set folder [file join $::env(PDK_ROOT) sky130A libs.tech combined]
-    set process [dict get $settings process]
-    set rescap [dict get $settings rescap]
-    set lines {
-        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0"
-        ".param corner_factor=1" ".param process_mc_factor=1" ".param mismatch_factor=1"
-    }
-    foreach file [list \
-            continuous/parameters_fet_$process.spice \
-            continuous/parameters_res_[dict get $settings res].spice \
-            continuous/parameters_cap_[dict get $settings cap].spice \
-            continuous/models_global.spice continuous/models_fet.spice \
-            continuous/models_bjt.spice continuous/models_diodes.spice \
-            continuous/models_resistors.spice continuous/models_capacitors.spice \
-            corners/$process.spice corners/$process/specialized_cells.spice \
-            rescap/res_${rescap}__cap_${rescap}.spice \
-            rescap/res_${rescap}__cap_${rescap}__lin.spice] {
-        set path [file join $folder $file]
-        if {![file readable $path]} {
-            error "kit model file $path not found"
-        }
-        lappend lines ".include $path"
-    }
-    return [join $lines \n]
+    return [join [corners::model_lines $name] \n]
 }
 
 # Map a cell's ports to instance nodes in the extracted order
@@ -141,72 +110,43 @@ proc read_liberty {name {folder ""}} {
     if {![file readable $path]} {
         error "no Liberty file $path"
     }
-    return [read_text $path]
+    return [liberty_read::read $path]
 }
 
-# Find the body of every group "keyword (name) {...}" in a Liberty text
-proc liberty_groups {text keyword {name ""}} {
-    if {$name eq ""} {
-        set name {[^)"]*}
+# Find the one group of a name and first argument
+proc only_group {group keyword name where} {
+    set found [liberty_read::children $group $keyword $name]
+    if {[llength $found] != 1} {
+        error "$where has [llength $found] $keyword groups named $name, expected 1"
     }
-    set pattern [format {\m%s\s*\(\s*"?%s"?\s*\)\s*\{} $keyword $name]
-    set bodies {}
-    foreach match [regexp -all -indices -inline $pattern $text] {
-        set start [lindex $match 1]
-        set depth 0
-        set end -1
-        for {set index $start} {$index < [string length $text]} {incr index} {
-            set character [string index $text $index]
-            if {$character eq "\{"} {
-                incr depth
-            } elseif {$character eq "\}"} {
-                incr depth -1
-                if {$depth == 0} {
-                    set end $index
-                    break
-                }
-            }
-        }
-        if {$end < 0} {
-            error "unbalanced braces in the $keyword group $name"
-        }
-        lappend bodies [string range $text [expr {$start + 1}] [expr {$end - 1}]]
-    }
-    return $bodies
+    return [lindex $found 0]
 }
 
-# Find a group that must occur exactly once
-proc liberty_group {text keyword name where} {
-    set bodies [liberty_groups $text $keyword $name]
-    if {[llength $bodies] != 1} {
-        error "$where has [llength $bodies] $keyword groups named $name, expected 1"
-    }
-    return [lindex $bodies 0]
-}
-
-# Find the block of a cell's output pin Y
-proc output_pin {text cell} {
-    set block [liberty_group $text cell $cell "the Liberty"]
-    return [liberty_group $block pin Y $cell]
+# Find a cell's output pin Y
+proc output_pin {library cell} {
+    set block [only_group $library cell $cell "the Liberty"]
+    return [only_group $block pin Y $cell]
 }
 
 # Read the output pin capacitance in pF
-proc output_capacitance {text cell} {
-    set pin [output_pin $text $cell]
-    set values [regexp -all -inline -line {^\s*capacitance\s*:\s*([^;]*);} $pin]
-    if {[llength $values] != 2 || ![string is double -strict [lindex $values 1]]} {
-        error "$cell pin Y has no single readable capacitance"
+proc output_capacitance {library cell} {
+    set attributes [lindex [output_pin $library $cell] 2]
+    if {![dict exists $attributes capacitance]
+            || ![string is double -strict [dict get $attributes capacitance]]} {
+        error "$cell pin Y has no readable capacitance"
     }
-    return [lindex $values 1]
+    return [dict get $attributes capacitance]
 }
 
 # Find the timing group of an arc by its related pin and type
-proc timing_group {text cell related type} {
+proc timing_group {library cell related type} {
     set found {}
-    foreach body [liberty_groups [output_pin $text $cell] timing] {
-        if {[regexp "related_pin\\s*:\\s*\"$related\"\\s*;" $body]
-                && [regexp "timing_type\\s*:\\s*\"$type\"\\s*;" $body]} {
-            lappend found $body
+    foreach timing [liberty_read::children [output_pin $library $cell] timing] {
+        set attributes [lindex $timing 2]
+        if {[dict exists $attributes related_pin] && [dict exists $attributes timing_type]
+                && [dict get $attributes related_pin] eq $related
+                && [dict get $attributes timing_type] eq $type} {
+            lappend found $timing
         }
     }
     if {[llength $found] != 1} {
@@ -217,33 +157,35 @@ proc timing_group {text cell related type} {
 
 # Read the timing sense and table names of an arc
 proc arc_shape {timing} {
-    if {![regexp {timing_sense\s*:\s*"(\w+)"\s*;} $timing -> sense]} {
+    set attributes [lindex $timing 2]
+    if {![dict exists $attributes timing_sense]} {
         error "arc has no timing_sense"
     }
     set tables {}
-    foreach {-> name} [regexp -all -inline {\m(\w+)\s*\(\s*"delay_7x7"\s*\)} $timing] {
-        lappend tables $name
+    foreach child [lindex $timing 3] {
+        if {[lindex $child 1 0] eq "delay_7x7"} {
+            lappend tables [lindex $child 0]
+        }
     }
-    return [list $sense [lsort $tables]]
+    return [list [dict get $attributes timing_sense] [lsort $tables]]
 }
 
 # Read one table entry at the named slew and load
 proc table_entry {timing name slew load} {
-    set body [liberty_group $timing $name delay_7x7 "the arc"]
+    set attributes [lindex [only_group $timing $name delay_7x7 "the arc"] 2]
     foreach key {index_1 index_2 values} {
-        if {![regexp "$key\\s*\\((\[^;\]*)\\)\\s*;" $body -> $key]} {
+        if {![dict exists $attributes $key]} {
             error "table $name has no $key"
         }
     }
-    set slews [split [string map {\" "" " " ""} $index_1] ,]
-    set loads [split [string map {\" "" " " ""} $index_2] ,]
+    set slews [split [string map {" " ""} [join [dict get $attributes index_1] ,]] ,]
+    set loads [split [string map {" " ""} [join [dict get $attributes index_2] ,]] ,]
     set row [lsearch -real $slews $slew]
     set column [lsearch -real $loads $load]
     if {$row < 0 || $column < 0} {
         error "table $name has no entry at slew $slew ns, load $load pF"
     }
-    set rows [regexp -all -inline {"[^"]*"} $values]
-    set value [string trim [lindex [split [string trim [lindex $rows $row] \"] ,] $column]]
+    set value [string trim [lindex [split [lindex [dict get $attributes values] $row] ,] $column]]
     if {![string is double -strict $value]} {
         error "table $name at slew $slew ns, load $load pF is \"$value\""
     }
@@ -410,7 +352,7 @@ test second_method-1.0 {the decks use the cells' named floating states} -body {
 } -result {{A 1 B 1 S 0} {A 0 B 0 S_B 1}}
 
 # Compare output capacitance with AC admittance
-foreach name [dict keys $corners] {
+foreach name $corner_names {
     foreach {cell state} {
         cvg_nand2_f_1 {A=1 B=1 S=0}
         cvg_nor2_h_1 {A=0 B=0 S_B=1}
@@ -426,7 +368,7 @@ foreach name [dict keys $corners] {
 }
 
 # Compare disable arcs with a separate transient
-foreach name [dict keys $corners] {
+foreach name $corner_names {
     test second_method-2.1-$name "S falling disables Y from 0 at $name" -body {
         set timing [timing_group [read_liberty $name] cvg_nand2_f_1 S three_state_disable]
         set figures [disable_figures $name]

@@ -1,0 +1,112 @@
+# Liberty reader
+
+namespace eval liberty_read {}
+
+# Parse a Liberty file into nested groups
+#
+# A group is a list {name arguments attributes children}; attributes is a dict of
+# simple and complex attributes (values keep their quotes stripped). Comments and
+# line continuations are removed first.
+proc liberty_read::read {path} {
+    if {![file readable $path]} {
+        error "Liberty file $path not found"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    regsub -all {/\*.*?\*/} $text {} text
+    regsub -all {\\\n} $text { } text
+
+    variable liberty_tokens [regexp -all -inline {"[^"]*"|[{}();:,]|[^\s{}();:,"]+} $text]
+    variable liberty_position 0
+    variable liberty_path $path
+    set group [parse_group]
+    if {$liberty_position < [llength $liberty_tokens]} {
+        error "$path has text after its library group"
+    }
+    return $group
+}
+
+proc liberty_read::next_token {} {
+    variable liberty_tokens
+    variable liberty_position
+    variable liberty_path
+    if {$liberty_position >= [llength $liberty_tokens]} {
+        error "$liberty_path ends inside a group"
+    }
+    set token [lindex $liberty_tokens $liberty_position]
+    incr liberty_position
+    return [string trim $token \"]
+}
+
+# Parse NAME (ARGUMENTS) { ... } from the current token
+proc liberty_read::parse_group {} {
+    variable liberty_path
+    set name [next_token]
+    if {[next_token] ne "("} {
+        error "$liberty_path: group $name has no argument list"
+    }
+    set arguments [parse_arguments]
+    if {[next_token] ne "\{"} {
+        error "$liberty_path: group $name has no body"
+    }
+    return [parse_body $name $arguments]
+}
+
+# Parse a group's body after its opening brace
+proc liberty_read::parse_body {name arguments} {
+    variable liberty_path
+    set attributes [dict create]
+    set children {}
+    while 1 {
+        set token [next_token]
+        if {$token eq "\}"} {
+            break
+        }
+        set kind [next_token]
+        if {$kind eq ":"} {
+            set value [next_token]
+            if {[next_token] ne ";"} {
+                error "$liberty_path: attribute $token has no semicolon"
+            }
+            dict set attributes $token $value
+        } elseif {$kind eq "("} {
+            set inner [parse_arguments]
+            set after [next_token]
+            if {$after eq ";"} {
+                dict set attributes $token $inner
+            } elseif {$after eq "\{"} {
+                lappend children [parse_body $token $inner]
+            } else {
+                error "$liberty_path: $token (...) is followed by \"$after\""
+            }
+        } else {
+            error "$liberty_path: unexpected \"$kind\" after $token"
+        }
+    }
+    return [list $name $arguments $attributes $children]
+}
+
+proc liberty_read::parse_arguments {} {
+    set arguments {}
+    while 1 {
+        set token [next_token]
+        if {$token eq ")"} {
+            return $arguments
+        }
+        if {$token ne ","} {
+            lappend arguments $token
+        }
+    }
+}
+
+# Children of a group with one name, optionally with one first argument
+proc liberty_read::children {group name {argument *}} {
+    set result {}
+    foreach child [lindex $group 3] {
+        if {[lindex $child 0] eq $name && [string match $argument [lindex $child 1 0]]} {
+            lappend result $child
+        }
+    }
+    return $result
+}
