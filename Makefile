@@ -13,7 +13,6 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/spice/%.spice)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
-RESULTS := $(foreach corner,$(CORNERS),$(CELLS:%=build/char/$(corner)/%.tcl))
 LIB := $(CORNERS:%=build/lib/cvg_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 

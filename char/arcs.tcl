@@ -154,10 +154,6 @@ proc arcs::condition {cell type pin sides} {
         }
     }
     if {$type eq "combinational"} {
-        set all [dict create]
-        foreach side $sides {
-            dict set all [dict get $side $sleep] 1
-        }
         set data_sides {}
         foreach side $sides {
             lappend data_sides [dict remove $side $sleep]

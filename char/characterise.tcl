@@ -134,10 +134,7 @@ proc characterise::plan {cell corner} {
                         set start [expr {$type eq "three_state_enable" ? $enable_start : $edge_start}]
                         set from [expr {$edge eq "rise" ? 0 : $vdd}]
                         set to [expr {$edge eq "rise" ? $vdd : 0}]
-                        set sources [dict create]
-                        dict for {other level} $side {
-                            dict set sources $other [pwl [expr {$level * $vdd}] {}]
-                        }
+                        set sources [held $side $vdd]
                         dict set sources $pin [pwl $from [list [list $start $to $ramp]]]
                         set pull0 [pwl 0 {}]
                         set pull1 [pwl 0 {}]
@@ -164,12 +161,11 @@ proc characterise::plan {cell corner} {
                             set stop [expr {$start + $ramp + 5e-9}]
                         }
                         set step [expr {max(min($ramp / 50.0, 4e-12), 0.001 * ($stop - $start))}]
-                        lappend runs [dict create kind $type arc $arc_number pin $pin \
+                        lappend runs [idle_run kind $type arc $arc_number pin $pin \
                             edge $edge output $output side $side_number \
                             slew_index $slew_index load_index $load_index \
                             label "$type $pin $edge, [minterm_text $side], slew $slew ns, load [format %.6g $load] pF" \
                             sources $sources pull0 $pull0 pull1 $pull1 current $current \
-                            force_conductance [pwl 0 {}] force [pwl 0 {}] \
                             load [expr {$load * 1e-12}] start $start ramp $ramp \
                             stop $stop step $step]
                     }
@@ -184,17 +180,12 @@ proc characterise::plan {cell corner} {
         set others [lsearch -all -inline -exact -not $pins $pin]
         foreach side [arcs::states $others] {
             foreach edge {rise fall} {
-                set sources [dict create]
-                dict for {other level} $side {
-                    dict set sources $other [pwl [expr {$level * $vdd}] {}]
-                }
+                set sources [held $side $vdd]
                 set from [expr {$edge eq "rise" ? 0 : $vdd}]
                 set to [expr {$edge eq "rise" ? $vdd : 0}]
                 dict set sources $pin [pwl $from [list [list $edge_start $to $ramp]]]
-                lappend runs [dict create kind capacitance pin $pin edge $edge \
-                    label "capacitance $pin $edge, [minterm_text $side]" \
-                    sources $sources pull0 [pwl 0 {}] pull1 [pwl 0 {}] current [pwl 0 {}] \
-                    force_conductance [pwl 0 {}] force [pwl 0 {}] \
+                lappend runs [idle_run kind capacitance pin $pin edge $edge \
+                    label "capacitance $pin $edge, [minterm_text $side]" sources $sources \
                     load [expr {$capacitance_load * 1e-12}] start $edge_start \
                     ramp $ramp stop [expr {$edge_start + $ramp + $settle}] \
                     step [expr {$ramp / 25.0}]]
@@ -203,33 +194,39 @@ proc characterise::plan {cell corner} {
     }
 
     # Output capacitance with the driver off, forced over the swing both ways
-    set sources [dict create]
-    dict for {other level} [cvg_cell $cell float_state] {
-        dict set sources $other [pwl [expr {$level * $vdd}] {}]
-    }
+    set sources [held [cvg_cell $cell float_state] $vdd]
     set force_start 0.5e-9
     set force [pwl 0 [list [list $force_start $vdd $ramp] \
         [list [expr {$force_start + $ramp + $settle}] 0 $ramp]]]
-    lappend runs [dict create kind output_capacitance pin [cvg_cell $cell output] \
+    lappend runs [idle_run kind output_capacitance pin [cvg_cell $cell output] \
         label "output capacitance, [minterm_text [cvg_cell $cell float_state]]" \
-        sources $sources pull0 [pwl 0 {}] pull1 [pwl 0 {}] current [pwl 0 {}] \
-        force_conductance [pwl 0 [list [list 0.05e-9 1e-2 0.03e-9]]] force $force \
+        sources $sources force_conductance [pwl 0 [list [list 0.05e-9 1e-2 0.03e-9]]] force $force \
         load 0 start $force_start ramp $ramp \
         stop [expr {$force_start + 2 * ($ramp + $settle)}] step [expr {$ramp / 25.0}]]
 
     # Leakage in every input state, from the first point of a short run
     foreach state [arcs::states $pins] {
-        set sources [dict create]
-        dict for {pin level} $state {
-            dict set sources $pin [pwl [expr {$level * $vdd}] {}]
-        }
-        lappend runs [dict create kind leakage state $state \
-            label "leakage, [minterm_text $state]" \
-            sources $sources pull0 [pwl 0 {}] pull1 [pwl 0 {}] current [pwl 0 {}] \
-            force_conductance [pwl 0 {}] force [pwl 0 {}] \
+        lappend runs [idle_run kind leakage state $state \
+            label "leakage, [minterm_text $state]" sources [held $state $vdd] \
             load 0 start 0 ramp 0 stop 2e-12 step 1e-12]
     }
     return $runs
+}
+
+# Steady sources of some pins at their logic levels
+proc characterise::held {state vdd} {
+    set sources [dict create]
+    dict for {pin level} $state {
+        dict set sources $pin [pwl [expr {$level * $vdd}] {}]
+    }
+    return $sources
+}
+
+# A run with its pulls, disable current and output force switched off
+proc characterise::idle_run {args} {
+    set off [pwl 0 {}]
+    return [dict merge [dict create pull0 $off pull1 $off current $off \
+        force_conductance $off force $off] [dict create {*}$args]]
 }
 
 proc characterise::minterm_text {state} {
