@@ -34,6 +34,12 @@ foreach file [lsort [glob -directory $folder *.test]] {
     incr passed $pass
     incr skipped $skip
     incr failed $fail
+
+    # Count a skip as a failure, because a missing tool or file must never pass
+    if {$skip > 0} {
+        puts "==== $name skipped $skip tests, counted as failures"
+        incr failed $skip
+    }
     if {$crashed && $fail == 0} {
         puts "==== $name exited with an error"
         incr failed
@@ -41,7 +47,7 @@ foreach file [lsort [glob -directory $folder *.test]] {
 }
 
 if {$skipped > 0} {
-    puts "$skipped skipped"
+    puts "$skipped skipped (counted as failed)"
 }
 puts [format "unit tests took %.1f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 puts "$passed passed, $failed failed"
