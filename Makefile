@@ -1,6 +1,7 @@
 # enfold-sleep views and tests
 
 CELLS ?= cvg_inv_f_1 cvg_nand2_f_1 cvg_nor2_h_1
+TWINS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 
 ifndef PDK_ROOT
@@ -23,7 +24,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 
 all: views
 
-views: $(GDS) $(LEF) $(SPICE) $(LIB) $(VERILOG)
+views: $(GDS) $(LEF) $(SPICE) $(LIB) $(VERILOG) build/extracted/twins.stamp
 
 # Check the cell's sources before Magic sees them
 build/check/%.ok: $$(wildcard cells/$$*/$$*.mag cells/$$*/$$*.cdl) cells/cells.tcl scripts/check_cell.tcl
@@ -50,6 +51,12 @@ build/extracted/stamp: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	@touch $@
 
 $(EXTRACTED): build/extracted/stamp
+
+# Extract the kit twins from the kit's layout, as the benches compare against them
+build/extracted/twins.stamp: signoff/cvg.toml
+	@mkdir -p $(@D) build/log
+	signoff extract signoff/cvg.toml $(TWINS) >build/log/extract_twins.log 2>&1 || { tail -5 build/log/extract_twins.log; exit 1; }
+	@touch $@
 
 # Characterise one cell at one corner in one ngspice session
 CHARACTERISER := char/characterise.tcl char/arcs.tcl char/waveform.tcl char/corners.tcl char/verilog.tcl \

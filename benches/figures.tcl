@@ -4,7 +4,7 @@ namespace eval figures {}
 
 # Read a number that ngspice printed, refusing anything but a finite value
 proc figures::number {text where} {
-    if {![string is double -strict $text] || [regexp -nocase {nan|inf} $text]} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
         error "$where: \"$text\" is not a number"
     }
     return [expr {double($text)}]
@@ -65,4 +65,83 @@ proc figures::folder {} {
         error "SIGNOFF_DIR does not name the run folder"
     }
     return $env(SIGNOFF_DIR)
+}
+
+# Return the device lines of one subcircuit in a netlist
+proc figures::devices {text name} {
+    set inside 0
+    set found 0
+    set result {}
+    foreach line [split $text \n] {
+        set words [split [string trim $line]]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {$inside && $first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {$inside && [string match -nocase x* $first]} {
+            lappend result [string trim $line]
+        }
+    }
+    if {!$found} {
+        error "no subcircuit $name in the netlist"
+    }
+    if {[llength $result] == 0} {
+        error "subcircuit $name has no devices"
+    }
+    return $result
+}
+
+# Tell whether a subcircuit carries junction areas, as an extracted netlist does
+proc figures::extracted {text name} {
+    foreach line [devices $text $name] {
+        if {![regexp -nocase {\mad=} $line] || ![regexp -nocase {\mas=} $line]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Fail unless the gated cell and its twin were netlisted the same way
+proc figures::footing {netlist cell twin} {
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    set cell_extracted [extracted $text $cell]
+    set twin_extracted [extracted $text $twin]
+    if {$cell_extracted != $twin_extracted} {
+        set form [expr {$twin_extracted ? "extracted" : "a schematic"}]
+        error "the kit twin $twin is $form but $cell is not; compare both on one footing"
+    }
+    return $twin_extracted
+}
+
+# Fail unless both cells are extracted and the twin is the one signoff extract wrote
+#
+# signoff replaces a deck's own cells, so the run's netlist is the only place that
+# shows which twin was simulated.
+proc figures::extracted_twin {netlist cell twin reference} {
+    if {![footing $netlist $cell $twin]} {
+        error "$cell and $twin are schematics; the bench compares extracted netlists"
+    }
+    if {![file isfile $reference]} {
+        error "no $reference; make extracts the kit twins"
+    }
+    foreach path [list $netlist $reference] {
+        set channel [open $path r]
+        set lines {}
+        foreach line [devices [read $channel] $twin] {
+            lappend lines [regexp -all -inline {\S+} $line]
+        }
+        close $channel
+        lappend forms [lsort $lines]
+    }
+    if {[lindex $forms 0] ne [lindex $forms 1]} {
+        error "the twin $twin in $netlist differs from $reference"
+    }
 }

@@ -77,60 +77,6 @@ proc fo4::summarise {timings} {
     return $result
 }
 
-# Return the device lines of one subcircuit in a netlist
-proc fo4::devices {text name} {
-    set inside 0
-    set found 0
-    set result {}
-    foreach line [split $text \n] {
-        set words [split [string trim $line]]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
-            set inside 1
-            set found 1
-            continue
-        }
-        if {$inside && $first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {$inside && [string match -nocase x* $first]} {
-            lappend result [string trim $line]
-        }
-    }
-    if {!$found} {
-        error "no subcircuit $name in the netlist"
-    }
-    if {[llength $result] == 0} {
-        error "subcircuit $name has no devices"
-    }
-    return $result
-}
-
-# Tell whether a subcircuit carries junction areas, as an extracted netlist does
-proc fo4::extracted {text name} {
-    foreach line [devices $text $name] {
-        if {![regexp -nocase {\mad=} $line] || ![regexp -nocase {\mas=} $line]} {
-            return 0
-        }
-    }
-    return 1
-}
-
-# Fail unless the gated cell and its twin were netlisted the same way
-proc fo4::footing {netlist cell twin} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    set cell_extracted [extracted $text $cell]
-    set twin_extracted [extracted $text $twin]
-    if {$cell_extracted != $twin_extracted} {
-        set form [expr {$twin_extracted ? "extracted" : "a schematic"}]
-        error "the kit twin $twin is $form but $cell is not; compare both on one footing"
-    }
-    return $twin_extracted
-}
-
 # Copy one subcircuit out of a netlist file
 proc fo4::subcircuit {path name} {
     set channel [open $path r]
@@ -140,6 +86,9 @@ proc fo4::subcircuit {path name} {
     foreach line [split $text \n] {
         set words [split [string trim $line]]
         set first [string tolower [lindex $words 0]]
+        if {[llength $block] > 0 && $first eq ".subckt"} {
+            error "no complete subcircuit $name in $path"
+        }
         if {$first eq ".subckt" && [lindex $words 1] eq $name} {
             set block [list $line]
         } elseif {[llength $block] > 0} {
@@ -198,13 +147,14 @@ proc fo4::schematic {folder cell twin} {
 
 # Print the figures of one bench run
 proc fo4::main {cell} {
-    global env
+    global root env
     set folder [figures::folder]
     set inputs [cvg_cell $cell inputs]
     set twin [cvg_cell $cell twin]
 
-    footing $env(SIGNOFF_NETLIST) $cell $twin
-    puts "fo4: $cell and $twin are both extracted"
+    figures::extracted_twin $env(SIGNOFF_NETLIST) $cell $twin \
+        [file join $root build extracted $twin.spice]
+    puts "fo4: $cell and $twin are both extracted; $twin is build/extracted/$twin.spice"
     set drawn [summarise [timings [file join $folder fo4.txt] $inputs]]
     set schematic [summarise [timings [schematic $folder $cell $twin] $inputs]]
 

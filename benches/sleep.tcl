@@ -188,6 +188,13 @@ proc sleep::main {cell} {
         error "SIGNOFF_VDD is not set"
     }
     set vdd [figures::number $env(SIGNOFF_VDD) SIGNOFF_VDD]
+    if {![info exists env(SIGNOFF_NETLIST)]} {
+        error "SIGNOFF_NETLIST is not set"
+    }
+    set twin [cvg_cell $cell twin]
+    figures::extracted_twin $env(SIGNOFF_NETLIST) $cell $twin \
+        [file join $root build extracted $twin.spice]
+    puts "sleep: $cell and $twin are both extracted; $twin is build/extracted/$twin.spice"
     set short [string range $cell 4 end]
     set rows [vectors [file join $root tests cases vectors sleep_$short.sp] [cvg_cell $cell inputs]]
     set data [measurements [file join $folder sleep.txt] $rows $vdd]

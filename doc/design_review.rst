@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan found the cases on this page. Each finding is kept here with
+Three reviews of the plan found the cases on this page. Each finding is kept here with
 the test or run that covers it. Where the covering part is not built yet, the plan
 step that builds it is named, and the item stands in signoff/pending until then.
 
@@ -26,15 +26,20 @@ The first review worked every case in ngspice 45 on schematic netlists.
      - ``[spice] options = "gmin=1e-15"`` for every simulation. Each DUT in a sleep
        bench has its own supplies. mean_ratio and rail_ratio are the binding rows, and
        the bridged footer fails mean_ratio.
-     - gmin is set in signoff/cvg.toml now. The sleep benches, the footer bridge fault
-       and a test that the sleep figures move under 2% when gmin drops tenfold come in
-       plan step 4.
+     - gmin is set in signoff/cvg.toml. sleep_nand2_f_1 judges the rows
+       nand2_f_1_sleep_mean and nand2_f_1_sleep_rail at both corners. The
+       footer_bridge fault raises mean_ratio from 0.014 to 0.97 at tt and fails
+       nand2_f_1_sleep_mean. tests/gmin.test reruns every sleep bench at tt with gmin
+       at 1e-16; three figures move by more than 2% and are listed in
+       signoff/pending (project:gmin rows).
    * - 2
      - A sleeping header cell still draws the n-well junction leakage of its hvt PMOS,
        so its total static current sits near the kit twin's.
      - serious
      - static_ratio is a stretch row. rail_ratio on the switched rail is binding.
-     - sleep_nor2_h_1 and sleep_o21ai_h_1 benches at both corners, plan step 4.
+     - sleep_nor2_h_1 at both corners: rail_ratio 0.37 at tt and 0.15 at ss,
+       static_ratio 1.0002 at tt and 1.63 at ss, listed as project:supply:cvg_nor2_h_1.
+       sleep_o21ai_h_1 comes with the cell (plan step 4).
    * - 3
      - Loading the kit's models takes 5 to 8 s, so one ngspice run per grid point
        would take hours.
@@ -52,7 +57,9 @@ The first review worked every case in ngspice 45 on schematic netlists.
        cvg_inv_f_1 has two 0.84 um pull-up fingers over 0.42 um nfets, and
        cvg_nand2_f_1 has a 0.65 um A nfet over 0.42 um B and footer nfets. Header
        cells are balanced as in case 3 of the second review.
-     - fo4 benches and the fo4_ratio rows, plan step 4.
+     - fo4_inv_f_1, fo4_nand2_f_1 and fo4_nor2_h_1 judge the fo4_ratio rows at tt
+       (1.15, 1.22 and 1.235, all in the window). The sizing study revisits the
+       sizes for speed (plan step 3).
    * - 5
      - An enable or disable arc written with both rise and fall tables draws OpenSTA
        warnings 1210 and 1211.
@@ -78,14 +85,15 @@ The first review worked every case in ngspice 45 on schematic netlists.
      - moderate
      - at_grid_end marks such a minimum, and the claim is judged on the least-energy
        width within 10% FO4 delay.
-     - sweep benches and the tests of the minimum finder, plan step 6.
+     - sweep benches and the tests of the minimum finder, with the sizing study
+       (plan step 3).
    * - 8
      - The header polarity fault checked on the routed netlist would re-run the block
        flow inside the fault's copy.
      - moderate
      - The fault lives in the hand-written gated netlist and is caught by Icarus and
        the gating rule check on that netlist.
-     - The header polarity fault, plan step 5.
+     - The header polarity fault, with the block (plan step 5).
 
 Second review of the plan
 -------------------------
@@ -109,8 +117,9 @@ decks that are not kept in the repository. Every case held.
        at 0.69 V and the NOR draws 2.9 uA.
      - A gated output must not drive A or B of cvg_xor2_f_1. The gating rule check
        must refuse it.
-     - Open until the rule check exists (plan step 5), row
-       project:rule:gated_fanout_xor.
+     - Superseded. The revised plan footers the xor's NOR stage too, so its inputs
+       are cut like any other gated load. The rule check follows the same-kind rule
+       of the third review (case 4), row project:rule:same_kind.
    * - 2
      - A sleeping cvg_inv_f_1 drives A_N of sky130_fd_sc_hd__nand2b_1 with B on the
        sleep net. The floating node settles at 0.43 V and the nand2b's inner inverter
@@ -128,8 +137,8 @@ decks that are not kept in the repository. Every case held.
        at L = 0.15 um and 6 sites. The schematic chain gives 1.207, and the same chain
        of the netlists from ``signoff extract`` gives 1.235, at about twice the kit
        nor2_1's delay.
-     - Drawn. The ratio on the extracted netlist is measured by the fo4 bench (plan
-       step 4), row cvg:spec:nor2_h_1_fo4_ratio.
+     - Drawn. fo4_nor2_h_1 gives 1.235 at tt on the extracted netlists, so the row
+       nor2_h_1_fo4_ratio is met, at 2.0 times the extracted nor2_1's mean delay.
    * - 4
      - In cvg_xor2_f_1 with only the AOI stage footered, rail_ratio is 0.88 at tt.
        Narrowed or stacked NOR nfets reach 0.17 at ss but stay at 0.88 at tt, because
@@ -138,7 +147,8 @@ decks that are not kept in the repository. Every case held.
        output floats while asleep.
      - The xor needs a new arrangement before it is drawn, one that keeps X asleep a
        function of A and B and still meets rail_ratio.
-     - Open until the cell is drawn (plan step 7), rows cvg:spec:xor2_f_1_* and
+     - Superseded by separate footers on both stages (third review, case 1). Open
+       until the cell is drawn (plan step 7), rows cvg:spec:xor2_f_1_* and
        project:cell:cvg_xor2_f_1.
    * - 5
      - The three-input example's 110 to 111 transition from 111 settled gives 6.3%
@@ -148,3 +158,65 @@ decks that are not kept in the repository. Every case held.
        is reported, with errors counted in both runs.
      - Open until the three-input bench exists (plan step 6), row
        project:bench:three_input_history.
+
+Third review of the plan
+------------------------
+
+The third review took the revised plan (both xor stages footered with a hold device,
+the list of safe receiver pins, sizing for the least FO4 delay, extracted kit twins,
+per-vector sleep ratios, the three-input history). Its cases were simulated on
+schematic netlists at tt and ss with gmin at 1e-15. CI budget, header sleep rows,
+disable arcs, wire parasitics, the block flow, the fault mechanics and the drive-2
+cells were outside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With one footer under both stages of cvg_xor2_f_1, the held NOR output turns
+       on the AOI nfet it drives and the NOR nfet joins both to the shared virtual
+       ground. Asleep with A at 1, VPWR then drives X through the hold device to about
+       1.5 V at tt, and X sources 44 to 54 uA into a grounded load.
+     - serious
+     - Each stage gets its own footer. Every footer arrangement is simulated at DC
+       with S at 0 in each input state and X held at each rail, and must draw under
+       1 nA before the cell is drawn.
+     - Open until the cell is drawn (plan step 7), row project:test:xor2_f_1_dc_hold.
+       The logic check at both corners and sleep_xor2_f_1 follow with the cell.
+   * - 2
+     - In the three-input example, 111 settled, then 000 for 20 ns, then 001 couples
+       the sleeping inverter's output to 2.2 V, and at wake-up the receiver nand2_1,
+       which must hold 1, dips to 0.58 V at tt and 0.50 V at ss with the first drawn
+       sizes. A 2.0 um footer and pull-up stop the dip at 1.62 V at tt.
+     - moderate
+     - The three-input bench runs this history and counts a crossing of 50% toward
+       the wrong rail as an error, with the receiver's excursion_v. The sleep-width
+       sweep reports the excursion at each width, before the redraw. The datasheet
+       states the hazard.
+     - Open until the three-input bench (plan step 6, row
+       project:bench:three_input_wakeup), the sweeps (plan step 3, rows
+       project:bench:sweep_*) and the datasheets (plan step 8).
+   * - 3
+     - cvg_xor2_f_1 asleep floats from either level, so its sleep pin has enable and
+       disable arcs to both levels. An arc with one table only would leave the rising
+       enable untimed.
+     - moderate
+     - The one-direction rule holds only where the floating condition fixes the
+       output's level. The xor's sleep-pin arcs carry both tables.
+     - Open until the cell is drawn (plan step 7), row
+       project:arcs:xor2_f_1_sleep_tables, then signoff's liberty and arcs items.
+   * - 4
+     - cvg_nand2_f_1 on sleep net N drives A of cvg_nor2_h_1 whose S_B is also N. At
+       N = 0 the footer cell floats while the header cell is awake and passes the
+       floating level on, yet "a gated cell of the same sleep net" accepts the load.
+     - moderate
+     - A gated load must be of the same kind on the same net (S with S, S_B with S_B),
+       and the check follows a gated load's output to its receivers.
+     - Open until the rule check (plan step 5), row project:rule:same_kind. Its cases:
+       the mixed-kind chain must fail and the three-input chain must pass.

@@ -8,14 +8,6 @@ set folder [file join $cases char]
 set output [scratch_folder characterise]
 set corner tt_025C_1v80
 
-# Return the error message of a script, failing when the script succeeds
-proc failure {script} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error; returned a result"
-    }
-    return $message
-}
-
 # Number of the one arc of a type and pin, as the characteriser counts them
 proc arc_number {cell type pin} {
     set number 0

@@ -52,3 +52,11 @@ proc write_text {path text} {
 proc have_tool {name} {
     return [expr {[auto_execok $name] ne ""}]
 }
+
+# Return the error message of a script, failing when the script succeeds
+proc failure {script} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error; returned a result"
+    }
+    return $message
+}

@@ -22,12 +22,15 @@ floats only where its pull-down would have pulled low. A header cell is the mirr
 image. The Liberty `three_state` and the Verilog models give the exact floating
 condition of each cell.
 
-A gated output must drive only receivers of that kind whose side input is the cell's
-sleep net, or gated cells of the same sleep net. Never let it reach a port or an
-ungated load. Every transistor that the receiving pin drives must sit in a stack that
-the side input cuts off, so pins such as A_N of nand2b_1 (an inner inverter) and A or B
-of cvg_xor2_f_1 (an ungated input NOR) must never take a gated output, because a
-floating input draws crowbar current there.
+A gated output may drive only two kinds of load. The first is a receiver pin whose
+every transistor sits in a stack that the side input cuts off, with the side input on
+the cell's sleep net: the plain inputs of nand2, nand3, and2 and and3 for footer
+cells, and of nor2, nor3, or2 and or3 for header cells. The second is a data pin of
+another gated cell of the same kind on the same sleep net (S with S, S_B with S_B),
+which sleeps at the same time. Never let a gated output reach a port or any other
+load. A pin that first feeds an inner inverter, such as A_N of nand2b_1, draws crowbar
+current from a floating input. A header cell whose S_B is a footer cell's S is awake
+exactly when the footer cell floats, so it must not take that footer cell's output.
 
 In OpenROAD-flow-scripts, keep the resizer off the floating nets by marking the nets
 that cvg cells drive dont_touch (for example in a POST_SYNTH_TCL hook). Mark the nets,
@@ -54,8 +57,11 @@ The drawn cells use these devices (width in um, L = 0.15 um):
 | cvg_nor2_h_1 | A 1.0, B 1.0 in series | each input two series 0.42 | header 1.0 |
 
 The sizes balance rise and fall delay in a fanout-of-4 chain, so the gated cells are
-slower than their kit twins. cvg_nor2_h_1 in particular is about twice as slow as
-nor2_1, because its pull-down is slowed to match three series pull-ups.
+slower than their kit twins: 1.52 times (cvg_inv_f_1), 1.39 times (cvg_nand2_f_1) and
+2.0 times (cvg_nor2_h_1) the twin's FO4 delay at tt, both extracted. cvg_nor2_h_1 is
+the slowest, because its pull-down is slowed to match three series pull-ups. Asleep,
+the cells draw 0.6% to 2.4% of their twin's mean supply current over a toggling vector
+set. doc/benches.md gives the figures at both corners.
 
 The cells abut sky130_fd_sc_hd on the unithd site, 2.72 um tall, with the kit's rails,
 wells and implant edges. Use the kit's tapvpwrvgnd_1 in your rows, because the cells
@@ -98,6 +104,22 @@ includes the stack and virtual-rail nodes that follow the output. The Verilog
 models' specify delays are the typical Liberty's entries at the fourth slew and the
 fourth load.
 
+## Benches
+
+Two benches judge each drawn cell against its kit twin, both extracted from layout by
+`signoff extract`:
+
+| Bench | What it runs | Rows |
+|---|---|---|
+| fo4_CELL | a FO4 chain of the cell beside one of its twin, timed from every data input | ratio in 0.80 to 1.25 at tt; kit_ratio at most 1.15 (goal) |
+| sleep_CELL | the cell asleep beside its twin, each into a kit receiver held at its controlling value, over 200 committed vectors | wrong at 0; mean_ratio and rail_ratio at most 0.5; mean_ratio at most 0.2 and static_ratio at most 1 (goals) |
+
+The decks are in benches/, and the Tcl post scripts there compute the figures from
+the raw measurements. doc/benches.md describes both benches and lists their figures.
+Two planted faults in tests/faults/ check that the checks catch what they must: S and
+A swapped on cvg_nand2_f_1 (caught by logic) and its footer bridged drain to source
+(caught by the row nand2_f_1_sleep_mean).
+
 ## Tools
 
 You need these on your PATH, with `PDK_ROOT` pointing at the folder that holds sky130A:
@@ -135,7 +157,8 @@ fault that is not built yet. A release is cut only when the list is empty.
 | tech/ | template.tcl, the row template constants |
 | scripts/magic/ | Magic batch scripts for GDS, LEF and extracted SPICE |
 | char/ | characteriser (ngspice sessions, waveform measurements, arcs) and the Liberty and Verilog writers |
+| benches/ | fo4 and sleep decks, their Tcl post scripts and the vector generator |
 | lef/, lib/, verilog/ | committed views, each generated and naming its generator on its first line |
 | signoff/ | the locked specification, the sign-off configuration and the pending list |
-| doc/ | design review table and CI timings |
-| tests/ | unit tests (tcltest), with the project's own inputs in cases/; second_method.test checks the output capacitance and the disable arcs against separate simulations |
+| doc/ | bench figures, design review table and CI timings |
+| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, gmin.test the sleep figures against a tenfold smaller gmin |
