@@ -95,6 +95,28 @@ the mean current to 0.6% to 2.4% of the twin's. These goals are missed:
   the cell it carries 0.495 um2 of diffusion against 0.105 um2 in nor2_1, so the ratio
   is 1.63.
 
+## Second methods
+
+tests/bench_methods.test checks the bench figures that `signoff` does not simulate
+itself.
+
+- FO4 delays are compared with OpenSTA on lib/cvg_tt_025C_1v80.lib, at the input slew
+  and load of the bench's middle stage. They agree within -18% to +6%, inside the test's
+  25%, which fails a factor of 2 and a swapped sense. OpenSTA drives a straight ramp
+  into a lumped load, while the chain has the curved edge of the stage before and the
+  real input pins of four cells, and that gap is larger than the 14% to 21% between a
+  cell's rise and fall. A swapped edge therefore still passes on 9 of 10 arcs, which
+  stands in signoff/pending.
+- Sleep currents of cvg_inv_f_1 and inv_1 are compared with single devices at the
+  same bias: each twin transistor held off, and the gated cell's A nfet over its footer
+  solved for the middle-node voltage where their currents meet. All agree with the
+  bench to better than 0.01% at both corners.
+
+Note that OpenSTA counts a gated cell's own output capacitance (1.8 fF to 3.1 fF, from
+the Liberty `capacitance` of Y) as load on the net the cell drives, as it does for the
+kit's three-state cells. That makes STA delays of a gated cell at FO4 up to 12%
+pessimistic. The test subtracts it to compare at the bench's load.
+
 ## Limits of the figures
 
 The DC currents of a sleeping cell are a few fA at tt, as small as the current of gmin
