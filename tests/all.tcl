@@ -8,6 +8,7 @@ set skipped 0
 
 foreach file [lsort [glob -directory $folder *.test]] {
     set name [file tail $file]
+    set file_started [clock milliseconds]
     puts "==== $name"
     flush stdout
 
@@ -23,6 +24,7 @@ foreach file [lsort [glob -directory $folder *.test]] {
         }
     }
     set crashed [catch {close $channel}]
+    puts [format "==== %s took %.1f s" $name [expr {([clock milliseconds] - $file_started) / 1000.0}]]
 
     # Count a file without a summary as one failure
     if {$summary eq ""} {

@@ -161,4 +161,4 @@ fault that is not built yet. A release is cut only when the list is empty.
 | lef/, lib/, verilog/ | committed views, each generated and naming its generator on its first line |
 | signoff/ | the locked specification, the sign-off configuration and the pending list |
 | doc/ | bench figures, design review table and CI timings |
-| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, gmin.test the sleep figures against a tenfold smaller gmin |
+| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin |
