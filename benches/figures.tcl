@@ -15,11 +15,9 @@ proc figures::lines {path} {
     if {![file isfile $path]} {
         error "no measurement file $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set result {}
     set number 0
+    set text [text $path]
     foreach line [split $text \n] {
         incr number
         if {[string trim $line] ne ""} {
@@ -67,34 +65,47 @@ proc figures::folder {} {
     return $env(SIGNOFF_DIR)
 }
 
-# Return the device lines of one subcircuit in a netlist
-proc figures::devices {text name} {
-    set inside 0
-    set found 0
-    set result {}
+# Return the lines of one subcircuit, from .subckt to .ends
+proc figures::subcircuit {text name where} {
+    set block {}
     foreach line [split $text \n] {
         set words [split [string trim $line]]
         set first [string tolower [lindex $words 0]]
+        if {[llength $block] > 0 && $first eq ".subckt"} {
+            error "no complete subcircuit $name in $where"
+        }
         if {$first eq ".subckt" && [lindex $words 1] eq $name} {
-            set inside 1
-            set found 1
-            continue
-        }
-        if {$inside && $first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {$inside && [string match -nocase x* $first]} {
-            lappend result [string trim $line]
+            set block [list $line]
+        } elseif {[llength $block] > 0} {
+            lappend block $line
+            if {$first eq ".ends"} {
+                return $block
+            }
         }
     }
-    if {!$found} {
-        error "no subcircuit $name in the netlist"
+    error "no complete subcircuit $name in $where"
+}
+
+# Return the device lines of one subcircuit
+proc figures::devices {text name} {
+    set result {}
+    foreach line [subcircuit $text $name "the netlist"] {
+        if {[string match -nocase x* [string trim $line]]} {
+            lappend result [string trim $line]
+        }
     }
     if {[llength $result] == 0} {
         error "subcircuit $name has no devices"
     }
     return $result
+}
+
+# Read a whole file
+proc figures::text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 # Tell whether a subcircuit carries junction areas, as an extracted netlist does
@@ -109,9 +120,7 @@ proc figures::extracted {text name} {
 
 # Fail unless the gated cell and its twin were netlisted the same way
 proc figures::footing {netlist cell twin} {
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
+    set text [text $netlist]
     set cell_extracted [extracted $text $cell]
     set twin_extracted [extracted $text $twin]
     if {$cell_extracted != $twin_extracted} {
@@ -133,12 +142,10 @@ proc figures::extracted_twin {netlist cell twin reference} {
         error "no $reference; make extracts the kit twins"
     }
     foreach path [list $netlist $reference] {
-        set channel [open $path r]
         set lines {}
-        foreach line [devices [read $channel] $twin] {
+        foreach line [devices [text $path] $twin] {
             lappend lines [regexp -all -inline {\S+} $line]
         }
-        close $channel
         lappend forms [lsort $lines]
     }
     if {[lindex $forms 0] ne [lindex $forms 1]} {

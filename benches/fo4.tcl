@@ -77,30 +77,6 @@ proc fo4::summarise {timings} {
     return $result
 }
 
-# Copy one subcircuit out of a netlist file
-proc fo4::subcircuit {path name} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set block {}
-    foreach line [split $text \n] {
-        set words [split [string trim $line]]
-        set first [string tolower [lindex $words 0]]
-        if {[llength $block] > 0 && $first eq ".subckt"} {
-            error "no complete subcircuit $name in $path"
-        }
-        if {$first eq ".subckt" && [lindex $words 1] eq $name} {
-            set block [list $line]
-        } elseif {[llength $block] > 0} {
-            lappend block $line
-            if {$first eq ".ends"} {
-                return [join $block \n]
-            }
-        }
-    }
-    error "no complete subcircuit $name in $path"
-}
-
 # Run the same deck again on both schematics
 #
 # The deck that signoff ran is taken as it is, with its models, corner and
@@ -114,9 +90,7 @@ proc fo4::schematic {folder cell twin} {
     set kit [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
     set cdl [file join $root cells $cell $cell.cdl]
 
-    set channel [open [file join $folder run.sp] r]
-    set deck [read $channel]
-    close $channel
+    set deck [figures::text [file join $folder run.sp]]
     set count [regsub -line {^\.include cells\.spice$} $deck {.include schematic_cells.spice} deck]
     if {$count != 1} {
         error "run.sp does not include cells.spice exactly once"
@@ -127,8 +101,8 @@ proc fo4::schematic {folder cell twin} {
     file mkdir $work
     set channel [open [file join $work schematic_cells.spice] w]
     puts $channel "* schematics of $cell and $twin"
-    puts $channel [subcircuit $cdl $cell]
-    puts $channel [subcircuit $kit $twin]
+    puts $channel [join [figures::subcircuit [figures::text $cdl] $cell $cdl] \n]
+    puts $channel [join [figures::subcircuit [figures::text $kit] $twin $kit] \n]
     close $channel
     set channel [open [file join $work run.sp] w]
     puts -nonewline $channel $deck

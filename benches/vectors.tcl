@@ -35,7 +35,7 @@ proc vectors::ns {value} {
 }
 
 # Write one PWL source for an input, a point pair at each change
-proc vectors::source {input column rows} {
+proc vectors::pwl {input column rows} {
     variable period_ns
     variable edge_ns
 
@@ -87,7 +87,7 @@ proc vectors::write {cell path} {
     }
     set column 0
     foreach input $inputs {
-        lappend lines [source $input $column $rows]
+        lappend lines [pwl $input $column $rows]
         incr column
     }
 

@@ -39,25 +39,6 @@ set timed_cells {
     cvg_nor2_h_1 {bench fo4_nor2_h_1 side 0}
 }
 
-# Fill a template and write it to the scratch folder
-proc write_template {template values path} {
-    global templates
-    set text [string map $values [read_text [file join $templates $template]]]
-    if {[regexp {@[A-Z0-9_]+@} $text left]} {
-        error "$template: $left has no value"
-    }
-    write_text $path $text
-    return $path
-}
-
-# Find a tool on PATH
-proc require_tool {name} {
-    unset -nocomplain ::auto_execs($name)
-    if {[auto_execok $name] eq ""} {
-        error "$name is not on PATH"
-    }
-}
-
 # Run signoff sim on some benches at one corner
 proc run_signoff {out corner benches} {
     global root
@@ -282,47 +263,6 @@ proc compare_current {what bench estimate tolerance} {
         error "$text, outside [expr {round($tolerance * 100)}]%"
     }
     return $text
-}
-
-# Run one ngspice session in the deck's folder and return its output
-proc run_ngspice {deck} {
-    require_tool ngspice
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd [file dirname $deck]
-    set failed [catch {exec ngspice -b [file tail $deck] 2>@1} log]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $deck: $log"
-    }
-    foreach pattern {{(?i)\merror\M[^\n]*} {(?i)[^\n]*\mfailed\M[^\n]*}
-            {(?i)timestep too small[^\n]*} {(?i)singular matrix[^\n]*}} {
-        if {[regexp $pattern $log found]} {
-            error "ngspice reported \"[string trim $found]\" on $deck"
-        }
-    }
-    return $log
-}
-
-# Read the figures from the ngspice output
-proc read_figures {log names} {
-    set figures [dict create]
-    foreach line [split $log \n] {
-        if {![regexp {^\s*figure\s+(\w+)\s*(.*)$} $line -> name value]} {
-            continue
-        }
-        set value [string trim $value]
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "unparsable ngspice line \"[string trim $line]\""
-        }
-        dict set figures $name $value
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "no figure $name in the ngspice output"
-        }
-    }
-    return $figures
 }
 
 # Find the one device of a subcircuit with a model and a gate net

@@ -249,8 +249,12 @@ test benches-4.8 {extracted_twin fails when both cells are schematics} -body {
 } -result {cvg_inv_f_1 and sky130_fd_sc_hd__inv_1 are schematics; the bench compares extracted netlists}
 
 # Subcircuit copy
+proc subcircuit_of {path name} {
+    join [figures::subcircuit [read_text $path] $name $path] \n
+}
+
 test benches-4.10 {subcircuit copies the last block of a netlist} -body {
-    fo4::subcircuit [file join $folder netlist_schematic.spice] sky130_fd_sc_hd__inv_1
+    subcircuit_of [file join $folder netlist_schematic.spice] sky130_fd_sc_hd__inv_1
 } -result [join {
     {.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y}
     {X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u}
@@ -259,26 +263,26 @@ test benches-4.10 {subcircuit copies the last block of a netlist} -body {
 } \n]
 
 test benches-4.11 {subcircuit stops at the end of the first block} -body {
-    set block [fo4::subcircuit [file join $folder netlist_extracted.spice] cvg_inv_f_1]
+    set block [subcircuit_of [file join $folder netlist_extracted.spice] cvg_inv_f_1]
     set lines [split $block \n]
     list [llength $lines] [lindex $lines 0] [lindex $lines end]
 } -result {6 {.subckt cvg_inv_f_1 A S VGND VNB VPB VPWR Y} {.ends cvg_inv_f_1}}
 
 test benches-4.12 {subcircuit of a missing name fails} -body {
     set path [file join $folder netlist_schematic.spice]
-    expr {[failure {fo4::subcircuit $path sky130_fd_sc_hd__nand2_1}] eq \
+    expr {[failure {subcircuit_of $path sky130_fd_sc_hd__nand2_1}] eq \
         "no complete subcircuit sky130_fd_sc_hd__nand2_1 in $path"}
 } -result 1
 
 test benches-4.13 {subcircuit of a block left open at the end of the file fails} -body {
     set path [file join $folder subcircuit_open_last.spice]
-    expr {[failure {fo4::subcircuit $path sky130_fd_sc_hd__inv_1}] eq \
+    expr {[failure {subcircuit_of $path sky130_fd_sc_hd__inv_1}] eq \
         "no complete subcircuit sky130_fd_sc_hd__inv_1 in $path"}
 } -result 1
 
 test benches-4.14 {subcircuit of a block left open before the next block fails} -body {
     set path [file join $folder subcircuit_open_middle.spice]
-    expr {[failure {fo4::subcircuit $path sky130_fd_sc_hd__inv_1}] eq \
+    expr {[failure {subcircuit_of $path sky130_fd_sc_hd__inv_1}] eq \
         "no complete subcircuit sky130_fd_sc_hd__inv_1 in $path"}
 } -result 1
 
@@ -535,11 +539,11 @@ foreach short {inv_f_1 nand2_f_1 nor2_h_1} {
 # A changes at vectors 2 and 4, B at vector 3, 20 ns apart with 0.1 ns edges
 test benches-9.10 {the PWL source has a point pair at each change} -body {
     set rows {{0 1} {0 1} {1 1} {1 0} {0 0}}
-    list [vectors::source A 0 $rows] [vectors::source B 1 $rows]
+    list [vectors::pwl A 0 $rows] [vectors::pwl B 1 $rows]
 } -result {{Va a 0 dc 0 pwl( 0 0 40n 0 40.1n {vdd} 80n {vdd} 80.1n 0 100n 0 )} {Vb b 0 dc 0 pwl( 0 {vdd} 60n {vdd} 60.1n 0 100n 0 )}}
 
 test benches-9.11 {an input that never changes holds its level} -body {
-    vectors::source A 0 {1 1 1}
+    vectors::pwl A 0 {1 1 1}
 } -result {Va a 0 dc 0 pwl( 0 {vdd} 60n {vdd} )}
 
 # Test runner

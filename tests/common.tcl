@@ -60,3 +60,66 @@ proc failure {script} {
     }
     return $message
 }
+
+# Fill a template from the test's own cases and write it
+proc write_template {template values path} {
+    global templates
+    set text [string map $values [read_text [file join $templates $template]]]
+    if {[regexp {@[A-Z0-9_]+@} $text left]} {
+        error "$template: $left has no value"
+    }
+    write_text $path $text
+    return $path
+}
+
+# Fail unless a tool is on PATH
+proc require_tool {name} {
+    unset -nocomplain ::auto_execs($name)
+    if {[auto_execok $name] eq ""} {
+        error "$name is not on PATH"
+    }
+}
+
+# Run one ngspice session in the deck's folder and return its output
+proc run_ngspice {deck} {
+    require_tool ngspice
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd [file dirname $deck]
+    set failed [catch {exec ngspice -b [file tail $deck] 2>@1} log]
+    cd $here
+    if {$failed} {
+        error "ngspice failed on $deck: $log"
+    }
+    foreach pattern {{(?i)\merror\M[^\n]*} {(?i)[^\n]*\mfailed\M[^\n]*}
+            {(?i)timestep too small[^\n]*} {(?i)singular matrix[^\n]*}} {
+        if {[regexp $pattern $log found]} {
+            error "ngspice reported \"[string trim $found]\" on $deck"
+        }
+    }
+    return $log
+}
+
+# Read the lines "figure NAME VALUE" that a deck printed
+proc read_figures {log names} {
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^\s*figure\s+(\w+)\s*(.*)$} $line -> name value]} {
+            continue
+        }
+        set value [string trim $value]
+        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+            error "unparsable ngspice line \"[string trim $line]\""
+        }
+        if {[dict exists $figures $name]} {
+            error "figure $name appears twice in the ngspice output"
+        }
+        dict set figures $name $value
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} {
+            error "no figure $name in the ngspice output"
+        }
+    }
+    return $figures
+}

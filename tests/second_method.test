@@ -66,40 +66,6 @@ proc subckt_nodes {netlist cell prefix pins} {
     return $nodes
 }
 
-# Fill a deck template and write it to the scratch folder
-proc write_deck {template values path} {
-    global templates
-    set text [string map $values [read_text [file join $templates $template]]]
-    if {[regexp {@[A-Z0-9_]+@} $text left]} {
-        error "$template: $left has no value"
-    }
-    write_text $path $text
-    return $path
-}
-
-# Run one ngspice session in the deck's folder and return its output
-proc run_ngspice {deck} {
-    unset -nocomplain ::auto_execs(ngspice)
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd [file dirname $deck]
-    set failed [catch {exec ngspice -b [file tail $deck] 2>@1} log]
-    cd $here
-    if {$failed} {
-        error "ngspice failed on $deck: $log"
-    }
-    foreach pattern {{(?i)\merror\M[^\n]*} {(?i)[^\n]*\mfailed\M[^\n]*}
-            {(?i)timestep too small[^\n]*} {(?i)singular matrix[^\n]*}} {
-        if {[regexp $pattern $log found]} {
-            error "ngspice reported \"[string trim $found]\" on $deck"
-        }
-    }
-    return $log
-}
-
 # Read a corner's committed Liberty file
 proc read_liberty {name {folder ""}} {
     global library
@@ -239,30 +205,6 @@ proc compare_capacitance {log cell biases picofarads} {
     return $text
 }
 
-# Read the figures from the transient output
-proc read_figures {log names} {
-    set figures [dict create]
-    foreach line [split $log \n] {
-        if {![regexp {^\s*figure\s+(\w+)\s*(.*)$} $line -> name value]} {
-            continue
-        }
-        set value [string trim $value]
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "unparsable ngspice line \"[string trim $line]\""
-        }
-        if {[dict exists $figures $name]} {
-            error "figure $name appears twice in the ngspice output"
-        }
-        dict set figures $name $value
-    }
-    foreach name $names {
-        if {![dict exists $figures $name]} {
-            error "no figure $name in the ngspice output"
-        }
-    }
-    return $figures
-}
-
 # Compare a time from the transient with a Liberty entry in ns
 proc compare_time {what seconds nanoseconds} {
     global delay_tolerance delay_floor
@@ -294,7 +236,7 @@ proc capacitance_log {name} {
     }
     set code [catch {
         set vdd [dict get [corner $name] vdd]
-        set deck [write_deck output_capacitance.sp [list \
+        set deck [write_template output_capacitance.sp [list \
             @CORNER@ $name @MODELS@ [kit_models $name] \
             @TEMP@ [dict get [corner $name] temp] @VDD@ $vdd \
             @NAND2_NETLIST@ [file join $extracted cvg_nand2_f_1.spice] \
@@ -325,7 +267,7 @@ proc disable_figures {name} {
         set netlist [file join $extracted cvg_nand2_f_1.spice]
         set start 0.5e-9
         set ramp [expr {$disable_slew * 1e-9 / 0.6}]
-        set deck [write_deck disable.sp [list \
+        set deck [write_template disable.sp [list \
             @CORNER@ $name @MODELS@ [kit_models $name] \
             @TEMP@ [dict get [corner $name] temp] @VDD@ $vdd @NETLIST@ $netlist \
             @SLEEP_NODES@ [subckt_nodes $netlist cvg_nand2_f_1 sleep {A B S Y}] \
