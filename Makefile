@@ -1,7 +1,8 @@
 # enfold-sleep views and tests
 
 CELLS ?= cvg_inv_f_1 cvg_nand2_f_1 cvg_nor2_h_1
-TWINS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1
+TWINS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 \
+    sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1
 CORNERS := tt_025C_1v80 ss_100C_1v60
 
 ifndef PDK_ROOT
@@ -17,7 +18,7 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB := $(CORNERS:%=build/lib/cvg_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views update signoff unit test clean
+.PHONY: all views update signoff unit test clean sizing
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 .SECONDARY:
@@ -53,7 +54,7 @@ build/extracted/stamp: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 $(EXTRACTED): build/extracted/stamp
 
 # Extract the kit twins from the kit's layout, as the benches compare against them
-build/extracted/twins.stamp: signoff/cvg.toml
+build/extracted/twins.stamp: signoff/cvg.toml Makefile
 	@mkdir -p $(@D) build/log
 	signoff extract signoff/cvg.toml $(TWINS) >build/log/extract_twins.log 2>&1 || { tail -5 build/log/extract_twins.log; exit 1; }
 	@touch $@
@@ -80,6 +81,18 @@ update: views
 	cp $(LEF) lef/
 	cp $(LIB) lib/
 	cp $(VERILOG) verilog/
+
+# Sizing study on the schematic, outside CI: one ngspice session per cell and run
+SIZING_CELLS := cvg_inv_f_1 cvg_nand2_f_1 cvg_a21oi_f_1 cvg_nor2_h_1 cvg_o21ai_h_1
+SIZING_RUNS := $(foreach cell,$(SIZING_CELLS),$(foreach run,$(CORNERS) reference,build/sizing/$(cell)/$(run)/done))
+
+build/sizing/%/done: scripts/sizing.tcl cells/cells.tcl build/extracted/twins.stamp build/extracted/stamp
+	$(TCLSH) scripts/sizing.tcl $(if $(filter reference,$(notdir $*)),references $(patsubst %/,%,$(dir $*)),grid $(patsubst %/,%,$(dir $*)) $(notdir $*)) $(@D)
+	@touch $@
+
+sizing:
+	$(MAKE) -j $$(nproc) $(SIZING_RUNS)
+	$(TCLSH) scripts/sizing.tcl report doc/sizing.md build/sizing
 
 signoff: views
 	signoff run signoff/cvg.toml

@@ -39,7 +39,10 @@ proc check_cell::logical_lines {text path} {
 }
 
 # Check one device line
-proc check_cell::device {words where} {
+#
+# A header cell may slow its pull-down with a longer nfet channel; every other
+# device keeps the least length.
+proc check_cell::device {words where kind} {
     variable models
     variable length
     variable least_width
@@ -80,7 +83,11 @@ proc check_cell::device {words where} {
     }
     scan [dict get $parameters l] %f l
     scan [dict get $parameters w] %f w
-    if {abs($l - $length) > $tolerance} {
+    if {$kind eq "header" && $model eq "sky130_fd_pr__nfet_01v8"} {
+        if {$l < $length - $tolerance} {
+            error "$where: l=$l is below $length"
+        }
+    } elseif {abs($l - $length) > $tolerance} {
         error "$where: l=$l, only l=$length is allowed"
     }
     if {$w < $least_width - $tolerance} {
@@ -134,7 +141,7 @@ proc check_cell::netlist {cell path} {
                 if {$inside eq ""} {
                     error "$where: device outside a .subckt"
                 }
-                device $words $where
+                device $words $where [cvg_cell $cell kind]
                 incr devices
             }
             default {

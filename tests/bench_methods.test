@@ -13,7 +13,7 @@ source [file join $root benches sleep.tcl]
 
 # OpenSTA drives an arc with a straight ramp into a lumped load, while a bench stage sees
 # the curved edge of the stage before it and four real input pins. That moves the delays
-# by -18% to +6% here, so 25% keeps a margin and still fails a factor of 2.
+# by -17% to +4% here, so 25% keeps a margin and still fails a factor of 2.
 set delay_tolerance 0.25
 
 # One device at the bench's bias, models and ngspice settings gives the bench's DC current
@@ -265,8 +265,8 @@ proc compare_current {what bench estimate tolerance} {
     return $text
 }
 
-# Find the one device of a subcircuit with a model and a gate net
-proc find_device {text subckt model gate} {
+# Find the devices of a subcircuit with a model and a gate net
+proc find_devices {text subckt model gate} {
     set found {}
     foreach line [figures::devices $text $subckt] {
         set words [regexp -all -inline {\S+} $line]
@@ -274,6 +274,15 @@ proc find_device {text subckt model gate} {
             lappend found $words
         }
     }
+    if {[llength $found] == 0} {
+        error "$subckt has no $model device on gate $gate"
+    }
+    return $found
+}
+
+# Find the one device of a subcircuit with a model and a gate net
+proc find_device {text subckt model gate} {
+    set found [find_devices $text $subckt $model $gate]
     if {[llength $found] != 1} {
         error "$subckt has [llength $found] $model devices on gate $gate, expected 1"
     }
@@ -379,9 +388,14 @@ proc device_figures {corner} {
         set twin_nfet [find_device $text $twin $nfet A]
         set top [find_device $text cvg_inv_f_1 $nfet A]
         set middle [other_diffusion $top Y]
-        set bottom [find_device $text cvg_inv_f_1 $nfet S]
-        if {[other_diffusion $bottom $middle] ne "VGND"} {
-            error "the S device of cvg_inv_f_1 does not sit between $middle and VGND"
+        set bottom {}
+        set number 0
+        foreach finger [find_devices $text cvg_inv_f_1 $nfet S] {
+            if {[other_diffusion $finger $middle] ne "VGND"} {
+                error "an S device of cvg_inv_f_1 does not sit between $middle and VGND"
+            }
+            lappend bottom "xbottom$number bottom_drain 0 bottom_source 0 [device_sizes $finger $middle]"
+            incr number
         }
 
         # Run under the bench's options and .spiceinit, because its HSPICE mode moves
@@ -402,7 +416,7 @@ proc device_figures {corner} {
             @OPTIONS@ [join $options \n] @TEMP@ [dict get $settings temperature] \
             @VDD@ [dict get $settings voltage] \
             @PFET@ [device_sizes $twin_pfet Y] @NFET@ [device_sizes $twin_nfet Y] \
-            @TOP@ [device_sizes $top Y] @BOTTOM@ [device_sizes $bottom $middle] \
+            @TOP@ [device_sizes $top Y] @BOTTOM@ [join $bottom \n] \
             @SPAN@ $sweep_span @STEP@ $sweep_step @SWEEP@ sweep.txt] \
             [file join $work devices.sp]]
         puts "  single devices at $corner, middle node swept to $sweep_span V"
@@ -469,14 +483,14 @@ dict for {cell entry} $timed_cells {
     } -result [lrepeat [llength [cvg_cell $cell inputs]] 0]
 }
 
-# A swapped edge should fail the comparison, but rise and fall differ by only 14% to 21%
+# A swapped edge should fail the comparison, but rise and fall differ by only 13% to 24%
 # here, less than the method's own spread. The arcs whose swapped edge still passes are
 # a listed miss (signoff/pending, project:method:fo4_swapped_edge); the test fails when
 # that list changes.
 set swap_misses {
     {cvg_inv_f_1 A rise} {cvg_inv_f_1 A fall}
     {cvg_nand2_f_1 A rise} {cvg_nand2_f_1 A fall} {cvg_nand2_f_1 B rise} {cvg_nand2_f_1 B fall}
-    {cvg_nor2_h_1 A fall} {cvg_nor2_h_1 B rise} {cvg_nor2_h_1 B fall}
+    {cvg_nor2_h_1 A fall} {cvg_nor2_h_1 B fall}
 }
 set swap_misses [lrange $swap_misses 0 end]
 

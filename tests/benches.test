@@ -536,6 +536,15 @@ foreach short {inv_f_1 nand2_f_1 nor2_h_1} {
     incr number
 }
 
+foreach short {inv_f_1 nand2_f_1 nor2_h_1} {
+    test benches-9.$number "write_sweep reproduces the committed sweep set of cvg_$short" -body {
+        set path [file join $output vectors sweep_$short.sp]
+        vectors::write_sweep cvg_$short $path
+        expr {[read_bytes $path] eq [read_bytes [file join $cases vectors sweep_$short.sp]]}
+    } -result 1
+    incr number
+}
+
 # A changes at vectors 2 and 4, B at vector 3, 20 ns apart with 0.1 ns edges
 test benches-9.10 {the PWL source has a point pair at each change} -body {
     set rows {{0 1} {0 1} {1 1} {1 0} {0 0}}

@@ -66,6 +66,18 @@ test check_cell-2.6 {l=0.18 fails} -body {
     fails long_channel cvg_inv_f_1 cvg_inv_f_1.cdl "line 5: l=0.18"
 } -result {1 1}
 
+test check_cell-2.9 {a header cell's pull-down nfets may have a longer channel} -body {
+    check header_long cvg_nor2_h_1
+} -result {0 {check_cell: cvg_nor2_h_1 ok (5 devices)}}
+
+test check_cell-2.10 {a header cell's pfet keeps the least channel} -body {
+    fails header_long_pfet cvg_nor2_h_1 cvg_nor2_h_1.cdl "line 5: l=0.4, only l=0.15"
+} -result {1 1}
+
+test check_cell-2.11 {a header cell's nfet just below the least channel fails} -body {
+    fails header_short cvg_nor2_h_1 cvg_nor2_h_1.cdl "line 7: l=0.14 is below 0.15"
+} -result {1 1}
+
 test check_cell-2.7 {w=0.41 just below the limit fails} -body {
     fails narrow cvg_inv_f_1 cvg_inv_f_1.cdl "line 4: w=0.41 is below 0.42"
 } -result {1 1}

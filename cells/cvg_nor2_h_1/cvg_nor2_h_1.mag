@@ -1,138 +1,153 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797717888
+timestamp 1797732215
 << checkpaint >>
-rect -1225 1783 1329 1821
-rect -1225 1757 1669 1783
-rect -1233 1745 1721 1757
-rect -1233 1525 1729 1745
-rect -1235 1509 1729 1525
-rect -1241 -809 1729 1509
-rect -1241 -1045 1721 -809
-rect -1235 -1061 1721 -1045
-rect -1161 -1213 1721 -1061
-rect -1153 -1277 1713 -1213
+rect -1113 1783 1473 1821
+rect -1137 1757 1665 1783
+rect -1189 1745 1717 1757
+rect -1189 1603 1725 1745
+rect -1197 1593 1725 1603
+rect -1197 1391 1767 1593
+rect -1197 1366 1785 1391
+rect -1197 1261 1793 1366
+rect -1260 -1260 1793 1261
+rect -1081 -1277 1793 -1260
 << scnmos >>
-rect 151 47 181 131
-rect 223 47 253 131
-rect 307 47 337 131
-rect 379 47 409 131
+rect 249 47 329 131
+rect 383 47 463 131
 << scpmoshvt >>
-rect 79 297 109 497
-rect 151 297 181 497
-rect 379 297 409 497
+rect 123 297 153 497
+rect 207 297 237 497
+rect 291 297 321 497
+rect 375 297 405 497
 << ndiff >>
-rect 99 106 151 131
-rect 99 72 107 106
-rect 141 72 151 106
-rect 99 47 151 72
-rect 181 47 223 131
-rect 253 106 307 131
-rect 253 72 263 106
-rect 297 72 307 106
-rect 253 47 307 72
-rect 337 47 379 131
-rect 409 106 461 131
-rect 409 72 419 106
-rect 453 72 461 106
-rect 409 47 461 72
+rect 187 106 249 131
+rect 187 72 195 106
+rect 229 72 249 106
+rect 187 47 249 72
+rect 329 106 383 131
+rect 329 72 339 106
+rect 373 72 383 106
+rect 329 47 383 72
+rect 463 106 525 131
+rect 463 72 483 106
+rect 517 72 525 106
+rect 463 47 525 72
 << pdiff >>
-rect 27 485 79 497
-rect 27 451 35 485
-rect 69 451 79 485
-rect 27 417 79 451
-rect 27 383 35 417
-rect 69 383 79 417
-rect 27 349 79 383
-rect 27 315 35 349
-rect 69 315 79 349
-rect 27 297 79 315
-rect 109 297 151 497
-rect 181 297 379 497
-rect 409 485 461 497
-rect 409 451 419 485
-rect 453 451 461 485
-rect 409 417 461 451
-rect 409 383 419 417
-rect 453 383 461 417
-rect 409 349 461 383
-rect 409 315 419 349
-rect 453 315 461 349
-rect 409 297 461 315
+rect 71 343 123 497
+rect 71 309 79 343
+rect 113 309 123 343
+rect 71 297 123 309
+rect 153 485 207 497
+rect 153 451 163 485
+rect 197 451 207 485
+rect 153 417 207 451
+rect 153 383 163 417
+rect 197 383 207 417
+rect 153 297 207 383
+rect 237 343 291 497
+rect 237 309 247 343
+rect 281 309 291 343
+rect 237 297 291 309
+rect 321 297 375 497
+rect 405 485 457 497
+rect 405 451 415 485
+rect 449 451 457 485
+rect 405 417 457 451
+rect 405 383 415 417
+rect 449 383 457 417
+rect 405 349 457 383
+rect 405 315 415 349
+rect 449 315 457 349
+rect 405 297 457 315
 << ndiffc >>
-rect 107 72 141 106
-rect 263 72 297 106
-rect 419 72 453 106
+rect 195 72 229 106
+rect 339 72 373 106
+rect 483 72 517 106
 << pdiffc >>
-rect 35 451 69 485
-rect 35 383 69 417
-rect 35 315 69 349
-rect 419 451 453 485
-rect 419 383 453 417
-rect 419 315 453 349
+rect 79 309 113 343
+rect 163 451 197 485
+rect 163 383 197 417
+rect 247 309 281 343
+rect 415 451 449 485
+rect 415 383 449 417
+rect 415 315 449 349
 << poly >>
-rect 79 497 109 523
-rect 151 497 181 523
-rect 379 497 409 523
-rect 79 265 109 297
-rect 25 249 109 265
-rect 25 215 35 249
-rect 69 215 109 249
-rect 25 199 109 215
-rect 151 265 181 297
-rect 379 265 409 297
-rect 151 249 253 265
-rect 151 215 185 249
-rect 219 215 253 249
-rect 151 199 253 215
-rect 151 131 181 199
-rect 223 131 253 199
-rect 307 249 409 265
-rect 307 215 341 249
-rect 375 215 409 249
-rect 307 199 409 215
-rect 307 131 337 199
-rect 379 131 409 199
-rect 151 21 181 47
-rect 223 21 253 47
-rect 307 21 337 47
-rect 379 21 409 47
+rect 123 497 153 523
+rect 207 497 237 523
+rect 291 497 321 523
+rect 375 497 405 523
+rect 123 271 153 297
+rect 207 271 237 297
+rect 123 249 237 271
+rect 291 265 321 297
+rect 375 265 405 297
+rect 123 241 163 249
+rect 153 215 163 241
+rect 197 241 237 249
+rect 279 249 333 265
+rect 197 215 207 241
+rect 153 199 207 215
+rect 279 215 289 249
+rect 323 215 333 249
+rect 279 199 333 215
+rect 375 249 433 265
+rect 375 215 389 249
+rect 423 215 433 249
+rect 375 199 433 215
+rect 249 131 329 199
+rect 383 131 463 199
+rect 249 21 329 47
+rect 383 21 463 47
 << polycont >>
-rect 35 215 69 249
-rect 185 215 219 249
-rect 341 215 375 249
+rect 163 215 197 249
+rect 289 215 323 249
+rect 389 215 423 249
 << locali >>
-rect 35 485 69 561
-rect 403 451 419 485
-rect 453 451 469 485
-rect 35 417 69 451
-rect 35 349 69 383
-rect 419 417 453 451
-rect 419 349 453 383
-rect 35 299 69 315
-rect 263 315 419 333
-rect 263 299 453 315
-rect 185 249 219 265
-rect 19 215 35 249
-rect 69 215 85 249
-rect 185 199 219 215
-rect 107 106 141 122
-rect 107 -17 141 72
-rect 263 106 297 299
-rect 341 249 375 265
-rect 341 199 375 215
-rect 263 56 297 72
-rect 419 106 453 122
-rect 419 -17 453 72
+rect 147 485 213 561
+rect 147 451 163 485
+rect 197 451 213 485
+rect 147 417 213 451
+rect 147 383 163 417
+rect 197 383 213 417
+rect 399 451 415 485
+rect 449 451 465 485
+rect 399 417 465 451
+rect 399 383 415 417
+rect 449 383 465 417
+rect 399 349 465 383
+rect 63 309 79 343
+rect 113 309 247 343
+rect 281 309 297 343
+rect 399 315 415 349
+rect 449 333 465 349
+rect 449 315 507 333
+rect 399 299 507 315
+rect 147 215 163 249
+rect 197 215 213 249
+rect 273 215 289 249
+rect 323 215 339 249
+rect 373 215 389 249
+rect 423 215 439 249
+rect 473 174 507 299
+rect 339 140 507 174
+rect 339 106 373 140
+rect 179 72 195 106
+rect 229 72 245 106
+rect 179 -17 245 72
+rect 339 56 373 72
+rect 467 72 483 106
+rect 517 72 533 106
+rect 467 -17 533 72
 << labels >>
-rlabel locali 19 215 85 249 0 S_B
-port 3 nsew signal input
-rlabel locali 185 199 219 265 0 A
+rlabel locali 273 215 339 249 0 A
 port 1 nsew signal input
-rlabel locali 341 199 375 265 0 B
+rlabel locali 373 215 439 249 0 B
 port 2 nsew signal input
-rlabel locali 263 150 297 250 0 Y
+rlabel locali 147 215 213 249 0 S_B
+port 3 nsew signal input
+rlabel locali 473 174 507 299 0 Y
 port 8 nsew signal output
 << properties >>
 string FIXED_BBOX 0 0 552 544

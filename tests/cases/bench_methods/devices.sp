@@ -15,13 +15,13 @@ vnfet_drain nfet_drain 0 @VDD@
 vnfet_source nfet_source 0 0
 xnfet nfet_drain 0 nfet_source 0 @NFET@
 
-* Stack devices, each alone against the middle node
+* Stack devices against the middle node, the footer fingers in parallel
 vmiddle middle 0 0
 vtop_source top_source middle 0
 xtop vdd 0 top_source 0 @TOP@
 vbottom_drain middle bottom_drain 0
 vbottom_source bottom_source 0 0
-xbottom bottom_drain 0 bottom_source 0 @BOTTOM@
+@BOTTOM@
 
 .control
 op
