@@ -131,6 +131,25 @@ proc sleep::index {text count where} {
     return $text
 }
 
+# Rail and VDD current ratios of one DC point, gated over twin
+#
+# The point is a dict of the eight source currents in ngspice's sign, where a source
+# that feeds the circuit reads negative.
+proc sleep::point_ratios {point kind where} {
+    dict with point {}
+    if {$kind eq "footer"} {
+        set dut_rail $dut_vgnd
+        set twin_rail $twin_vgnd
+    } else {
+        set dut_rail $dut_vpwr
+        set twin_rail $twin_vpwr
+    }
+    return [list \
+        [figures::ratio [expr {abs($dut_rail)}] [expr {abs($twin_rail)}] "rail current in $where"] \
+        [figures::ratio [expr {abs($dut_vpwr + $dut_vpb)}] [expr {abs($twin_vpwr + $twin_vpb)}] \
+            "VDD current in $where"]]
+}
+
 # Compute the sleep figures of a footer or header cell
 #
 # Currents follow ngspice's sign: a source that feeds the circuit reads negative.
@@ -157,18 +176,9 @@ proc sleep::summarise {data kind vdd} {
     set rail_ratios [dict create]
     set static_ratios [dict create]
     dict for {index point} [dict get $data dc] {
-        dict with point {}
-        if {$kind eq "footer"} {
-            set dut_rail $dut_vgnd
-            set twin_rail $twin_vgnd
-        } else {
-            set dut_rail $dut_vpwr
-            set twin_rail $twin_vpwr
-        }
-        dict set rail_ratios $index [figures::ratio [expr {abs($dut_rail)}] \
-            [expr {abs($twin_rail)}] "rail current in vector $index"]
-        dict set static_ratios $index [figures::ratio [expr {abs($dut_vpwr + $dut_vpb)}] \
-            [expr {abs($twin_vpwr + $twin_vpb)}] "VDD current in vector $index"]
+        lassign [point_ratios $point $kind "vector $index"] rail static
+        dict set rail_ratios $index $rail
+        dict set static_ratios $index $static
     }
     lassign [figures::greatest $rail_ratios] rail_vector rail_ratio
     lassign [figures::greatest $static_ratios] static_vector static_ratio

@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells cells.tcl]
 source [file join $root char corners.tcl]
 source [file join $root benches figures.tcl]
+source [file join $root benches sleep.tcl]
 
 namespace eval sizing {
     variable cells {cvg_inv_f_1 cvg_nand2_f_1 cvg_a21oi_f_1 cvg_nor2_h_1 cvg_o21ai_h_1}
@@ -119,11 +120,6 @@ namespace eval sizing {
         cvg_nor2_h_1 {before {A 1 B 0} after {A 0 B 0}}
         cvg_o21ai_h_1 {before {A1 1 A2 0 B1 1} after {A1 1 A2 0 B1 0}}
     }
-}
-
-# Number of fingers a device needs in its row
-proc sizing::fingers {width limit} {
-    return [expr {int(ceil($width / $limit - 1e-9))}]
 }
 
 # Estimate a cell's width in sites from its gate columns
@@ -720,25 +716,17 @@ proc sizing::timing {fo4} {
 }
 
 # Worst rail and VDD current ratios over the input states, asleep
-#
-# Currents follow ngspice's sign, as in the sleep bench: a source that feeds the
-# circuit reads negative.
 proc sizing::sleep_ratios {dc kind} {
     set rail [dict create]
     set static [dict create]
     dict for {state currents} $dc {
-        lassign $currents dut_vpwr dut_vpb dut_vgnd dut_vnb twin_vpwr twin_vpb twin_vgnd twin_vnb
-        if {$kind eq "footer"} {
-            set dut_rail $dut_vgnd
-            set twin_rail $twin_vgnd
-        } else {
-            set dut_rail $dut_vpwr
-            set twin_rail $twin_vpwr
+        set point [dict create]
+        foreach name $sleep::currents value $currents {
+            dict set point $name $value
         }
-        dict set rail $state [figures::ratio [expr {abs($dut_rail)}] [expr {abs($twin_rail)}] \
-            "rail current in state $state"]
-        dict set static $state [figures::ratio [expr {abs($dut_vpwr + $dut_vpb)}] \
-            [expr {abs($twin_vpwr + $twin_vpb)}] "VDD current in state $state"]
+        lassign [sleep::point_ratios $point $kind "state $state"] rail_ratio static_ratio
+        dict set rail $state $rail_ratio
+        dict set static $state $static_ratio
     }
     return [dict create rail_ratio [lindex [figures::greatest $rail] 1] \
         static_ratio [lindex [figures::greatest $static] 1] \

@@ -13,7 +13,7 @@ source [file join $root benches sleep.tcl]
 
 # OpenSTA drives an arc with a straight ramp into a lumped load, while a bench stage sees
 # the curved edge of the stage before it and four real input pins. That moves the delays
-# by -17% to +4% here, so 25% keeps a margin and still fails a factor of 2.
+# by -18% to +2% here, so 25% keeps a margin and still fails a factor of 2.
 set delay_tolerance 0.25
 
 # One device at the bench's bias, models and ngspice settings gives the bench's DC current
@@ -483,7 +483,7 @@ dict for {cell entry} $timed_cells {
     } -result [lrepeat [llength [cvg_cell $cell inputs]] 0]
 }
 
-# A swapped edge should fail the comparison, but rise and fall differ by only 13% to 24%
+# A swapped edge should fail the comparison, but rise and fall differ by only 17% to 24%
 # here, less than the method's own spread. The arcs whose swapped edge still passes are
 # a listed miss (signoff/pending, project:method:fo4_swapped_edge); the test fails when
 # that list changes.

@@ -5,8 +5,8 @@ timestamp 1797718503
 << scnmos >>
 rect 79 47 109 131
 rect 163 47 193 131
-rect 351 47 381 131
-rect 423 47 453 131
+rect 351 47 381 151
+rect 423 47 453 151
 << scpmoshvt >>
 rect 191 369 221 497
 rect 275 369 305 497
@@ -25,12 +25,12 @@ rect 193 106 245 131
 rect 193 72 203 106
 rect 237 72 245 106
 rect 193 47 245 72
-rect 299 106 351 131
+rect 299 106 351 151
 rect 299 72 307 106
 rect 341 72 351 106
 rect 299 47 351 72
-rect 381 47 423 131
-rect 453 106 505 131
+rect 381 47 423 151
+rect 453 106 505 151
 rect 453 72 463 106
 rect 497 72 505 106
 rect 453 47 505 72
@@ -114,8 +114,8 @@ rect 497 215 531 249
 rect 423 199 531 215
 rect 79 131 109 199
 rect 163 131 193 199
-rect 351 131 381 199
-rect 423 131 453 199
+rect 351 151 381 199
+rect 423 151 453 199
 rect 79 21 109 47
 rect 163 21 193 47
 rect 351 21 381 47
