@@ -57,9 +57,10 @@ The first review worked every case in ngspice 45 on schematic netlists.
        cvg_inv_f_1 has two 0.84 um pull-up fingers over 0.42 um nfets, and
        cvg_nand2_f_1 has a 0.65 um A nfet over 0.42 um B and footer nfets. Header
        cells are balanced as in case 3 of the second review.
-     - fo4_inv_f_1, fo4_nand2_f_1 and fo4_nor2_h_1 judge the fo4_ratio rows at tt
-       (1.15, 1.22 and 1.235, all in the window). The sizing study revisits the
-       sizes for speed (plan step 3).
+     - fo4_inv_f_1, fo4_nand2_f_1 and fo4_nor2_h_1 judge the fo4_ratio rows at tt.
+       After the sizing study (doc/sizing.md) the cells take the least FO4 delay that
+       the window, the cap and the sleep rows allow: ratio 1.21, 1.23 and 1.22, and
+       1.22, 1.28 and 1.74 times the twin's delay, all 6 sites wide.
    * - 5
      - An enable or disable arc written with both rise and fall tables draws OpenSTA
        warnings 1210 and 1211.
@@ -85,8 +86,10 @@ The first review worked every case in ngspice 45 on schematic netlists.
      - moderate
      - at_grid_end marks such a minimum, and the claim is judged on the least-energy
        width within 10% FO4 delay.
-     - sweep benches and the tests of the minimum finder, with the sizing study
-       (plan step 3).
+     - sweep_inv_f_1, sweep_nand2_f_1 and sweep_nor2_h_1 (doc/sweep.md): every run
+       has its minimum at 0.42 um and prints at_grid_end = 1. tests/sweep.test
+       checks the minimum finder with unequal values in both orders, a minimum at
+       each grid end, ties, and a delay just inside and just past 10%.
    * - 8
      - The header polarity fault checked on the routed netlist would re-run the block
        flow inside the fault's copy.
@@ -199,9 +202,10 @@ cells were outside it.
        the wrong rail as an error, with the receiver's excursion_v. The sleep-width
        sweep reports the excursion at each width, before the redraw. The datasheet
        states the hazard.
-     - Open until the three-input bench (plan step 6, row
-       project:bench:three_input_wakeup), the sweeps (plan step 3, rows
-       project:bench:sweep_*) and the datasheets (plan step 8).
+     - The sweeps print excursion_v at each width (doc/sweep.md), and the sizing
+       study records the excursion of every grid point (doc/sizing.md). Open until
+       the three-input bench (plan step 6, row project:bench:three_input_wakeup) and
+       the datasheets (plan step 8).
    * - 3
      - cvg_xor2_f_1 asleep floats from either level, so its sleep pin has enable and
        disable arcs to both levels. An arc with one table only would leave the rising

@@ -41,27 +41,32 @@ supply pins unconnected.
 
 | Cell | Function | Sleep pin | Output floats when | Width (sites) | State |
 |---|---|---|---|---|---|
-| cvg_inv_f_1 | Y = !A | S | A & !S | 4 | drawn |
-| cvg_nand2_f_1 | Y = !(A&B) | S | A & B & !S | 4 | drawn |
+| cvg_inv_f_1 | Y = !A | S | A & !S | 6 | drawn |
+| cvg_nand2_f_1 | Y = !(A&B) | S | A & B & !S | 6 | drawn |
 | cvg_nor2_h_1 | Y = !(A\|B) | S_B | !A & !B & S_B | 6 | drawn |
 | cvg_a21oi_f_1 | Y = !((A1&A2)\|B1) | S | ((A1&A2)\|B1) & !S | | planned |
 | cvg_o21ai_h_1 | Y = !((A1\|A2)&B1) | S_B | !((A1\|A2)&B1) & S_B | | planned |
 | cvg_inv_f_2, cvg_nand2_f_2, cvg_nor2_h_2, cvg_xor2_f_1 | | | | | planned |
 
-The drawn cells use these devices (width in um, L = 0.15 um):
+The drawn cells use these devices (width in um, L = 0.15 um unless given). Each finger
+is a device of its own.
 
 | Cell | Pull-up (pfet_01v8_hvt) | Pull-down (nfet_01v8) | Sleep device |
 |---|---|---|---|
-| cvg_inv_f_1 | A, two fingers of 0.84 | A 0.42 | footer 0.42 |
-| cvg_nand2_f_1 | A 1.0, B 1.0 | A 0.65, B 0.42 in series | footer 0.42 |
-| cvg_nor2_h_1 | A 1.0, B 1.0 in series | each input two series 0.42 | header 1.0 |
+| cvg_inv_f_1 | A, two fingers of 0.64 | A 0.42 | footer, three fingers of 0.42 |
+| cvg_nand2_f_1 | A and B, two fingers of 0.64 each | A 0.52, B 0.52 in series | footer, two fingers of 0.42 |
+| cvg_nor2_h_1 | A 1.0, B 1.0 in series | A 0.42, B 0.42, L = 0.40 | header, two fingers of 1.0 |
 
-The sizes balance rise and fall delay in a fanout-of-4 chain, so the gated cells are
-slower than their kit twins: 1.52 times (cvg_inv_f_1), 1.39 times (cvg_nand2_f_1) and
-2.0 times (cvg_nor2_h_1) the twin's FO4 delay at tt, both extracted. cvg_nor2_h_1 is
-the slowest, because its pull-down is slowed to match three series pull-ups. Asleep,
-the cells draw 0.6% to 2.4% of their twin's mean supply current over a toggling vector
-set. doc/benches.md gives the figures at both corners.
+The sizes come from the sizing study (doc/sizing.md). Within the width cap of twice
+the kit twin and the FO4 ratio window, each cell takes the sizing with the least FO4
+delay whose sleep rows still hold at both corners. The fingers of the sleep device
+stay at 0.42 um, because wider nfets leak several times more per um at ss_100C_1v60.
+At tt, both sides extracted, the gated cells take 1.22 times (cvg_inv_f_1), 1.28 times
+(cvg_nand2_f_1) and 1.74 times (cvg_nor2_h_1) the FO4 delay of their kit twins.
+cvg_nor2_h_1 is the slowest, because a header cell has three PMOS in series and
+balances its edges with a longer pull-down channel. Asleep, the cells draw 0.6% to
+2.8% of their twin's mean supply current over a toggling vector set. doc/benches.md
+gives the figures at both corners.
 
 The cells abut sky130_fd_sc_hd on the unithd site, 2.72 um tall, with the kit's rails,
 wells and implant edges. Use the kit's tapvpwrvgnd_1 in your rows, because the cells
@@ -106,19 +111,30 @@ fourth load.
 
 ## Benches
 
-Two benches judge each drawn cell against its kit twin, both extracted from layout by
-`signoff extract`:
+Three benches judge each drawn cell, and the first two compare it with its kit twin,
+both extracted from layout by `signoff extract`:
 
 | Bench | What it runs | Rows |
 |---|---|---|
 | fo4_CELL | a FO4 chain of the cell beside one of its twin, timed from every data input | ratio in 0.80 to 1.25 at tt; kit_ratio at most 1.15 (goal) |
 | sleep_CELL | the cell asleep beside its twin, each into a kit receiver held at its controlling value, over 200 committed vectors | wrong at 0; mean_ratio and rail_ratio at most 0.5; mean_ratio at most 0.2 and static_ratio at most 1 (goals) |
+| sweep_CELL | the cell's sleep device stepped from 0.42 um to four times the logic device, with the energy of cell, receiver and sleep-net driver over 200 vectors and the FO4 delay at each width | width_ratio in 0.5 to 2 at tt (goal) |
 
 The decks are in benches/, and the Tcl post scripts there compute the figures from
-the raw measurements. doc/benches.md describes both benches and lists their figures.
-Two planted faults in tests/faults/ check that the checks catch what they must: S and
-A swapped on cvg_nand2_f_1 (caught by logic) and its footer bridged drain to source
-(caught by the row nand2_f_1_sleep_mean).
+the raw measurements. benches/sweep.tcl runs as a command of its own. doc/benches.md
+describes the fo4 and sleep benches and lists their figures, and doc/sweep.md the
+sweep. Two planted faults in tests/faults/ check that the checks catch what they
+must: S and A swapped on cvg_nand2_f_1 (caught by logic) and its footer bridged drain
+to source (caught by the row nand2_f_1_sleep_mean).
+
+## Sizing
+
+`make sizing` runs the sizing study on the schematics of the five central cells and
+writes doc/sizing.md. scripts/sizing.tcl steps finger widths, finger counts and, for
+header cells, the pull-down's channel length over a fixed grid. Each cell and corner is
+one make job, which runs one ngspice session for each finger arrangement, and make runs
+as many jobs at once as there are cores. The last run took 22 minutes on six cores,
+most of it the tt runs of the two three-input cells. It is not part of `make test`.
 
 ## Tools
 
@@ -157,8 +173,9 @@ fault that is not built yet. A release is cut only when the list is empty.
 | tech/ | template.tcl, the row template constants |
 | scripts/magic/ | Magic batch scripts for GDS, LEF and extracted SPICE |
 | char/ | characteriser (ngspice sessions, waveform measurements, arcs) and the Liberty and Verilog writers |
-| benches/ | fo4 and sleep decks, their Tcl post scripts and the vector generator |
+| benches/ | fo4 and sleep decks, their Tcl post scripts, the sweep command and the vector generator |
+| scripts/ | the cell source check and the sizing study |
 | lef/, lib/, verilog/ | committed views, each generated and naming its generator on its first line |
 | signoff/ | the locked specification, the sign-off configuration and the pending list |
-| doc/ | bench figures, design review table and CI timings |
-| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin |
+| doc/ | bench figures, sizing study, sleep-width sweep, design review table and CI timings |
+| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin, fingers.test the extracted devices against the CDL finger by finger, sweep.test and sizing.test the sweep and the sizing study |

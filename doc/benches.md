@@ -5,7 +5,8 @@ FO4 bench compares speed and edge balance, and the sleep bench compares the supp
 current while the cell sleeps. `signoff run signoff/cvg.toml` runs both on the
 netlists that `signoff extract` writes from the layouts, and it extracts each kit twin
 from the kit's own layout the same way, so both sides carry wiring capacitance and
-junction areas. You can run one bench at one corner while you work:
+junction areas. The sleep-width sweep has its own page, doc/sweep.md. You can run one
+bench at one corner while you work:
 
 ```
 signoff sim signoff/cvg.toml sleep_nand2_f_1 --corner ss_100C_1v60 --out build/sim/sleep_nand2
@@ -58,42 +59,44 @@ much as a sleeping cell draws.
 
 ## Figures of the drawn cells
 
-These figures come from `signoff run signoff/cvg.toml` on commit 1357399. The FO4
-figures at ss_100C_1v60 come from `signoff sim signoff/cvg.toml fo4_CELL --corner
-ss_100C_1v60` on the same commit, because the FO4 rows are judged at tt only.
+These figures come from `signoff run signoff/cvg.toml` on commit a5bcdc3, with the
+cells as redrawn by the sizing study (doc/sizing.md). The FO4 figures at ss_100C_1v60
+come from `signoff sim signoff/cvg.toml fo4_CELL --corner ss_100C_1v60` on the same
+commit, because the FO4 rows are judged at tt only.
 
 | Cell | Corner | tplh (ps) | tphl (ps) | ratio | Twin tplh (ps) | Twin tphl (ps) | kit_ratio | kit_ratio_schematic |
 |---|---|---|---|---|---|---|---|---|
-| cvg_inv_f_1 | tt_025C_1v80 | 162.5 | 141.0 | 1.152 | 114.4 | 84.7 | 1.525 | 1.493 |
-| cvg_inv_f_1 | ss_100C_1v60 | 268.1 | 244.9 | 1.095 | 165.3 | 133.3 | 1.718 | 1.685 |
-| cvg_nand2_f_1 | tt_025C_1v80 | 204.6 | 167.8 | 1.219 | 155.0 | 112.7 | 1.391 | 1.395 |
-| cvg_nand2_f_1 | ss_100C_1v60 | 333.3 | 294.2 | 1.133 | 234.8 | 180.3 | 1.512 | 1.515 |
-| cvg_nor2_h_1 | tt_025C_1v80 | 385.5 | 312.1 | 1.235 | 221.6 | 125.8 | 2.008 | 1.974 |
-| cvg_nor2_h_1 | ss_100C_1v60 | 578.1 | 547.1 | 1.057 | 322.6 | 208.2 | 2.120 | 2.072 |
+| cvg_inv_f_1 | tt_025C_1v80 | 133.3 | 110.4 | 1.208 | 114.4 | 84.7 | 1.224 | 1.163 |
+| cvg_inv_f_1 | ss_100C_1v60 | 212.5 | 186.3 | 1.141 | 165.3 | 133.3 | 1.336 | 1.268 |
+| cvg_nand2_f_1 | tt_025C_1v80 | 189.4 | 154.5 | 1.225 | 155.0 | 112.7 | 1.285 | 1.205 |
+| cvg_nand2_f_1 | ss_100C_1v60 | 304.2 | 258.9 | 1.175 | 234.8 | 180.3 | 1.356 | 1.276 |
+| cvg_nor2_h_1 | tt_025C_1v80 | 331.2 | 271.6 | 1.220 | 221.6 | 125.8 | 1.736 | 1.787 |
+| cvg_nor2_h_1 | ss_100C_1v60 | 509.6 | 445.6 | 1.144 | 322.6 | 208.2 | 1.800 | 1.859 |
 
 | Cell | Corner | wrong | mean_ratio | rail_ratio | static_ratio | Mean current (nA) | Twin mean current (nA) |
 |---|---|---|---|---|---|---|---|
-| cvg_inv_f_1 | tt_025C_1v80 | 0 | 0.020 | 0.019 | 0.042 | 1.61 | 78.9 |
-| cvg_inv_f_1 | ss_100C_1v60 | 0 | 0.024 | 0.0069 | 0.629 | 1.80 | 73.6 |
-| cvg_nand2_f_1 | tt_025C_1v80 | 0 | 0.014 | 0.118 | 0.377 | 1.23 | 86.3 |
-| cvg_nand2_f_1 | ss_100C_1v60 | 0 | 0.023 | 0.0045 | 0.988 | 1.83 | 79.9 |
-| cvg_nor2_h_1 | tt_025C_1v80 | 0 | 0.0060 | 0.371 | 1.0002 | 0.47 | 78.3 |
-| cvg_nor2_h_1 | ss_100C_1v60 | 0 | 0.0070 | 0.151 | 1.628 | 0.50 | 71.8 |
+| cvg_inv_f_1 | tt_025C_1v80 | 0 | 0.022 | 0.047 | 0.075 | 1.71 | 78.9 |
+| cvg_inv_f_1 | ss_100C_1v60 | 0 | 0.028 | 0.0097 | 0.806 | 2.07 | 73.6 |
+| cvg_nand2_f_1 | tt_025C_1v80 | 0 | 0.015 | 0.234 | 0.461 | 1.27 | 86.2 |
+| cvg_nand2_f_1 | ss_100C_1v60 | 0 | 0.024 | 0.013 | 1.648 | 1.89 | 79.9 |
+| cvg_nor2_h_1 | tt_025C_1v80 | 0 | 0.0061 | 0.426 | 0.9999 | 0.48 | 78.1 |
+| cvg_nor2_h_1 | ss_100C_1v60 | 0 | 0.0069 | 0.107 | 1.031 | 0.49 | 71.7 |
 
 Every binding row is met: the FO4 ratio lies in its window at tt, and at both corners
 no vector is wrong and mean_ratio and rail_ratio stay under 0.5. The sleep device cuts
-the mean current to 0.6% to 2.4% of the twin's. These goals are missed:
+the mean current to 0.6% to 2.8% of the twin's. As first drawn, with the pull-down
+starved to balance the edges, the cells took 1.52, 1.39 and 2.01 times their twin's
+FO4 delay at tt. These goals are still missed:
 
-- The FO4 speed goal of 1.15 is missed by all three cells. The first sizing balanced
-  the edges by starving the pull-down, and the sizing study resizes for speed.
-  cvg_nor2_h_1 is about twice as slow as nor2_1, because a header cell has three
-  PMOS in series and balances by slowing its pull-down.
-- static_ratio of cvg_nor2_h_1 exceeds 1 at both corners. In its worst vectors the
-  current is n-well junction leakage of PMOS diffusion held at 0 V, which no header
-  switches. At tt (A=B=1) the cell and nor2_1 have the same drain area on Y, and the
-  ratio is 1.0002. At ss (A=1, B=0) the node between the two pull-ups joins Y, and in
-  the cell it carries 0.495 um2 of diffusion against 0.105 um2 in nor2_1, so the ratio
-  is 1.63.
+- The FO4 speed goal of 1.15 is missed by all three cells (1.22, 1.28 and 1.74 at
+  tt). doc/sizing.md lists the faster grid points and what refuses each of them.
+  cvg_nor2_h_1 stays about 1.7 times as slow as nor2_1, because a header cell has
+  three PMOS in series and balances by slowing its pull-down.
+- static_ratio exceeds 1 at ss for cvg_nand2_f_1 (1.648, A=B=1) and cvg_nor2_h_1
+  (1.031, A=1, B=0). In both the worst vector is PMOS off current and n-well junction
+  leakage, which the sleep device does not switch. cvg_nand2_f_1 has four 0.64 um
+  pull-up fingers against two 1.0 um pfets in nand2_1. cvg_nor2_h_1 read 1.63 as
+  first drawn, and the redraw shrank the diffusion of the node between its pull-ups.
 
 ## Second methods
 
@@ -101,15 +104,15 @@ tests/bench_methods.test checks the bench figures that `signoff` does not simula
 itself.
 
 - FO4 delays are compared with OpenSTA on lib/cvg_tt_025C_1v80.lib, at the input slew
-  and load of the bench's middle stage. They agree within -18% to +6%, inside the test's
+  and load of the bench's middle stage. They agree within -18% to +2%, inside the test's
   25%, which fails a factor of 2 and a swapped sense. OpenSTA drives a straight ramp
   into a lumped load, while the chain has the curved edge of the stage before and the
-  real input pins of four cells, and that gap is larger than the 14% to 21% between a
-  cell's rise and fall. A swapped edge therefore still passes on 9 of 10 arcs, which
+  real input pins of four cells, and that gap is larger than the 17% to 24% between a
+  cell's rise and fall. A swapped edge therefore still passes on 8 of 10 arcs, which
   stands in signoff/pending.
 - Sleep currents of cvg_inv_f_1 and inv_1 are compared with single devices at the
-  same bias: each twin transistor held off, and the gated cell's A nfet over its footer
-  solved for the middle-node voltage where their currents meet. All agree with the
+  same bias: each twin transistor held off, and the gated cell's A nfet over its three
+  footer fingers solved for the middle-node voltage where their currents meet. All agree with the
   bench to better than 0.01% at both corners.
 
 Note that OpenSTA counts a gated cell's own output capacitance (1.8 fF to 3.1 fF, from
@@ -121,15 +124,15 @@ pessimistic. The test subtracts it to compare at the bench's load.
 
 The DC currents of a sleeping cell are a few fA at tt, as small as the current of gmin
 itself (1e-15 S at 1.8 V). tests/gmin.test runs every sleep bench at tt again with gmin
-at 1e-16 S. mean_ratio moves by under 1% and wrong not at all, but three figures move
-by more than 2%:
+at 1e-16 S. In its run on commit a5bcdc3, mean_ratio moved by under 1% and wrong not
+at all, but three figures moved by more than 2%:
 
 | Cell | Figure | gmin 1e-15 | gmin 1e-16 |
 |---|---|---|---|
-| cvg_inv_f_1 | static_ratio | 0.0419 | 0.0265 |
-| cvg_nand2_f_1 | static_ratio | 0.377 | 0.258 |
-| cvg_nor2_h_1 | rail_ratio | 0.371 | 0.390 |
+| cvg_inv_f_1 | static_ratio | 0.0753 | 0.0603 |
+| cvg_nand2_f_1 | static_ratio | 0.461 | 0.347 |
+| cvg_nor2_h_1 | rail_ratio | 0.426 | 0.444 |
 
-The worst vector of cvg_nor2_h_1's rail_ratio at tt compares 0.17 fA with the twin's
+The worst vector of cvg_nor2_h_1's rail_ratio at tt compares 0.19 fA with the twin's
 0.45 fA, so treat that figure as a bound rather than a measurement. At ss the
 currents are in the pA range and the figures are firm.

@@ -1,0 +1,153 @@
+# Sleep-width sweep
+
+The sweep asks how wide a cell's sleep device should be. It takes the extracted
+netlist of a drawn cell, replaces the sleep device (all its fingers) by one device of
+a given width, with its junction areas and perimeters scaled to match, and steps that
+width over eight points spaced evenly on a log scale from 0.42 um, the kit's least
+modelled width, to four times the logic device in series with it. At each width it
+runs two circuits in one ngspice session:
+
+- the cell driving a kit receiver (nand2_1 for footer cells, nor2_1 for header cells),
+  with the side input driven by a kit inv_1, over 200 generated vectors of 20 ns in
+  which the data inputs and the side input all toggle
+  (tests/cases/vectors/sweep_CELL.sp);
+- the FO4 chain of the fo4 bench, built from the resized cell.
+
+benches/sweep.tcl runs as a command bench, so `signoff run` runs it on its own
+extraction of the cell. You can run it alone with
+
+```
+signoff sim signoff/cvg.toml sweep_nand2_f_1 --corner tt_025C_1v80 --out build/sim/sweep
+```
+
+and read the per-width table in the run folder's sweep.txt.
+
+| Figure | Meaning |
+|---|---|
+| width_um | the width with the least total energy of the cell, the receiver and the inv_1 that drives the sleep net, over the vector set |
+| at_grid_end | 1 when width_um is the grid's least width |
+| width_delay_um | the least-energy width among those whose FO4 delay is within 10% of the widest point's |
+| logic_width_um | width of the data device in series with the sleep device |
+| width_ratio | width_delay_um over logic_width_um, the figure of the stretch row CELL_sweep_claim (0.5 to 2 at tt) |
+| energy_fj | the energy at width_um |
+| excursion_v | the receiver output's worst move toward the wrong rail at a wake-up, printed once per width |
+
+## Results
+
+From `signoff run signoff/cvg.toml` on commit a5bcdc3 (tt_025C_1v80) and
+`signoff sim signoff/cvg.toml sweep_CELL --corner ss_100C_1v60` on the same commit.
+
+| Cell | Corner | Drawn width (um) | width_um | at_grid_end | width_delay_um | logic_width_um | width_ratio | energy_fj |
+|---|---|---|---|---|---|---|---|---|
+| cvg_inv_f_1 | tt_025C_1v80 | 1.26 | 0.42 | 1 | 0.761 | 0.42 | 1.81 | 1756 |
+| cvg_inv_f_1 | ss_100C_1v60 | 1.26 | 0.42 | 1 | 0.927 | 0.42 | 2.21 | 1427 |
+| cvg_nand2_f_1 | tt_025C_1v80 | 0.84 | 0.42 | 1 | 0.834 | 0.52 | 1.60 | 1791 |
+| cvg_nand2_f_1 | ss_100C_1v60 | 0.84 | 0.42 | 1 | 0.834 | 0.52 | 1.60 | 1459 |
+| cvg_nor2_h_1 | tt_025C_1v80 | 2.00 | 0.42 | 1 | 2.101 | 1.00 | 2.10 | 1798 |
+| cvg_nor2_h_1 | ss_100C_1v60 | 2.00 | 0.42 | 1 | 2.101 | 1.00 | 2.10 | 1465 |
+
+Energy and excursion at each width, tt_025C_1v80:
+
+cvg_inv_f_1:
+
+| Width (um) | Energy (fJ) | FO4 delay (ps) | Excursion (V) | Sleep pin (fF) |
+|---|---|---|---|---|
+| 0.420 | 1756 | 145.8 | 1.12 | 1.07 |
+| 0.512 | 1773 | 139.4 | 1.00 | 1.20 |
+| 0.624 | 1792 | 133.0 | 0.79 | 1.35 |
+| 0.761 | 1823 | 127.7 | 0.74 | 1.54 |
+| 0.927 | 1857 | 123.8 | 0.55 | 1.76 |
+| 1.131 | 1900 | 121.1 | 0.54 | 2.04 |
+| 1.378 | 1956 | 119.0 | 0.41 | 2.37 |
+| 1.680 | 2022 | 117.4 | 0.38 | 2.77 |
+
+cvg_nand2_f_1:
+
+| Width (um) | Energy (fJ) | FO4 delay (ps) | Excursion (V) | Sleep pin (fF) |
+|---|---|---|---|---|
+| 0.420 | 1791 | 193.5 | 1.81 | 1.01 |
+| 0.528 | 1813 | 184.5 | 1.80 | 1.16 |
+| 0.663 | 1837 | 175.8 | 1.76 | 1.34 |
+| 0.834 | 1868 | 169.7 | 1.69 | 1.57 |
+| 1.048 | 1910 | 165.4 | 1.52 | 1.86 |
+| 1.317 | 1963 | 162.4 | 1.33 | 2.22 |
+| 1.655 | 2034 | 160.2 | 1.17 | 2.67 |
+| 2.080 | 2121 | 158.5 | 0.95 | 3.25 |
+
+cvg_nor2_h_1:
+
+| Width (um) | Energy (fJ) | FO4 delay (ps) | Excursion (V) | Sleep pin (fF) |
+|---|---|---|---|---|
+| 0.420 | 1798 | 451.5 | 1.79 | 0.84 |
+| 0.580 | 1818 | 400.8 | 1.77 | 1.01 |
+| 0.800 | 1849 | 360.4 | 1.77 | 1.24 |
+| 1.103 | 1893 | 332.5 | 1.74 | 1.56 |
+| 1.522 | 1953 | 312.3 | 1.72 | 2.00 |
+| 2.101 | 2045 | 298.1 | 1.65 | 2.60 |
+| 2.899 | 2170 | 288.1 | 1.64 | 3.41 |
+| 4.000 | 2348 | 280.8 | 1.65 | 4.52 |
+
+## Against the reference dissertation
+
+The reference dissertation (chapter 5, "The Sizing of Sleep Transistors in CV-based
+Power Gating", section 5.3 and Table 5.1) sized the sleep device of one gated AND gate
+in a 0.18 um process and found the least overall power at a width of about 3.6 units
+against 3.3 units for the core transistors. Below that the power rose quickly, which
+led to its claim that a sleep device can match the logic devices.
+
+The sweep does not reproduce that minimum. In every run the energy rises steadily with
+width, so the least energy sits at the grid's least width and at_grid_end is 1. That
+is a grid end, not an interior optimum. The sleep net toggles in about half of the
+vectors, so the sleep device's gate charge (the sleep pin grows from about 1.0 fF to
+3.2 fF over the footer grids) outweighs what a wider device saves, and the leakage
+over the 4 us set is small beside it.
+
+For cvg_inv_f_1 the least width, 0.42 um, equals the logic device, so the grid
+starts exactly at the dissertation's optimum ratio of 1 and cannot go below it. For
+cvg_nand2_f_1, with 0.52 um data nfets, it starts at 0.81 times the logic device. The dissertation's range down to 0.3 times the core transistor (1.0 unit
+against 3.3) is out of reach in this kit. cvg_nor2_h_1's data pfet is 1.0 um, so its
+grid reaches down to 0.42 times the logic device, and the minimum still sits at the
+grid end.
+
+width_ratio, which first asks for an FO4 delay within 10% of the widest point's, lies
+in the claimed range of 0.5 to 2 at tt for the two footer cells (1.81 and 1.60) and
+just above it for cvg_nor2_h_1 (2.10), whose three series pull-ups need a wide header
+to stay near their best delay. The nor2 miss stands in signoff/pending. The row is
+judged at tt only. At ss the FO4 delay leans harder on the footer, and cvg_inv_f_1
+reads 2.21.
+
+## How the drawn widths compare
+
+The drawn widths come from the sizing study (doc/sizing.md), which takes the least
+FO4 delay that the ratio window, the width cap and the sleep rows allow. They are
+wider than the sweep's least-energy width:
+
+| Cell | Drawn width (um) | Energy at 0.42 um (fJ) | Energy at the drawn width (fJ) | Over the least |
+|---|---|---|---|---|
+| cvg_inv_f_1 | 1.26 | 1756 | 1929 | +9.9% |
+| cvg_nand2_f_1 | 0.84 | 1791 | 1869 | +4.4% |
+| cvg_nor2_h_1 | 2.00 | 1798 | 2029 | +12.9% |
+
+That is the energy a designer pays for the speed. The sweep also shows the wake-up
+hazard: a narrow footer wakes slowly, so the receiver's output moves further before
+the cell pulls its stale output to the right level. cvg_nand2_f_1's receiver moves
+by 0.81 V to 1.80 V at tt over its grid even in the wake-ups whose data inputs stay
+the same (the held_v column of sweep.txt), so only its widest points keep the move
+under half the supply.
+
+## Hand check
+
+tests/sweep.test runs the sweep of cvg_nand2_f_1 at its drawn width at tt and sums
+C V^2 by hand over the rising edges of every switched node (cell output with the
+receiver pin, sleep net with the driver output and both sleep pins, receiver output,
+inner nodes), with capacitances from the extracted netlists and the kit's gate,
+overlap and junction parameters, plus leakage times time. The unit-test run on commit
+a5bcdc3 gave 1869.1 fJ from the sweep and 1466.8 fJ by hand (ratio 0.785), and
+1.58 fF against 1.83 fF for the sleep pin. The hand sum leaves out glitches, short-circuit
+current and coupling from the data inputs, so it lies below the sweep. The test's 30%
+limit fails a factor of 2 in either direction.
+
+Note that the sweep merges the fingers of a drawn sleep device into one device of the
+total width. That device falls in a different model bin from a 0.42 um finger, so the
+sweep's leakage at the drawn width differs from the drawn cell's. The sleep bench,
+not the sweep, judges the drawn cell's currents.
