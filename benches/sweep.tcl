@@ -5,6 +5,7 @@ source [file join $root cells cells.tcl]
 source [file join $root benches figures.tcl]
 source [file join $root benches sleep.tcl]
 source [file join $root benches vectors.tcl]
+source [file join $root benches chain.tcl]
 
 namespace eval sweep {
     variable points 8
@@ -31,26 +32,17 @@ proc sweep::logic {function values} {
     return [expr [string map {& && | ||} $text]]
 }
 
-# Name the side-input levels that let one data input move the output
+# Give the side-input levels of a timed input from the cell table, and whether the
+# output moves against the input under them
 proc sweep::sensitizing {cell input} {
-    set inputs [cvg_cell $cell inputs]
     set function [cvg_cell $cell function]
-    set others [lsearch -all -inline -exact -not $inputs $input]
-    set count [llength $others]
-    for {set state 0} {$state < (1 << $count)} {incr state} {
-        set values [dict create]
-        set index 0
-        foreach other $others {
-            dict set values $other [expr {($state >> ($count - 1 - $index)) & 1}]
-            incr index
-        }
-        set low [logic $function [dict merge $values [list $input 0]]]
-        set high [logic $function [dict merge $values [list $input 1]]]
-        if {$low != $high} {
-            return [list $values [expr {$high == 0}]]
-        }
+    set values [dict get [cvg_cell $cell sides] $input]
+    set low [logic $function [dict merge $values [list $input 0]]]
+    set high [logic $function [dict merge $values [list $input 1]]]
+    if {$low == $high} {
+        error "$cell: the side levels {$values} hold the output still against $input"
     }
-    error "$cell: no side state lets $input move the output"
+    return [list $values [expr {$high == 0}]]
 }
 
 # Read the ports and devices of one subcircuit
@@ -287,19 +279,6 @@ proc sweep::toggles {rows} {
     return $count
 }
 
-# Place one cell, taking its nodes from the subcircuit's port order
-proc sweep::instance {name ports nodes cell} {
-    set placed {}
-    foreach port $ports {
-        set key [string toupper $port]
-        if {![dict exists $nodes $key]} {
-            error "no node for port $port of $cell"
-        }
-        lappend placed [dict get $nodes $key]
-    }
-    return "$name [join $placed] $cell"
-}
-
 # Write the energy circuit and the control script of the whole session
 proc sweep::energy_deck {setup widths} {
     variable driver
@@ -331,16 +310,16 @@ proc sweep::energy_deck {setup widths} {
     lappend lines "Vpin sleep sleep_pin 0"
     set sleep_node [dict create A sleep_in Y sleep VGND driver_vgnd VNB driver_vgnd \
         VPB driver_vpwr VPWR driver_vpwr]
-    lappend lines [instance xdriver $driver_ports $sleep_node $driver]
+    lappend lines [chain::place xdriver $driver_ports $sleep_node $driver]
     set nodes [dict create VGND cell_vgnd VNB cell_vnb VPB cell_vpb VPWR cell_vpwr \
         [string toupper $pin] sleep_pin [string toupper $output] y]
     foreach input $inputs {
         dict set nodes [string toupper $input] [string tolower $input]
     }
-    lappend lines [instance xcell $ports $nodes $cell]
+    lappend lines [chain::place xcell $ports $nodes $cell]
     set receiver_nodes [dict create A y B sleep VGND receiver_vgnd VNB receiver_vgnd \
         VPB receiver_vpwr VPWR receiver_vpwr Y r]
-    lappend lines [instance xreceiver $receiver_ports $receiver_nodes $receiver] ""
+    lappend lines [chain::place xreceiver $receiver_ports $receiver_nodes $receiver] ""
 
     lappend lines "* Backward Euler, so that the current summed over the time steps is" \
         "* exactly the charge drawn" ".option maxord=1" ""
@@ -412,41 +391,9 @@ proc sweep::chain_deck {setup widths} {
     lappend lines ".param sweep_width=[lindex $widths 0]" ""
     lappend lines "Vchain_vdd chain_vdd 0 {vdd}"
     lappend lines "Vchain_in chain_in 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)"
-    # Chain each data input, the loads on their first input
-    set awake [expr {$kind eq "footer" ? "chain_vdd" : "0"}]
-    set first [lindex $inputs 0]
-    foreach input $inputs {
-        set node [string tolower $input]
-        lappend lines "" "* chain timed from $input"
-        set driving chain_in
-        for {set stage 1} {$stage <= 3} {incr stage} {
-            set nodes [base_nodes $setup $input $awake]
-            dict set nodes [string toupper $input] $driving
-            dict set nodes [string toupper $output] $node$stage
-            lappend lines [instance x$node$stage $ports $nodes $cell]
-            set loads [expr {$stage < 3 ? 3 : 4}]
-            for {set load 1} {$load <= $loads} {incr load} {
-                set nodes [base_nodes $setup $first $awake]
-                dict set nodes [string toupper $first] $node$stage
-                dict set nodes [string toupper $output] ${node}${stage}_$load
-                lappend lines [instance x$node${stage}_$load $ports $nodes $cell]
-            }
-            set driving $node$stage
-        }
-    }
+    lappend lines {*}[chain::stages $cell "" $cell $ports chain_vdd chain_in]
     lappend lines ".end"
     return [join $lines \n]\n
-}
-
-# Give the nodes of a chain cell awake with its side inputs sensitizing one input
-proc sweep::base_nodes {setup input awake} {
-    set cell [dict get $setup cell]
-    set nodes [dict create VGND 0 VNB 0 VPB chain_vdd VPWR chain_vdd \
-        [string toupper [dict get $setup pin]] $awake]
-    dict for {other level} [lindex [sensitizing $cell $input] 0] {
-        dict set nodes [string toupper $other] [expr {$level ? "chain_vdd" : "0"}]
-    }
-    return $nodes
 }
 
 # Run one ngspice session in the run folder and check its log

@@ -5,6 +5,7 @@ source [file join $root cells cells.tcl]
 source [file join $root char corners.tcl]
 source [file join $root benches figures.tcl]
 source [file join $root benches sleep.tcl]
+source [file join $root benches chain.tcl]
 
 namespace eval sizing {
     variable cells {cvg_inv_f_1 cvg_nand2_f_1 cvg_a21oi_f_1 cvg_nor2_h_1 cvg_o21ai_h_1}
@@ -99,16 +100,6 @@ namespace eval sizing {
             mna2 {low a2 vgnd vnb} n wn l c c
             mnb1 {y b1 low vnb} n wn l c c
         }
-    }
-
-    # Side inputs that let each data input through, for the FO4 chains; a
-    # parallel partner is held off so that the edge is the slower one
-    variable sensitizing {
-        cvg_inv_f_1 {A {}}
-        cvg_nand2_f_1 {A {B 1} B {A 1}}
-        cvg_a21oi_f_1 {A1 {A2 1 B1 0} A2 {A1 1 B1 0} B1 {A1 1 A2 0}}
-        cvg_nor2_h_1 {A {B 0} B {A 0}}
-        cvg_o21ai_h_1 {A1 {A2 0 B1 1} A2 {A1 0 B1 1} B1 {A1 1 A2 0}}
     }
 
     # Data inputs before and after the cell is woken: the output floats at one
@@ -227,63 +218,12 @@ proc sizing::schematic {cell arrangement} {
     return $lines
 }
 
-# Place an instance from a pin map, in the subcircuit's port order
-proc sizing::instance {name subckt ports pins} {
-    set nodes {}
-    foreach port $ports {
-        if {![dict exists $pins $port]} {
-            error "instance $name: no net for $port of $subckt"
-        }
-        lappend nodes [dict get $pins $port]
-    }
-    return "$name [join $nodes] $subckt"
-}
-
 # Ports of a subcircuit from its .subckt line, in upper case
 proc sizing::ports {text} {
     if {![regexp -nocase -line {^\.subckt\s+\S+\s+(.*)$} $text -> ports]} {
         error "no .subckt line"
     }
     return [string toupper [string trim $ports]]
-}
-
-# Pin map of an awake cell, with data pins from a dict of levels
-proc sizing::awake_pins {cell levels output} {
-    set pins [dict create VGND 0 VNB 0 VPB vdd VPWR vdd [cvg_cell $cell output] $output]
-    dict set pins [cvg_cell $cell sleep] [expr {[cvg_cell $cell kind] eq "footer" ? "vdd" : "0"}]
-    dict for {pin level} $levels {
-        dict set pins $pin [expr {$level eq "1" ? "vdd" : $level eq "0" ? "0" : $level}]
-    }
-    return $pins
-}
-
-# FO4 chains from each data input, as the fo4 bench builds them
-proc sizing::chains {cell prefix subckt ports} {
-    variable sensitizing
-    set inputs [cvg_cell $cell inputs]
-    set first [lindex $inputs 0]
-    set first_levels [dict get $sensitizing $cell $first]
-    set lines {}
-    foreach input $inputs {
-        set tag [string tolower $input]
-        set sides [dict get $sensitizing $cell $input]
-        set driver in
-        foreach stage {1 2 3} {
-            set net ${prefix}${tag}$stage
-            lappend lines [instance x$net $subckt $ports \
-                [awake_pins $cell [dict merge $sides [list $input $driver]] $net]]
-            set loads {a b c}
-            if {$stage == 3} {
-                lappend loads d
-            }
-            foreach load $loads {
-                lappend lines [instance x$net$load $subckt $ports \
-                    [awake_pins $cell [dict merge $first_levels [list $first $net]] $net$load]]
-            }
-            set driver $net
-        }
-    }
-    return $lines
 }
 
 # Measure commands for the middle stage of each chain
@@ -329,16 +269,16 @@ proc sizing::timing_circuits {cell} {
 
     # FO4 chains
     set lines [list "vin in 0 pulse(0 {vdd} 0.5n 100p 100p 2.9n 20n)"]
-    lappend lines {*}[chains $cell g $cell [cvg_ports $cell]]
+    lappend lines {*}[chain::stages $cell g $cell [cvg_ports $cell] vdd in]
 
     # Sleep pin charge over one edge, cell awake and driven
     set levels [dict create]
     foreach input $inputs {
         dict set levels $input [expr {$kind eq "footer" ? 0 : 1}]
     }
-    set pins [awake_pins $cell $levels cap_y]
+    set pins [chain::pins $cell $levels cap_y vdd]
     dict set pins $sleep cap_s
-    lappend lines [instance xcap $cell [cvg_ports $cell] $pins]
+    lappend lines [chain::place xcap [cvg_ports $cell] $pins $cell]
     lappend lines "vcap_s cap_s 0 pwl(0 0 1n 0 1.1n {vdd})"
 
     # Wake-up: asleep at 0.3 ns, inputs move at 1.3 ns, awake at 3.5 ns
@@ -355,7 +295,7 @@ proc sizing::timing_circuits {cell} {
         set end [expr {$to ? "{vdd}" : "0"}]
         lappend lines "vwake_[string tolower $input] $node 0 pwl(0 $start 1.3n $start 1.4n $end)"
     }
-    lappend lines [instance xwake $cell [cvg_ports $cell] $pins]
+    lappend lines [chain::place xwake [cvg_ports $cell] $pins $cell]
     set drive_awake [expr {$kind eq "footer" ? 0 : "{vdd}"}]
     set drive_asleep [expr {$kind eq "footer" ? "{vdd}" : 0}]
     lappend lines "vwake_in wake_in 0 pwl(0 $drive_awake 0.3n $drive_awake 0.4n $drive_asleep\
@@ -422,9 +362,9 @@ proc sizing::grid_deck {cell corner points results transient} {
         dict set twin_pins $input $node
         lappend lines "vstate_[string tolower $input] $node 0 dc 0"
     }
-    lappend lines [instance xdut $cell [cvg_ports $cell] $pins]
+    lappend lines [chain::place xdut [cvg_ports $cell] $pins $cell]
     set twin_text [kit_cell $twin 1]
-    lappend lines [instance xtwin $twin [ports [join $twin_text \n]] $twin_pins]
+    lappend lines [chain::place xtwin [ports [join $twin_text \n]] $twin_pins $twin]
     lappend lines "xdut_receiver dut_y rest 0 0 vdd vdd dut_r $receiver"
     lappend lines "xtwin_receiver twin_y rest 0 0 vdd vdd twin_r $receiver"
 
@@ -509,7 +449,7 @@ proc sizing::reference_deck {cell corner drawn results} {
         set renamed ${label}_$name
         regsub -all -line -nocase "^(\\.subckt|\\.ends)\\s+$name\\M" $text "\\1 $renamed" text
         lappend lines $text
-        lappend lines {*}[chains $cell $label $renamed [ports $text]]
+        lappend lines {*}[chain::stages $cell $label $renamed [ports $text] vdd in]
         lappend measures {*}[chain_measures $cell $label $label $results]
     }
 

@@ -298,8 +298,18 @@ test sweep-6.2 {a function with an unknown name fails} -body {
 
 test sweep-6.3 {side inputs sensitize the timed input} -body {
     list [sweep::sensitizing cvg_nand2_f_1 A] [sweep::sensitizing cvg_nor2_h_1 B] \
-        [sweep::sensitizing cvg_a21oi_f_1 A1] [sweep::sensitizing cvg_inv_f_1 A]
-} -result {{{B 1} 1} {{A 0} 1} {{A2 1 B1 0} 1} {{} 1}}
+        [sweep::sensitizing cvg_a21oi_f_1 A1] [sweep::sensitizing cvg_inv_f_1 A] \
+        [sweep::sensitizing cvg_a21oi_f_1 B1] [sweep::sensitizing cvg_xor2_f_1 A]
+} -result {{{B 1} 1} {{A 0} 1} {{A2 1 B1 0} 1} {{} 1} {{A1 1 A2 0} 1} {{B 0} 0}}
+
+test sweep-6.10 {side levels that hold the output still fail} -setup {
+    set saved $cvg_cells
+    dict set cvg_cells cvg_nand2_f_1 sides {A {B 0} B {A 1}}
+} -body {
+    sweep::sensitizing cvg_nand2_f_1 A
+} -cleanup {
+    set cvg_cells $saved
+} -returnCodes error -result {cvg_nand2_f_1: the side levels {B 0} hold the output still against A}
 
 # Footer: S rises in vectors 1, 3 and 6, and the cell settles to 0 in 1 and 6
 test sweep-6.4 {a footer wakes with its receiver held where S rises and Y settles to 0} -body {
@@ -505,7 +515,7 @@ test sweep-9.3 {the session steps every width and measures every wake-up window}
 } -result {6 6 6 {.option maxord=1} {xcell a b sleep_pin cell_vgnd cell_vnb cell_vpb cell_vpwr y cvg_nand2_f_1} {xreceiver y sleep receiver_vgnd receiver_vgnd receiver_vpwr receiver_vpwr r sky130_fd_sc_hd__nand2_1} {xdriver sleep_in driver_vgnd driver_vgnd driver_vpwr driver_vpwr sleep sky130_fd_sc_hd__inv_1} {meas tran low min v(r) from=6e-08 to=8e-08 > /dev/null}}
 
 test sweep-9.4 {a port without a node fails} -body {
-    sweep::instance xcell {A B S VGND VNB VPB VPWR Y} {A a B b} cvg_nand2_f_1
+    chain::place xcell {A B S VGND VNB VPB VPWR Y} {A a B b} cvg_nand2_f_1
 } -returnCodes error -result {no node for port S of cvg_nand2_f_1}
 
 # Command and its inputs

@@ -173,7 +173,7 @@ fault that is not built yet. A release is cut only when the list is empty.
 | tech/ | template.tcl, the row template constants |
 | scripts/magic/ | Magic batch scripts for GDS, LEF and extracted SPICE |
 | char/ | characteriser (ngspice sessions, waveform measurements, arcs) and the Liberty and Verilog writers |
-| benches/ | fo4 and sleep decks, their Tcl post scripts, the sweep command and the vector generator |
+| benches/ | fo4 and sleep decks, their Tcl post scripts, the sweep command, the FO4 chain writer and the vector generator |
 | scripts/ | the cell source check and the sizing study |
 | lef/, lib/, verilog/ | committed views, each generated and naming its generator on its first line |
 | signoff/ | the locked specification, the sign-off configuration and the pending list |
