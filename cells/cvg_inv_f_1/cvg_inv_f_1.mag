@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797731946
+timestamp 1797758264
 << checkpaint >>
 rect -965 1525 1789 1821
 rect -1231 1509 1789 1525
@@ -10,27 +10,27 @@ rect -1237 -1213 1781 -879
 rect -1237 -1239 1729 -1213
 rect -1237 -1277 1517 -1239
 << scnmos >>
-rect 83 47 113 131
-rect 167 47 197 131
-rect 251 47 281 131
+rect 83 47 113 151
+rect 167 47 197 151
+rect 251 47 281 151
 rect 439 47 469 131
 << scpmoshvt >>
 rect 355 369 385 497
 rect 439 369 469 497
 << ndiff >>
-rect 31 106 83 131
+rect 31 106 83 151
 rect 31 72 39 106
 rect 73 72 83 106
 rect 31 47 83 72
-rect 113 106 167 131
+rect 113 106 167 151
 rect 113 72 123 106
 rect 157 72 167 106
 rect 113 47 167 72
-rect 197 106 251 131
+rect 197 106 251 151
 rect 197 72 207 106
 rect 241 72 251 106
 rect 197 47 251 72
-rect 281 106 333 131
+rect 281 106 333 151
 rect 281 72 291 106
 rect 325 72 333 106
 rect 281 47 333 72
@@ -89,11 +89,11 @@ rect 347 249 469 265
 rect 347 215 357 249
 rect 391 215 469 249
 rect 347 199 469 215
-rect 83 176 113 199
-rect 83 146 281 176
-rect 83 131 113 146
-rect 167 131 197 146
-rect 251 131 281 146
+rect 83 196 113 199
+rect 83 166 281 196
+rect 83 151 113 166
+rect 167 151 197 166
+rect 251 151 281 166
 rect 439 131 469 199
 rect 83 21 113 47
 rect 167 21 197 47
