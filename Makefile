@@ -51,7 +51,9 @@ build/extracted/stamp: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cdl)
 	signoff extract signoff/cvg.toml $(CELLS) >build/log/extract_signoff.log 2>&1 || { tail -5 build/log/extract_signoff.log; exit 1; }
 	@touch $@
 
+# A recipe, so that make looks at each netlist again after the extraction
 $(EXTRACTED): build/extracted/stamp
+	@test -f $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
 # Extract the kit twins from the kit's layout, as the benches compare against them
 build/extracted/twins.stamp: signoff/cvg.toml Makefile
