@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three reviews of the plan found the cases on this page. Each finding is kept here with
+Four reviews of the plan found the cases on this page. Each finding is kept here with
 the test or run that covers it. Where the covering part is not built yet, the plan
 step that builds it is named, and the item stands in signoff/pending until then.
 
@@ -28,7 +28,7 @@ The first review worked every case in ngspice 45 on schematic netlists.
        the bridged footer fails mean_ratio.
      - gmin is set in signoff/cvg.toml. sleep_nand2_f_1 judges the rows
        nand2_f_1_sleep_mean and nand2_f_1_sleep_rail at both corners. The
-       footer_bridge fault raises mean_ratio from 0.014 to 0.97 at tt and fails
+       footer_bridge fault raises mean_ratio from 0.013 to 0.87 at tt and fails
        nand2_f_1_sleep_mean. tests/gmin.test reruns every sleep bench at tt with gmin
        at 1e-16; three figures move by more than 2% and are listed in
        signoff/pending (project:gmin rows).
@@ -36,10 +36,13 @@ The first review worked every case in ngspice 45 on schematic netlists.
      - A sleeping header cell still draws the n-well junction leakage of its hvt PMOS,
        so its total static current sits near the kit twin's.
      - serious
-     - static_ratio is a stretch row. rail_ratio on the switched rail is binding.
-     - sleep_nor2_h_1 at both corners: rail_ratio 0.37 at tt and 0.15 at ss,
-       static_ratio 1.0002 at tt and 1.63 at ss, listed as project:supply:cvg_nor2_h_1.
-       sleep_o21ai_h_1 comes with the cell (plan step 4).
+     - rail_ratio on the switched rail is binding. static_ratio was first a stretch
+       row; since the fourth review it is the binding row CELL_sleep_static, and
+       header cells stay listed against it.
+     - sleep_nor2_h_1 at both corners: rail_ratio 0.43 at tt and 0.11 at ss,
+       static_ratio 0.9999 at tt and 1.031 at ss, listed as
+       cvg:spec:nor2_h_1_sleep_static. sleep_o21ai_h_1 comes with the cell (plan
+       step 4).
    * - 3
      - Loading the kit's models takes 5 to 8 s, so one ngspice run per grid point
        would take hours.
@@ -53,14 +56,12 @@ The first review worked every case in ngspice 45 on schematic netlists.
        pull-ups. Footer cells at kit widths give 1.33 to 1.38.
      - serious
      - A width cap of twice the kit twin's sites. Footer cells narrow the pull-down
-       toward 0.42 um. Narrowing alone stops at 1.27 to 1.28 in a schematic chain, so
-       cvg_inv_f_1 has two 0.84 um pull-up fingers over 0.42 um nfets, and
-       cvg_nand2_f_1 has a 0.65 um A nfet over 0.42 um B and footer nfets. Header
-       cells are balanced as in case 3 of the second review.
+       toward 0.42 um. Header cells are balanced as in case 3 of the second review.
      - fo4_inv_f_1, fo4_nand2_f_1 and fo4_nor2_h_1 judge the fo4_ratio rows at tt.
-       After the sizing study (doc/sizing.md) the cells take the least FO4 delay that
-       the window, the cap and the sleep rows allow: ratio 1.21, 1.23 and 1.22, and
-       1.22, 1.28 and 1.74 times the twin's delay, all 6 sites wide.
+       The sizing study (doc/sizing.md) gives each cell the least FO4 delay that the
+       window, the cap, the sleep rows and, for footer cells, the supply row allow:
+       ratio 1.21, 1.23 and 1.22, and 1.20, 1.33 and 1.74 times the twin's delay,
+       6, 4 and 6 sites wide.
    * - 5
      - An enable or disable arc written with both rise and fall tables draws OpenSTA
        warnings 1210 and 1211.
@@ -224,3 +225,87 @@ cells were outside it.
        and the check follows a gated load's output to its receivers.
      - Open until the rule check (plan step 5), row project:rule:same_kind. Its cases:
        the mixed-kind chain must fail and the three-input chain must pass.
+
+Fourth review of the plan
+-------------------------
+
+The fourth review took the change that makes the supply-current requirement a binding
+row, CELL_sleep_static on the whole VDD current in place of a goal. It ran ngspice 45
+DC points on the extracted cells and twins and on the sizing study's schematic
+estimate at tt and ss, gmin 1e-15, and ran no FO4 chain, sweep, wake-up or 200-vector
+bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No header sizing keeps static_ratio below 1 at both corners. cvg_nor2_h_1 with
+       1.0 um pull-ups gives 1.00000 at tt and 0.999 at ss; narrower pull-ups pass ss
+       and fail tt, wider ones the reverse.
+     - serious
+     - A header cell whose output is driven low has its twin's output pfet under its
+       twin's bias, so it ties the twin at best. Header cells are sized on the window
+       and FO4 delay, and their CELL_sleep_static rows stay listed with that reason.
+     - The sizing study holds only footer cells to the supply row and reports the
+       header cells' static_ratio (tests/sizing.test 2.9, doc/sizing.md).
+       sleep_nor2_h_1 judges nor2_h_1_sleep_static at both corners: 0.9999 at tt and
+       1.031 at ss, listed as cvg:spec:nor2_h_1_sleep_static. sleep_o21ai_h_1 comes
+       with the cell (plan step 4).
+   * - 2
+     - At tt the row is decided by noise: cvg_nor2_h_1 and nor2_1 both draw 1.5022 pA
+       with A=B=1, and the ratio reads 0.99989 to 0.99999 as gmin goes from 1e-14 to
+       1e-17.
+     - serious
+     - Currents within 2%, the resolution of the gmin test, count as equal, and equal
+       is not below, so the row is at most 0.98.
+     - The locked rows CELL_sleep_static at most 0.98 at every corner. The sizing study
+       refuses a footer point above 0.98 at either corner (tests/sizing.test 2.7 and
+       2.8). tests/gmin.test reruns every sleep bench at tt with gmin at 1e-16, and a
+       figure that moves more than 2% stands in signoff/pending.
+   * - 3
+     - The plan named the output's diffusion area as the mechanism. At tt the worst
+       vector of cvg_nor2_h_1 is GIDL, about 1.5 pA a hvt device whatever its width; at
+       ss the p+ junction follows the sidewall perimeter rather than the area.
+     - moderate
+     - The levers are the number of pfet fingers at the output and the perimeter of
+       every p+ node that can sit low, or a pull-down side small enough that the
+       output floats high.
+     - The worst-state table of doc/sizing.md splits each central cell's VDD current
+       into channel, junction and GIDL current at both corners, beside the twin.
+       tests/sizing.test 9.8 checks the split of cvg_nand2_f_1 at ss against its pfets
+       biased one by one.
+   * - 4
+     - At ff, -40 C the currents are a few fA, and cvg_nand2_f_1 with A=B=0 reads 1.0024,
+       1.137 and 1.019 at gmin 1e-15, 1e-16 and 1e-17.
+     - moderate
+     - Where a corner's currents sit within ten times gmin times VDD, the bench lowers
+       gmin for that corner or reports the figure as unresolved, which fails the row.
+     - Open until the ff corner is added (plan step 9), row
+       project:corner:ff_gmin.
+   * - 5
+     - The guard for the extraction shift had no value. The static shift from the
+       study to the drawn cell was 1.34 to 1.648 (cvg_nand2_f_1), 0.939 to 0.806
+       (cvg_inv_f_1) and 0.999 to 1.031 (cvg_nor2_h_1).
+     - moderate
+     - Each drawn cell's static shift is measured at each corner and applied with its
+       sign, as for the ratio.
+     - The sizing study's references solve every input state of the drawn cell's CDL
+       with the estimate and of its extraction at both corners (tests/sizing.test 2.8,
+       6.4 and 6.14). With the estimate now following the drawn strips, the shifts
+       are listed for each cell in doc/sizing.md.
+   * - 6
+     - The study's cvg_o21ai_h_1 gave the series node between its A pfets contacted
+       diffusion on both sides, where o21ai_1's is shared; at ss with A1=1, A2=0, B1=1
+       that node leaks 3.38 pA.
+     - moderate
+     - The junction estimate follows the drawn arrangement, side by side.
+     - The study lays every cell out in diffusion strips and gives each side of a
+       channel the share of the diffusion it sits on (tests/sizing.test 7.1 to 7.9,
+       7.6 for the o21ai's shared node). doc/sizing.md compares each drawn cell's
+       estimate with its extraction net by net.

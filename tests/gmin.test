@@ -8,9 +8,10 @@ set figures {wrong mean_ratio rail_ratio static_ratio}
 
 # Figures that move by more than 2% at tt; each also stands in signoff/pending
 set listed {
-    inv_f_1 static_ratio
-    nand2_f_1 static_ratio
-    nor2_h_1 rail_ratio
+    {inv_f_1 static_ratio}
+    {nand2_f_1 static_ratio}
+    {nand2_f_1 rail_ratio}
+    {nor2_h_1 rail_ratio}
 }
 
 # Write the configuration again with a smaller gmin
@@ -35,7 +36,10 @@ proc sleep_figures {configuration short label} {
     set failed [catch {exec signoff sim $configuration sleep_$short --corner $corner \
         --out $out 2>@1} message]
     cd $here
-    if {$failed} {
+
+    # Accept a run that only missed a binding row, since its figures are still printed
+    if {$failed && (![regexp -line {^row \S+, missed: } $message]
+            || [regexp -nocase {\m(error|failed|crash\w*|time-?out|timed out)\M} $message])} {
         error "signoff sim of sleep_$short failed: $message"
     }
     set log [file join $out spec sleep_$short $corner post.log]
@@ -72,14 +76,13 @@ foreach short {inv_f_1 nand2_f_1 nor2_h_1} {
             set line [format "%s %s: %.5g at 1e-15, %.5g at 1e-16, %.2f%%" \
                 $short $figure $before $after [expr {100 * $change}]]
             puts "gmin: $line"
-            if {[dict exists $listed $short] && [dict get $listed $short] eq $figure} {
+            if {[list $short $figure] in $listed} {
                 puts "gmin: listed miss, kept in signoff/pending"
                 expr {$change < 0.02 ? "listed miss now holds: $line" : "listed"}
             } else {
                 expr {$change < 0.02 ? "holds" : "moved: $line"}
             }
-        } -result [expr {[dict exists $listed $short] && [dict get $listed $short] eq $figure
-            ? "listed" : "holds"}]
+        } -result [expr {[list $short $figure] in $listed ? "listed" : "holds"}]
     }
 }
 

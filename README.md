@@ -42,7 +42,7 @@ supply pins unconnected.
 | Cell | Function | Sleep pin | Output floats when | Width (sites) | State |
 |---|---|---|---|---|---|
 | cvg_inv_f_1 | Y = !A | S | A & !S | 6 | drawn |
-| cvg_nand2_f_1 | Y = !(A&B) | S | A & B & !S | 6 | drawn |
+| cvg_nand2_f_1 | Y = !(A&B) | S | A & B & !S | 4 | drawn |
 | cvg_nor2_h_1 | Y = !(A\|B) | S_B | !A & !B & S_B | 6 | drawn |
 | cvg_a21oi_f_1 | Y = !((A1&A2)\|B1) | S | ((A1&A2)\|B1) & !S | | planned |
 | cvg_o21ai_h_1 | Y = !((A1\|A2)&B1) | S_B | !((A1\|A2)&B1) & S_B | | planned |
@@ -53,20 +53,26 @@ is a device of its own.
 
 | Cell | Pull-up (pfet_01v8_hvt) | Pull-down (nfet_01v8) | Sleep device |
 |---|---|---|---|
-| cvg_inv_f_1 | A, two fingers of 0.64 | A 0.42 | footer, three fingers of 0.42 |
-| cvg_nand2_f_1 | A and B, two fingers of 0.64 each | A 0.52, B 0.52 in series | footer, two fingers of 0.42 |
+| cvg_inv_f_1 | A, two fingers of 0.64 | A 0.42 | footer, three fingers of 0.52 |
+| cvg_nand2_f_1 | A 1.0, B 1.0, sharing the output diffusion | A 0.42, B 0.42 in series | footer, one finger of 0.42, in the pull-down's diffusion |
 | cvg_nor2_h_1 | A 1.0, B 1.0 in series | A 0.42, B 0.42, L = 0.40 | header, two fingers of 1.0 |
 
 The sizes come from the sizing study (doc/sizing.md). Within the width cap of twice
 the kit twin and the FO4 ratio window, each cell takes the sizing with the least FO4
-delay whose sleep rows still hold at both corners. The fingers of the sleep device
-stay at 0.42 um, because wider nfets leak several times more per um at ss_100C_1v60.
-At tt, both sides extracted, the gated cells take 1.22 times (cvg_inv_f_1), 1.28 times
+delay whose sleep rows still hold at both corners. A footer cell must also draw less
+current from VDD than its twin in every input state asleep. Its output then floats
+low, and the pull-up leaks into it as the twin's does, so cvg_nand2_f_1 keeps nand2_1's
+own pull-up, one 1.0 um pfet an input on a shared output diffusion. Four 0.64 um
+fingers made it faster, but drew 1.65 times the twin's VDD current at ss_100C_1v60.
+At tt, both sides extracted, the gated cells take 1.20 times (cvg_inv_f_1), 1.33 times
 (cvg_nand2_f_1) and 1.74 times (cvg_nor2_h_1) the FO4 delay of their kit twins.
 cvg_nor2_h_1 is the slowest, because a header cell has three PMOS in series and
 balances its edges with a longer pull-down channel. Asleep, the cells draw 0.6% to
-2.8% of their twin's mean supply current over a toggling vector set. doc/benches.md
-gives the figures at both corners.
+2.9% of their twin's mean supply current over a toggling vector set, and the footer
+cells at most 0.87 times the twin's VDD current in any input state. A header cell
+whose output is driven low ties its twin, because its output pfet is the twin's under
+the same bias, so cvg_nor2_h_1 draws 1.03 times the twin's at ss_100C_1v60.
+doc/benches.md gives the figures at both corners.
 
 The cells abut sky130_fd_sc_hd on the unithd site, 2.72 um tall, with the kit's rails,
 wells and implant edges. Use the kit's tapvpwrvgnd_1 in your rows, because the cells
@@ -117,7 +123,7 @@ both extracted from layout by `signoff extract`:
 | Bench | What it runs | Rows |
 |---|---|---|
 | fo4_CELL | a FO4 chain of the cell beside one of its twin, timed from every data input | ratio in 0.80 to 1.25 at tt; kit_ratio at most 1.15 (goal) |
-| sleep_CELL | the cell asleep beside its twin, each into a kit receiver held at its controlling value, over 200 committed vectors | wrong at 0; mean_ratio and rail_ratio at most 0.5; mean_ratio at most 0.2 and static_ratio at most 1 (goals) |
+| sleep_CELL | the cell asleep beside its twin, each into a kit receiver held at its controlling value, over 200 committed vectors | wrong at 0; mean_ratio and rail_ratio at most 0.5; static_ratio at most 0.98; mean_ratio at most 0.2 (goal) |
 | sweep_CELL | the cell's sleep device stepped from 0.42 um to four times the logic device, with the energy of cell, receiver and sleep-net driver over 200 vectors and the FO4 delay at each width | width_ratio in 0.5 to 2 at tt (goal) |
 
 The decks are in benches/, and the Tcl post scripts there compute the figures from
@@ -131,10 +137,17 @@ to source (caught by the row nand2_f_1_sleep_mean).
 
 `make sizing` runs the sizing study on the schematics of the five central cells and
 writes doc/sizing.md. scripts/sizing.tcl steps finger widths, finger counts and, for
-header cells, the pull-down's channel length over a fixed grid. Each cell and corner is
-one make job, which runs one ngspice session for each finger arrangement, and make runs
-as many jobs at once as there are cores. The last run took 22 minutes on six cores,
-most of it the tt runs of the two three-input cells. It is not part of `make test`.
+header cells, the pull-down's channel length over a fixed grid. Each device carries the
+junction areas and perimeters of the diffusion strips that the cell is drawn with, and
+doc/sizing.md compares them with each drawn cell's extraction net by net. The study
+also solves every input state of each drawn cell's CDL and extraction at both corners,
+to measure how far extraction moves static_ratio, and splits the worst state's VDD
+current into channel, junction and GIDL current beside the twin.
+
+Each cell and corner is one make job, which runs one ngspice session for each finger
+arrangement, and make runs as many jobs at once as there are cores. The last run took
+25 minutes with six jobs at once, most of it the tt runs of the two three-input cells.
+It is not part of `make test`.
 
 ## Tools
 

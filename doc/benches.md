@@ -59,44 +59,50 @@ much as a sleeping cell draws.
 
 ## Figures of the drawn cells
 
-These figures come from `signoff run signoff/cvg.toml` on commit a5bcdc3, with the
-cells as redrawn by the sizing study (doc/sizing.md). The FO4 figures at ss_100C_1v60
-come from `signoff sim signoff/cvg.toml fo4_CELL --corner ss_100C_1v60` on the same
-commit, because the FO4 rows are judged at tt only.
+These figures come from `signoff run signoff/cvg.toml` on commit 3688eea, with
+cvg_inv_f_1 and cvg_nand2_f_1 as redrawn under the binding supply row
+(doc/sizing.md). The FO4 figures at ss_100C_1v60 come from `signoff sim signoff/cvg.toml
+fo4_CELL --corner ss_100C_1v60` on the same commit, because the FO4 rows are judged at
+tt only.
 
 | Cell | Corner | tplh (ps) | tphl (ps) | ratio | Twin tplh (ps) | Twin tphl (ps) | kit_ratio | kit_ratio_schematic |
 |---|---|---|---|---|---|---|---|---|
-| cvg_inv_f_1 | tt_025C_1v80 | 133.3 | 110.4 | 1.208 | 114.4 | 84.7 | 1.224 | 1.163 |
-| cvg_inv_f_1 | ss_100C_1v60 | 212.5 | 186.3 | 1.141 | 165.3 | 133.3 | 1.336 | 1.268 |
-| cvg_nand2_f_1 | tt_025C_1v80 | 189.4 | 154.5 | 1.225 | 155.0 | 112.7 | 1.285 | 1.205 |
-| cvg_nand2_f_1 | ss_100C_1v60 | 304.2 | 258.9 | 1.175 | 234.8 | 180.3 | 1.356 | 1.276 |
+| cvg_inv_f_1 | tt_025C_1v80 | 131.1 | 108.4 | 1.210 | 114.4 | 84.7 | 1.203 | 1.143 |
+| cvg_inv_f_1 | ss_100C_1v60 | 207.2 | 181.5 | 1.142 | 165.3 | 133.3 | 1.302 | 1.236 |
+| cvg_nand2_f_1 | tt_025C_1v80 | 197.0 | 160.3 | 1.229 | 155.0 | 112.7 | 1.335 | 1.276 |
+| cvg_nand2_f_1 | ss_100C_1v60 | 325.1 | 288.4 | 1.127 | 234.8 | 180.3 | 1.478 | 1.414 |
 | cvg_nor2_h_1 | tt_025C_1v80 | 331.2 | 271.6 | 1.220 | 221.6 | 125.8 | 1.736 | 1.787 |
 | cvg_nor2_h_1 | ss_100C_1v60 | 509.6 | 445.6 | 1.144 | 322.6 | 208.2 | 1.800 | 1.859 |
 
 | Cell | Corner | wrong | mean_ratio | rail_ratio | static_ratio | Mean current (nA) | Twin mean current (nA) |
 |---|---|---|---|---|---|---|---|
-| cvg_inv_f_1 | tt_025C_1v80 | 0 | 0.022 | 0.047 | 0.075 | 1.71 | 78.9 |
-| cvg_inv_f_1 | ss_100C_1v60 | 0 | 0.028 | 0.0097 | 0.806 | 2.07 | 73.6 |
-| cvg_nand2_f_1 | tt_025C_1v80 | 0 | 0.015 | 0.234 | 0.461 | 1.27 | 86.2 |
-| cvg_nand2_f_1 | ss_100C_1v60 | 0 | 0.024 | 0.013 | 1.648 | 1.89 | 79.9 |
+| cvg_inv_f_1 | tt_025C_1v80 | 0 | 0.023 | 0.084 | 0.111 | 1.81 | 78.9 |
+| cvg_inv_f_1 | ss_100C_1v60 | 0 | 0.029 | 0.100 | 0.820 | 2.14 | 73.6 |
+| cvg_nand2_f_1 | tt_025C_1v80 | 0 | 0.013 | 0.111 | 0.324 | 1.11 | 86.3 |
+| cvg_nand2_f_1 | ss_100C_1v60 | 0 | 0.019 | 0.0059 | 0.865 | 1.55 | 79.9 |
 | cvg_nor2_h_1 | tt_025C_1v80 | 0 | 0.0061 | 0.426 | 0.9999 | 0.48 | 78.1 |
 | cvg_nor2_h_1 | ss_100C_1v60 | 0 | 0.0069 | 0.107 | 1.031 | 0.49 | 71.7 |
 
-Every binding row is met: the FO4 ratio lies in its window at tt, and at both corners
-no vector is wrong and mean_ratio and rail_ratio stay under 0.5. The sleep device cuts
-the mean current to 0.6% to 2.8% of the twin's. As first drawn, with the pull-down
-starved to balance the edges, the cells took 1.52, 1.39 and 2.01 times their twin's
-FO4 delay at tt. These goals are still missed:
+The FO4 ratio lies in its window at tt for all three cells, and at both corners no
+vector is wrong and mean_ratio and rail_ratio stay under 0.5. The sleep device cuts
+the mean current to 0.6% to 2.9% of the twin's. The footer cells also meet the supply
+row, static_ratio at most 0.98, at both corners. These rows and goals are missed:
 
-- The FO4 speed goal of 1.15 is missed by all three cells (1.22, 1.28 and 1.74 at
-  tt). doc/sizing.md lists the faster grid points and what refuses each of them.
-  cvg_nor2_h_1 stays about 1.7 times as slow as nor2_1, because a header cell has
-  three PMOS in series and balances by slowing its pull-down.
-- static_ratio exceeds 1 at ss for cvg_nand2_f_1 (1.648, A=B=1) and cvg_nor2_h_1
-  (1.031, A=1, B=0). In both the worst vector is PMOS off current and n-well junction
-  leakage, which the sleep device does not switch. cvg_nand2_f_1 has four 0.64 um
-  pull-up fingers against two 1.0 um pfets in nand2_1. cvg_nor2_h_1 read 1.63 as
-  first drawn, and the redraw shrank the diffusion of the node between its pull-ups.
+- static_ratio of cvg_nor2_h_1 is 0.9999 at tt (A=B=1) and 1.031 at ss (A=1, B=0).
+  Its output is driven low in both vectors, so its output pfet sits under the twin's
+  bias and leaks as the twin's does. At tt both draw 1.50 pA of GIDL. At ss the cell
+  draws 0.41 pA more junction current: 0.27 pA at the p+ diffusion of its virtual
+  rail, which the twin does not have, and 0.13 pA more at the node between its
+  pull-ups, which is drawn 0.27 um long against the twin's 0.21 um. No header sizing within
+  the width cap was found below the twin at both corners (doc/sizing.md, fourth
+  design review), so the row stands in signoff/pending.
+- The FO4 speed goal of 1.15 is missed by all three cells (1.20, 1.33 and 1.74 at
+  tt). cvg_nand2_f_1 lost speed to the supply row: with four 0.64 um pull-up
+  fingers it took 1.28 times the twin's delay but drew 1.65 times the twin's VDD
+  current at ss. It now has nand2_1's own pull-up, and only a single 0.42 um footer
+  keeps its ratio in the window. cvg_nor2_h_1 stays about 1.7 times as slow as
+  nor2_1, because a header cell has three PMOS in series and balances by slowing its
+  pull-down.
 
 ## Second methods
 
@@ -124,15 +130,16 @@ pessimistic. The test subtracts it to compare at the bench's load.
 
 The DC currents of a sleeping cell are a few fA at tt, as small as the current of gmin
 itself (1e-15 S at 1.8 V). tests/gmin.test runs every sleep bench at tt again with gmin
-at 1e-16 S. In its run on commit a5bcdc3, mean_ratio moved by under 1% and wrong not
-at all, but three figures moved by more than 2%:
+at 1e-16 S. In its run on the working tree after the redraw (commit 3688eea), mean_ratio
+moved by about 1% at most and wrong not at all, but four figures moved by more than 2%:
 
 | Cell | Figure | gmin 1e-15 | gmin 1e-16 |
 |---|---|---|---|
-| cvg_inv_f_1 | static_ratio | 0.0753 | 0.0603 |
-| cvg_nand2_f_1 | static_ratio | 0.461 | 0.347 |
+| cvg_inv_f_1 | static_ratio | 0.111 | 0.0967 |
+| cvg_nand2_f_1 | static_ratio | 0.324 | 0.198 |
+| cvg_nand2_f_1 | rail_ratio | 0.1106 | 0.1129 |
 | cvg_nor2_h_1 | rail_ratio | 0.426 | 0.444 |
 
-The worst vector of cvg_nor2_h_1's rail_ratio at tt compares 0.19 fA with the twin's
-0.45 fA, so treat that figure as a bound rather than a measurement. At ss the
-currents are in the pA range and the figures are firm.
+The worst vectors behind them compare a few fA or less with the twin's, so treat these
+figures as bounds rather than measurements. At ss the currents are in the pA range and
+the figures are firm.

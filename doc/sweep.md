@@ -34,15 +34,16 @@ and read the per-width table in the run folder's sweep.txt.
 
 ## Results
 
-From `signoff run signoff/cvg.toml` on commit a5bcdc3 (tt_025C_1v80) and
-`signoff sim signoff/cvg.toml sweep_CELL --corner ss_100C_1v60` on the same commit.
+From `signoff run signoff/cvg.toml` on commit 3688eea, the redraw of cvg_inv_f_1 and
+cvg_nand2_f_1 (tt_025C_1v80), and `signoff sim signoff/cvg.toml sweep_CELL --corner
+ss_100C_1v60` on the same commit.
 
 | Cell | Corner | Drawn width (um) | width_um | at_grid_end | width_delay_um | logic_width_um | width_ratio | energy_fj |
 |---|---|---|---|---|---|---|---|---|
-| cvg_inv_f_1 | tt_025C_1v80 | 1.26 | 0.42 | 1 | 0.761 | 0.42 | 1.81 | 1756 |
-| cvg_inv_f_1 | ss_100C_1v60 | 1.26 | 0.42 | 1 | 0.927 | 0.42 | 2.21 | 1427 |
-| cvg_nand2_f_1 | tt_025C_1v80 | 0.84 | 0.42 | 1 | 0.834 | 0.52 | 1.60 | 1791 |
-| cvg_nand2_f_1 | ss_100C_1v60 | 0.84 | 0.42 | 1 | 0.834 | 0.52 | 1.60 | 1459 |
+| cvg_inv_f_1 | tt_025C_1v80 | 1.56 | 0.42 | 1 | 0.761 | 0.42 | 1.81 | 1755 |
+| cvg_inv_f_1 | ss_100C_1v60 | 1.56 | 0.42 | 1 | 0.927 | 0.42 | 2.21 | 1426 |
+| cvg_nand2_f_1 | tt_025C_1v80 | 0.42 | 0.42 | 1 | 0.624 | 0.42 | 1.49 | 1692 |
+| cvg_nand2_f_1 | ss_100C_1v60 | 0.42 | 0.42 | 1 | 0.761 | 0.42 | 1.81 | 1380 |
 | cvg_nor2_h_1 | tt_025C_1v80 | 2.00 | 0.42 | 1 | 2.101 | 1.00 | 2.10 | 1798 |
 | cvg_nor2_h_1 | ss_100C_1v60 | 2.00 | 0.42 | 1 | 2.101 | 1.00 | 2.10 | 1465 |
 
@@ -52,27 +53,27 @@ cvg_inv_f_1:
 
 | Width (um) | Energy (fJ) | FO4 delay (ps) | Excursion (V) | Sleep pin (fF) |
 |---|---|---|---|---|
-| 0.420 | 1756 | 145.8 | 1.12 | 1.07 |
-| 0.512 | 1773 | 139.4 | 1.00 | 1.20 |
-| 0.624 | 1792 | 133.0 | 0.79 | 1.35 |
-| 0.761 | 1823 | 127.7 | 0.74 | 1.54 |
-| 0.927 | 1857 | 123.8 | 0.55 | 1.76 |
-| 1.131 | 1900 | 121.1 | 0.54 | 2.04 |
-| 1.378 | 1956 | 119.0 | 0.41 | 2.37 |
-| 1.680 | 2022 | 117.4 | 0.38 | 2.77 |
+| 0.420 | 1755 | 145.8 | 1.12 | 1.06 |
+| 0.512 | 1772 | 139.4 | 1.00 | 1.19 |
+| 0.624 | 1791 | 133.0 | 0.89 | 1.34 |
+| 0.761 | 1821 | 127.7 | 0.74 | 1.53 |
+| 0.927 | 1856 | 123.8 | 0.55 | 1.75 |
+| 1.131 | 1899 | 121.1 | 0.54 | 2.03 |
+| 1.378 | 1955 | 119.0 | 0.41 | 2.36 |
+| 1.680 | 2021 | 117.4 | 0.38 | 2.76 |
 
 cvg_nand2_f_1:
 
 | Width (um) | Energy (fJ) | FO4 delay (ps) | Excursion (V) | Sleep pin (fF) |
 |---|---|---|---|---|
-| 0.420 | 1791 | 193.5 | 1.81 | 1.01 |
-| 0.528 | 1813 | 184.5 | 1.80 | 1.16 |
-| 0.663 | 1837 | 175.8 | 1.76 | 1.34 |
-| 0.834 | 1868 | 169.7 | 1.69 | 1.57 |
-| 1.048 | 1910 | 165.4 | 1.52 | 1.86 |
-| 1.317 | 1963 | 162.4 | 1.33 | 2.22 |
-| 1.655 | 2034 | 160.2 | 1.17 | 2.67 |
-| 2.080 | 2121 | 158.5 | 0.95 | 3.25 |
+| 0.420 | 1692 | 178.6 | 1.75 | 0.95 |
+| 0.512 | 1708 | 173.0 | 1.68 | 1.08 |
+| 0.624 | 1727 | 167.4 | 1.65 | 1.23 |
+| 0.761 | 1753 | 162.7 | 1.38 | 1.41 |
+| 0.927 | 1787 | 159.2 | 1.18 | 1.64 |
+| 1.131 | 1826 | 156.8 | 1.07 | 1.91 |
+| 1.378 | 1874 | 155.0 | 1.06 | 2.24 |
+| 1.680 | 1939 | 153.5 | 0.93 | 2.65 |
 
 cvg_nor2_h_1:
 
@@ -98,19 +99,19 @@ led to its claim that a sleep device can match the logic devices.
 The sweep does not reproduce that minimum. In every run the energy rises steadily with
 width, so the least energy sits at the grid's least width and at_grid_end is 1. That
 is a grid end, not an interior optimum. The sleep net toggles in about half of the
-vectors, so the sleep device's gate charge (the sleep pin grows from about 1.0 fF to
-3.2 fF over the footer grids) outweighs what a wider device saves, and the leakage
+vectors, so the sleep device's gate charge (the sleep pin grows from about 0.95 fF to
+2.8 fF over the footer grids) outweighs what a wider device saves, and the leakage
 over the 4 us set is small beside it.
 
-For cvg_inv_f_1 the least width, 0.42 um, equals the logic device, so the grid
-starts exactly at the dissertation's optimum ratio of 1 and cannot go below it. For
-cvg_nand2_f_1, with 0.52 um data nfets, it starts at 0.81 times the logic device. The dissertation's range down to 0.3 times the core transistor (1.0 unit
-against 3.3) is out of reach in this kit. cvg_nor2_h_1's data pfet is 1.0 um, so its
-grid reaches down to 0.42 times the logic device, and the minimum still sits at the
-grid end.
+For cvg_inv_f_1 the least width, 0.42 um, equals the logic device, so the grid starts
+exactly at the dissertation's optimum ratio of 1 and cannot go below it. The same holds
+for cvg_nand2_f_1, whose data nfets are also 0.42 um. The dissertation's range down to
+0.3 times the core transistor (1.0 unit against 3.3) is out of reach in this kit.
+cvg_nor2_h_1's data pfet is 1.0 um, so its grid reaches down to 0.42 times the logic
+device, and the minimum still sits at the grid end.
 
 width_ratio, which first asks for an FO4 delay within 10% of the widest point's, lies
-in the claimed range of 0.5 to 2 at tt for the two footer cells (1.81 and 1.60) and
+in the claimed range of 0.5 to 2 at tt for the two footer cells (1.81 and 1.49) and
 just above it for cvg_nor2_h_1 (2.10), whose three series pull-ups need a wide header
 to stay near their best delay. The nor2 miss stands in signoff/pending. The row is
 judged at tt only. At ss the FO4 delay leans harder on the footer, and cvg_inv_f_1
@@ -119,35 +120,39 @@ reads 2.21.
 ## How the drawn widths compare
 
 The drawn widths come from the sizing study (doc/sizing.md), which takes the least
-FO4 delay that the ratio window, the width cap and the sleep rows allow. They are
-wider than the sweep's least-energy width:
+FO4 delay that the ratio window, the width cap and the sleep rows allow. The sleep
+devices of cvg_inv_f_1 and cvg_nor2_h_1 are drawn wider than the sweep's least-energy
+width, and the single footer of cvg_nand2_f_1 is drawn at it. Where a drawn width falls
+between two grid points, its energy is interpolated linearly from the tt table above.
 
 | Cell | Drawn width (um) | Energy at 0.42 um (fJ) | Energy at the drawn width (fJ) | Over the least |
 |---|---|---|---|---|
-| cvg_inv_f_1 | 1.26 | 1756 | 1929 | +9.9% |
-| cvg_nand2_f_1 | 0.84 | 1791 | 1869 | +4.4% |
+| cvg_inv_f_1 | 1.56 | 1755 | 1994 | +13.7% |
+| cvg_nand2_f_1 | 0.42 | 1692 | 1692 | 0% |
 | cvg_nor2_h_1 | 2.00 | 1798 | 2029 | +12.9% |
 
-That is the energy a designer pays for the speed. The sweep also shows the wake-up
-hazard: a narrow footer wakes slowly, so the receiver's output moves further before
-the cell pulls its stale output to the right level. cvg_nand2_f_1's receiver moves
-by 0.81 V to 1.80 V at tt over its grid even in the wake-ups whose data inputs stay
-the same (the held_v column of sweep.txt), so only its widest points keep the move
-under half the supply.
+That is the energy a designer pays for the speed of the two wider cells. The sweep also
+shows the wake-up hazard: a narrow footer wakes slowly, so the receiver's output moves
+further before the cell pulls its stale output to the right level. cvg_nand2_f_1's
+receiver moves by 0.80 V to 1.70 V at tt over its grid even in the wake-ups whose data
+inputs stay the same (the held_v column of sweep.txt), so only its widest points keep
+the move under half the supply. The supply row put its single footer at the grid's
+least width, where the move is largest (1.70 V), so the three-input bench (plan step
+6) must show how a receiver in a real path rides it out.
 
 ## Hand check
 
-tests/sweep.test runs the sweep of cvg_nand2_f_1 at its drawn width at tt and sums
-C V^2 by hand over the rising edges of every switched node (cell output with the
-receiver pin, sleep net with the driver output and both sleep pins, receiver output,
-inner nodes), with capacitances from the extracted netlists and the kit's gate,
-overlap and junction parameters, plus leakage times time. The unit-test run on commit
-a5bcdc3 gave 1869.1 fJ from the sweep and 1466.8 fJ by hand (ratio 0.785), and
-1.58 fF against 1.83 fF for the sleep pin. The hand sum leaves out glitches, short-circuit
-current and coupling from the data inputs, so it lies below the sweep. The test's 30%
-limit fails a factor of 2 in either direction.
+tests/sweep.test runs the sweep of cvg_nand2_f_1 at its drawn width at tt and sums C V^2
+by hand over the rising edges of every switched node (cell output with the receiver pin,
+sleep net with the driver output and both sleep pins, receiver output, inner nodes),
+with capacitances from the extracted netlists and the kit's gate, overlap and junction
+parameters, plus leakage times time. `tclsh tests/sweep.test` on commit 3688eea passed
+and gave 1692.4 fJ from the sweep and 1302.8 fJ by hand (ratio 0.770),
+and 0.950 fF from the sweep against 1.014 fF by hand for the sleep pin. The hand sum
+leaves out glitches, short-circuit current and coupling from the data inputs, so it lies
+below the sweep. The test's 30% limit fails a factor of 2 in either direction.
 
 Note that the sweep merges the fingers of a drawn sleep device into one device of the
-total width. That device falls in a different model bin from a 0.42 um finger, so the
-sweep's leakage at the drawn width differs from the drawn cell's. The sleep bench,
-not the sweep, judges the drawn cell's currents.
+total width. For cvg_inv_f_1 the merged 1.56 um device falls in a different model bin of
+the kit's nfet from a 0.52 um finger, so the sweep's leakage at the drawn width differs
+from the drawn cell's. The sleep bench, not the sweep, judges the drawn cell's currents.
