@@ -1519,6 +1519,29 @@ proc sizing::row {cell label point typical slow shifts} {
         [expr {[llength $reasons] ? [join $reasons ", "] : "allowed"}] |"
 }
 
+# How far a junction estimate lies from the extraction, over every net
+proc sizing::estimate_gap {estimate extracted} {
+    set worst 0.0
+    set where ""
+    foreach net [lsort [dict keys $extracted]] {
+        foreach key {a p} name {area perimeter} {
+            if {![dict exists $estimate $net $key]} {
+                error "the estimate has no diffusion on $net"
+            }
+            set measured [dict get $extracted $net $key]
+            set gap [expr {([dict get $estimate $net $key] - $measured) / $measured}]
+            if {abs($gap) > abs($worst) + 1e-12} {
+                set worst $gap
+                set where "$net's $name"
+            }
+        }
+    }
+    if {abs($worst) < 0.005} {
+        return "the estimate matches the extraction on every net within 0.5%"
+    }
+    return [format "the estimate is furthest from the extraction on %s, %+.0f%%" $where [expr {$worst * 100}]]
+}
+
 # Summary row of a cell's chosen point, its figures with the extraction shifts
 proc sizing::summary_row {cell point typical slow shifts twin_mean missed} {
     set notes {}
@@ -1719,7 +1742,8 @@ proc sizing::report {path folder} {
             set extracted_text [join [figures::subcircuit [figures::text $extracted_path] $cell $extracted_path] \n]
             set extracted [diffusions $extracted_text]
             lappend sections "The drawn cell is [size_text $cell $drawn_point][expr {$drawn_point eq $point ?\
-                ", the chosen point" : ", not the chosen point"}]. Its diffusion, net by net:" ""
+                ", the chosen point" : ", not the chosen point"}]. Its diffusion, net by net, where\
+                [estimate_gap $estimate $extracted]:" ""
             lappend sections "| Net | Area, estimate (um2) | Area, extracted (um2) | Perimeter, estimate (um) |\
                 Perimeter, extracted (um) |" "|---|---|---|---|---|"
             foreach net [lsort [dict keys $extracted]] {

@@ -462,6 +462,34 @@ test sizing-7.9 {each net's diffusion is summed over its device sides} -body {
     lmap net {Y FOOT VGND} {format "%.4f %.3f" [dict get $totals $net a] [dict get $totals $net p]}
 } -result {{0.2820 3.180} {0.2226 2.740} {0.2184 2.720}}
 
+test sizing-7.18 {each diffusion kind gives its share of area and its perimeter} -body {
+    lmap kind {end contacted shared} {
+        lmap value [sizing::junction $kind 0.42] {format %.4f [expr $value]}
+    }
+} -result {{0.1092 1.3600} {0.0567 0.6900} {0.0441 0.6300}}
+
+test sizing-7.19 {an unknown diffusion kind fails} -body {
+    failure {sizing::junction wide 0.42}
+} -match glob -result {*unknown diffusion kind wide*}
+
+test sizing-7.16 {the gap of an estimate is its largest net difference, either sign, in either order} -body {
+    set extracted {Y {a 0.2 p 2.0} STACK {a 0.27 p 2.54}}
+    set one {Y {a 0.2 p 2.0} STACK {a 0.21 p 2.42}}
+    set two {STACK {a 0.21 p 2.42} Y {a 0.2 p 2.0}}
+    set over {Y {a 0.25 p 2.0} STACK {a 0.27 p 2.54}}
+    list [sizing::estimate_gap $one $extracted] [sizing::estimate_gap $two $extracted] \
+        [sizing::estimate_gap $over $extracted] [sizing::estimate_gap $extracted $extracted] \
+        [sizing::estimate_gap {Y {a 0.2009 p 2.0}} {Y {a 0.2 p 2.0}}]
+} -result {{the estimate is furthest from the extraction on STACK's area, -22%}\
+    {the estimate is furthest from the extraction on STACK's area, -22%}\
+    {the estimate is furthest from the extraction on Y's area, +25%}\
+    {the estimate matches the extraction on every net within 0.5%}\
+    {the estimate matches the extraction on every net within 0.5%}}
+
+test sizing-7.17 {a net that the estimate lacks fails} -body {
+    failure {sizing::estimate_gap {Y {a 0.2 p 2.0}} {Y {a 0.2 p 2.0} FOOT {a 0.1 p 1.0}}}
+} -match glob -result {*no diffusion on FOOT*}
+
 foreach {number name from to result} {
     10 junctions {w=0.42 l=0.15} {w=0.42 l=0.15 ad=0.1} {*already has junctions*}
     11 unknown_device {XMS1 foot S VGND} {XMS1 foot Y VGND} {*matches no device of the study*}
@@ -667,6 +695,36 @@ test sizing-8.2 {the reference chain gives the fo4 bench's twin delays} -body {
         fall [format %.1f [dict get $twin tphl_ps]] ps against [format %.1f [expr {$fall * 1e12}]]"
     expr {abs([dict get $twin tplh_ps] / ($rise * 1e12) - 1) < 0.01
         && abs([dict get $twin tphl_ps] / ($fall * 1e12) - 1) < 0.01}
+} -result 1
+
+# The references solve each input state once at DC; the sleep bench solves each of its
+# 200 vectors after a transient. Both must give the drawn cell's worst static_ratio at
+# ss within 2%, which a swapped cell and twin or a missing pin current fails.
+test sizing-8.3 {the references' static_ratio of cvg_inv_f_1 at ss matches its sleep bench} -body {
+    require_tool signoff
+    set folder [file join $output reference]
+    if {![file isdirectory $folder]} {
+        sizing::references cvg_inv_f_1 $folder
+    }
+    set static [dict get [sizing::read_references $folder cvg_inv_f_1] drawn_extracted static ss_100C_1v60]
+    set out [file join $output signoff_sleep]
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff sim signoff/cvg.toml sleep_inv_f_1 --corner ss_100C_1v60 \
+        --out $out 2>@1} log]
+    cd $here
+    if {$failed} {
+        error "signoff sim failed: $log"
+    }
+    set bench ""
+    foreach line [split [read_text [file join $out spec sleep_inv_f_1 ss_100C_1v60 post.log]] \n] {
+        regexp {^static_ratio = (\S+)$} $line -> bench
+    }
+    if {$bench eq ""} {
+        error "the sleep bench printed no static_ratio"
+    }
+    puts "  static_ratio [format %.4f $static] from the references, [format %.4f $bench] from the sleep bench"
+    expr {abs($static / $bench - 1) < 0.02}
 } -result 1
 
 cleanupTests

@@ -85,7 +85,7 @@ References, each in a FO4 chain at tt_025C_1v80 and, where it sleeps beside the 
 | sky130_fd_sc_hd__inv_1, kit SPICE | 93.6 | 67.0 | 1.397 | 80.3 |  |  |
 | sky130_fd_sc_hd__inv_1, extracted | 114.6 | 84.5 | 1.356 | 99.6 |  |  |
 
-The drawn cell is 0.42 / 3 x 0.52 / 2 x 0.64, the chosen point. Its diffusion, net by net:
+The drawn cell is 0.42 / 3 x 0.52 / 2 x 0.64, the chosen point. Its diffusion, net by net, where the estimate matches the extraction on every net within 0.5%:
 
 | Net | Area, estimate (um2) | Area, extracted (um2) | Perimeter, estimate (um) | Perimeter, extracted (um) |
 |---|---|---|---|---|
@@ -124,7 +124,7 @@ References, each in a FO4 chain at tt_025C_1v80 and, where it sleeps beside the 
 | sky130_fd_sc_hd__nand2_1, kit SPICE | 124.4 | 87.3 | 1.424 | 105.9 |  |  |
 | sky130_fd_sc_hd__nand2_1, extracted | 155.0 | 112.7 | 1.376 | 133.9 |  |  |
 
-The drawn cell is 0.42 / 0.42 / 1.0, the chosen point. Its diffusion, net by net:
+The drawn cell is 0.42 / 0.42 / 1.0, the chosen point. Its diffusion, net by net, where the estimate matches the extraction on every net within 0.5%:
 
 | Net | Area, estimate (um2) | Area, extracted (um2) | Perimeter, estimate (um) | Perimeter, extracted (um) |
 |---|---|---|---|---|
@@ -196,7 +196,7 @@ References, each in a FO4 chain at tt_025C_1v80 and, where it sleeps beside the 
 | sky130_fd_sc_hd__nor2_1, kit SPICE | 176.8 | 99.2 | 1.783 | 138.0 |  |  |
 | sky130_fd_sc_hd__nor2_1, extracted | 221.7 | 125.7 | 1.764 | 173.7 |  |  |
 
-The drawn cell is 0.42 / 2 x 1.0 / 1.0, L 0.4, the chosen point. Its diffusion, net by net:
+The drawn cell is 0.42 / 2 x 1.0 / 1.0, L 0.4, the chosen point. Its diffusion, net by net, where the estimate is furthest from the extraction on STACK's area, -22%:
 
 | Net | Area, estimate (um2) | Area, extracted (um2) | Perimeter, estimate (um) | Perimeter, extracted (um) |
 |---|---|---|---|---|
