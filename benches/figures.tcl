@@ -100,6 +100,36 @@ proc figures::devices {text name} {
     return $result
 }
 
+# Read the device lines among a subcircuit's lines, continuations joined
+#
+# Returns, for each line whose instance name starts with x, a dict of its index
+# among the lines, the line, name, drain, gate, source, body, model and sizes
+# (parameter names in lower case). An unreadable line fails.
+proc figures::parse_devices {lines where} {
+    set devices {}
+    set index 0
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string match -nocase x* [lindex $words 0]]} {
+            if {[llength $words] < 6} {
+                error "$where: cannot read device line \"$line\""
+            }
+            lassign $words name drain gate source body model
+            set sizes [dict create]
+            foreach word [lrange $words 6 end] {
+                if {![regexp {^(\w+)=(\S+)$} $word -> key value]} {
+                    error "$where: cannot read \"$word\" in \"$line\""
+                }
+                dict set sizes [string tolower $key] $value
+            }
+            lappend devices [dict create index $index line $line name $name drain $drain gate $gate \
+                source $source body $body model $model sizes $sizes]
+        }
+        incr index
+    }
+    return $devices
+}
+
 # Read a whole file
 proc figures::text {path} {
     set channel [open $path r]

@@ -53,27 +53,7 @@ proc sweep::parse {text cell} {
     set joined [regsub -all {\n\+} $text " "]
     set lines [figures::subcircuit $joined $cell "the netlist of $cell"]
     set ports [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end]
-    set devices {}
-    set index 0
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string match -nocase x* [lindex $words 0]]} {
-            if {[llength $words] < 6} {
-                error "$cell: cannot read device line \"$line\""
-            }
-            lassign $words name drain gate source body model
-            set sizes [dict create]
-            foreach word [lrange $words 6 end] {
-                if {![regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                    error "$cell: cannot read \"$word\" in \"$line\""
-                }
-                dict set sizes [string tolower $key] $value
-            }
-            lappend devices [dict create index $index name $name drain $drain gate $gate \
-                source $source body $body model $model sizes $sizes]
-        }
-        incr index
-    }
+    set devices [figures::parse_devices $lines $cell]
     if {[llength $devices] == 0} {
         error "$cell has no devices"
     }

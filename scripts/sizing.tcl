@@ -655,8 +655,9 @@ proc sizing::reference_deck {cell corner drawn results transient} {
     return [join $lines \n]\n
 }
 
-# Run one ngspice session in its folder, failing on any error it reports
+# Run one ngspice session in a folder of its own, failing on any error it reports
 proc sizing::run {deck folder} {
+    file delete -force $folder
     file mkdir $folder
     set path [file join $folder run.sp]
     set channel [open $path w]
@@ -684,33 +685,16 @@ proc sizing::run {deck folder} {
 
 # Transistor lines of a netlist's text
 #
-# Returns, for each line whose instance name starts with x, a dict of its line,
-# name, drain, gate, source, bulk and model in lower case, its type (n, p or
-# empty for another model) and its parameters. An unreadable line fails.
+# Returns the devices as figures::parse_devices reads them, with names, nodes and
+# model in lower case and a type of n, p or empty for another model.
 proc sizing::transistor_lines {text} {
     set result {}
-    foreach line [split [regsub -all {\n\+} $text " "] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match -nocase x* [lindex $words 0]]} {
-            continue
-        }
-        if {[llength $words] < 6} {
-            error "cannot read device \"$line\""
-        }
-        set entry [dict create line $line]
-        foreach key {name drain gate source bulk model} word [string tolower [lrange $words 0 5]] {
-            dict set entry $key $word
+    foreach entry [figures::parse_devices [split [regsub -all {\n\+} $text " "] \n] "the netlist"] {
+        foreach key {name drain gate source body model} {
+            dict set entry $key [string tolower [dict get $entry $key]]
         }
         set model [dict get $entry model]
         dict set entry type [expr {[string match *nfet* $model] ? "n" : [string match *pfet* $model] ? "p" : ""}]
-        set sizes [dict create]
-        foreach word [lrange $words 6 end] {
-            if {![regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                error "cannot read \"$word\" in \"$line\""
-            }
-            dict set sizes [string tolower $key] $value
-        }
-        dict set entry sizes $sizes
         lappend result $entry
     }
     return $result
@@ -737,7 +721,7 @@ proc sizing::drawn_devices {text cell} {
         set found {}
         foreach {study nodes kind width_name length_name} $table {
             lassign $nodes d g s b
-            if {$kind eq $type && $g eq $gate && $b eq $bulk
+            if {$kind eq $type && $g eq $gate && $b eq $body
                     && [lsort [list $d $s]] eq [lsort [list $drain $source]]} {
                 lappend found $study
             }
@@ -1747,9 +1731,6 @@ proc sizing::report {path folder} {
             lappend sections "| Net | Area, estimate (um2) | Area, extracted (um2) | Perimeter, estimate (um) |\
                 Perimeter, extracted (um) |" "|---|---|---|---|---|"
             foreach net [lsort [dict keys $extracted]] {
-                if {![dict exists $estimate $net]} {
-                    error "$cell: the extraction has diffusion on $net, which the estimate does not"
-                }
                 lappend sections "| $net | [format %.4f [dict get $estimate $net a]] |\
                     [format %.4f [dict get $extracted $net a]] | [format %.3f [dict get $estimate $net p]] |\
                     [format %.3f [dict get $extracted $net p]] |"
@@ -1771,7 +1752,6 @@ proc sizing::report {path folder} {
                 set netlist "chosen point, estimate"
             }
             set run [file join $folder $cell worst $corner]
-            file delete -force $run
             run [worst_deck $cell $corner $netlist_text $state worst.txt] $run
             lappend worst_rows {*}[worst_rows $cell $corner $netlist $state \
                 [read_worst [file join $run worst.txt]]]

@@ -123,3 +123,32 @@ proc read_figures {log names} {
     }
     return $figures
 }
+
+# Run one bench of signoff sim at one corner and return its run folder
+#
+# signoff sim exits non-zero when a binding row is missed. Such a run still prints
+# its figures, so it is taken when it missed a row and reported no error.
+proc signoff_sim {configuration bench corner out} {
+    global root
+    require_tool signoff
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff sim $configuration $bench --corner $corner --out $out 2>@1} message]
+    cd $here
+    if {$failed && (![regexp -line {^row \S+, missed: } $message]
+            || [regexp -nocase {\m(error|failed|crash\w*|time-?out|timed out)\M} $message])} {
+        error "signoff sim of $bench at $corner failed: $message"
+    }
+    return [file join $out spec $bench $corner]
+}
+
+# Read the name = value figures that a bench's post script printed in its run folder
+proc post_figures {folder} {
+    set result [dict create]
+    foreach line [split [read_text [file join $folder post.log]] \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}

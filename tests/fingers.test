@@ -15,22 +15,8 @@ set folder [file join $cases fingers]
 proc finger_list {path cell} {
     set text [regsub -all {\n\+} [figures::text $path] " "]
     set result {}
-    foreach line [figures::subcircuit $text $cell $path] {
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match -nocase x* [lindex $words 0]]} {
-            continue
-        }
-        if {[llength $words] < 6} {
-            error "[file tail $path]: cannot read device \"$line\""
-        }
-        lassign $words name drain gate source bulk model
-        set sizes [dict create]
-        foreach word [lrange $words 6 end] {
-            if {![regexp {^(\w+)=(\S+)$} $word -> key value]} {
-                error "[file tail $path]: cannot read \"$word\" of $name"
-            }
-            dict set sizes [string tolower $key] $value
-        }
+    foreach device [figures::parse_devices [figures::subcircuit $text $cell $path] [file tail $path]] {
+        dict with device {}
         set entry [list $model [string toupper $gate] \
             [lsort [list [string toupper $drain] [string toupper $source]]]]
         foreach key {w l} {

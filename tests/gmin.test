@@ -29,27 +29,8 @@ proc gmin_configuration {gmin} {
 
 # Run one sleep bench and read the figures its post script printed
 proc sleep_figures {configuration short label} {
-    global root output corner
-    set out [file join $output $label$short]
-    set here [pwd]
-    cd $root
-    set failed [catch {exec signoff sim $configuration sleep_$short --corner $corner \
-        --out $out 2>@1} message]
-    cd $here
-
-    # Accept a run that only missed a binding row, since its figures are still printed
-    if {$failed && (![regexp -line {^row \S+, missed: } $message]
-            || [regexp -nocase {\m(error|failed|crash\w*|time-?out|timed out)\M} $message])} {
-        error "signoff sim of sleep_$short failed: $message"
-    }
-    set log [file join $out spec sleep_$short $corner post.log]
-    set result [dict create]
-    foreach line [split [read_text $log] \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
+    global output corner
+    return [post_figures [signoff_sim $configuration sleep_$short $corner [file join $output $label$short]]]
 }
 
 set lower [gmin_configuration 1e-16]

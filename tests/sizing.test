@@ -673,21 +673,12 @@ test sizing-8.1 {the sleep pin's charge matches its AC capacitance over the swin
 } -result 1
 
 test sizing-8.2 {the reference chain gives the fo4 bench's twin delays} -body {
-    require_tool signoff
     set folder [file join $output reference]
     sizing::references cvg_inv_f_1 $folder
     set chains [sizing::read_references $folder cvg_inv_f_1]
-    set out [file join $output signoff_fo4]
-    set here [pwd]
-    cd $root
-    set failed [catch {exec signoff sim signoff/cvg.toml fo4_inv_f_1 --corner tt_025C_1v80 \
-        --out $out 2>@1} log]
-    cd $here
-    if {$failed} {
-        error "signoff sim failed: $log"
-    }
+    set run [signoff_sim signoff/cvg.toml fo4_inv_f_1 tt_025C_1v80 [file join $output signoff_fo4]]
     source [file join $root benches fo4.tcl]
-    set bench [fo4::timings [file join $out spec fo4_inv_f_1 tt_025C_1v80 fo4.txt] {A}]
+    set bench [fo4::timings [file join $run fo4.txt] {A}]
     set rise [lindex [dict get $bench twin A rise] 0]
     set fall [lindex [dict get $bench twin A fall] 0]
     set twin [dict get $chains twin_extracted]
@@ -701,28 +692,17 @@ test sizing-8.2 {the reference chain gives the fo4 bench's twin delays} -body {
 # 200 vectors after a transient. Both must give the drawn cell's worst static_ratio at
 # ss within 2%, which a swapped cell and twin or a missing pin current fails.
 test sizing-8.3 {the references' static_ratio of cvg_inv_f_1 at ss matches its sleep bench} -body {
-    require_tool signoff
     set folder [file join $output reference]
     if {![file isdirectory $folder]} {
         sizing::references cvg_inv_f_1 $folder
     }
     set static [dict get [sizing::read_references $folder cvg_inv_f_1] drawn_extracted static ss_100C_1v60]
-    set out [file join $output signoff_sleep]
-    set here [pwd]
-    cd $root
-    set failed [catch {exec signoff sim signoff/cvg.toml sleep_inv_f_1 --corner ss_100C_1v60 \
-        --out $out 2>@1} log]
-    cd $here
-    if {$failed} {
-        error "signoff sim failed: $log"
-    }
-    set bench ""
-    foreach line [split [read_text [file join $out spec sleep_inv_f_1 ss_100C_1v60 post.log]] \n] {
-        regexp {^static_ratio = (\S+)$} $line -> bench
-    }
-    if {$bench eq ""} {
+    set figures [post_figures [signoff_sim signoff/cvg.toml sleep_inv_f_1 ss_100C_1v60 \
+        [file join $output signoff_sleep]]]
+    if {![dict exists $figures static_ratio]} {
         error "the sleep bench printed no static_ratio"
     }
+    set bench [dict get $figures static_ratio]
     puts "  static_ratio [format %.4f $static] from the references, [format %.4f $bench] from the sleep bench"
     expr {abs($static / $bench - 1) < 0.02}
 } -result 1
