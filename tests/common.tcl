@@ -33,6 +33,12 @@ proc run_script {script args} {
     return [list -1 $output]
 }
 
+# Keep the exit code and the first line of a script's output
+proc first_line {result} {
+    lassign $result code message
+    return [list $code [lindex [split $message \n] 0]]
+}
+
 # Read a whole file
 proc read_text {path} {
     set channel [open $path r]

@@ -520,11 +520,6 @@ test sweep-9.4 {a port without a node fails} -body {
 
 # Command and its inputs
 
-# Run a script and keep its exit code and first line of output
-proc first_line {result} {
-    lassign $result code message
-    return [list $code [lindex [split $message \n] 0]]
-}
 set saved_env [array get env SIGNOFF_*]
 set saved_kits $sweep::kit_folder
 
@@ -614,6 +609,51 @@ test sweep-10.8 {an ngspice error fails the run} -setup {
 } -body {
     failure {sweep::run $output broken.sp}
 } -match glob -result {ngspice reported "*"; see *sweep.log}
+
+# Kit cells in the form signoff extract writes
+set extracted_kits [file join $output extracted_kits]
+file mkdir $extracted_kits
+write_text [file join $extracted_kits sky130_fd_sc_hd__inv_1.spice] [join {
+    {.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y}
+    {X0 VGND A Y VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15}
+    {X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.26 ps=2.52 w=1 l=0.15}
+    .ends
+} \n]\n
+write_text [file join $extracted_kits sky130_fd_sc_hd__nand2_1.spice] [join {
+    {.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y}
+    {X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.135 ps=1.27 w=1 l=0.15}
+    {X1 Y A mid VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15}
+    {X2 mid B VGND VNB sky130_fd_pr__nfet_01v8 ad=0.08775 pd=0.92 as=0.169 ps=1.82 w=0.65 l=0.15}
+    {X3 Y B VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.135 pd=1.27 as=0.26 ps=2.52 w=1 l=0.15}
+    .ends
+} \n]\n
+write_text [file join $extracted_kits sky130_fd_sc_hd__nor2_1.spice] [join {
+    {.subckt sky130_fd_sc_hd__nor2_1 A B VGND VNB VPB VPWR Y}
+    {X0 mid A VPWR VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.105 ps=1.21 w=1 l=0.15}
+    {X1 Y B mid VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.105 ps=1.21 w=1 l=0.15}
+    {X2 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15}
+    {X3 VGND B Y VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15}
+    .ends
+} \n]\n
+
+# The grid spans eight widths from 0.42 um to four times the logic width
+foreach {number cell text logic grid} [list \
+    9 cvg_nand2_f_1 $nand2_netlist 0.42 {0.4200 0.5120 0.6241 0.7608 0.9274 1.1306 1.3782 1.6800} \
+    10 cvg_nor2_h_1 $nor2_netlist 1.0 {0.4200 0.5795 0.7997 1.1034 1.5225 2.1009 2.8989 4.0000} \
+] {
+    test sweep-10.$number "the grid that prepare builds for $cell" -setup {
+        set sweep::kit_folder $extracted_kits
+        set work [file join $output prepare_$cell]
+        file mkdir $work
+        set netlist [file join $work $cell.spice]
+        write_text $netlist $text
+    } -body {
+        set setup [sweep::prepare $cell $work $netlist $netlist]
+        list [dict get $setup logic] [dict get $setup grid]
+    } -cleanup {
+        set sweep::kit_folder $saved_kits
+    } -result [list $logic $grid]
+}
 
 # Hand check of the sweep's energy
 #
