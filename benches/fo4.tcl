@@ -7,6 +7,7 @@ source [file join $root benches figures.tcl]
 namespace eval fo4 {
     variable sides {cvg twin}
     variable edges {rise fall}
+    variable kit_folder [file join $root build extracted]
 }
 
 # Read the middle-stage timings that the deck wrote
@@ -91,7 +92,7 @@ proc fo4::schematic {folder cell twin} {
     set cdl [file join $root cells $cell $cell.cdl]
 
     set deck [figures::text [file join $folder run.sp]]
-    set count [regsub -line {^\.include cells\.spice$} $deck {.include schematic_cells.spice} deck]
+    set count [regsub -all -line {^\.include cells\.spice$} $deck {.include schematic_cells.spice} deck]
     if {$count != 1} {
         error "run.sp does not include cells.spice exactly once"
     }
@@ -121,14 +122,18 @@ proc fo4::schematic {folder cell twin} {
 
 # Print the figures of one bench run
 proc fo4::main {cell} {
-    global root env
+    global env
+    variable kit_folder
     set folder [figures::folder]
+    if {![info exists env(SIGNOFF_NETLIST)]} {
+        error "SIGNOFF_NETLIST is not set"
+    }
     set inputs [cvg_cell $cell inputs]
     set twin [cvg_cell $cell twin]
 
-    figures::extracted_twin $env(SIGNOFF_NETLIST) $cell $twin \
-        [file join $root build extracted $twin.spice]
-    puts "fo4: $cell and $twin are both extracted; $twin is build/extracted/$twin.spice"
+    set reference [file join $kit_folder $twin.spice]
+    figures::extracted_twin $env(SIGNOFF_NETLIST) $cell $twin $reference
+    puts "fo4: $cell and $twin are both extracted; $twin is $reference"
     set drawn [summarise [timings [file join $folder fo4.txt] $inputs]]
     set schematic [summarise [timings [schematic $folder $cell $twin] $inputs]]
 

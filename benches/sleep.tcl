@@ -8,6 +8,8 @@ namespace eval sleep {
     # An input must sit this close to a rail, as a fraction of the supply
     variable settled 0.1
     variable currents {dut_vpwr dut_vpb dut_vgnd dut_vnb twin_vpwr twin_vpb twin_vgnd twin_vnb}
+    variable kit_folder [file join $root build extracted]
+    variable vector_folder [file join $root tests cases vectors]
 }
 
 # Read the input bits of every vector from a committed vector set
@@ -192,7 +194,9 @@ proc sleep::summarise {data kind vdd} {
 
 # Print the figures of one bench run
 proc sleep::main {cell} {
-    global root env
+    global env
+    variable kit_folder
+    variable vector_folder
     set folder [figures::folder]
     if {![info exists env(SIGNOFF_VDD)]} {
         error "SIGNOFF_VDD is not set"
@@ -202,11 +206,11 @@ proc sleep::main {cell} {
         error "SIGNOFF_NETLIST is not set"
     }
     set twin [cvg_cell $cell twin]
-    figures::extracted_twin $env(SIGNOFF_NETLIST) $cell $twin \
-        [file join $root build extracted $twin.spice]
-    puts "sleep: $cell and $twin are both extracted; $twin is build/extracted/$twin.spice"
+    set reference [file join $kit_folder $twin.spice]
+    figures::extracted_twin $env(SIGNOFF_NETLIST) $cell $twin $reference
+    puts "sleep: $cell and $twin are both extracted; $twin is $reference"
     set short [string range $cell 4 end]
-    set rows [vectors [file join $root tests cases vectors sleep_$short.sp] [cvg_cell $cell inputs]]
+    set rows [vectors [file join $vector_folder sleep_$short.sp] [cvg_cell $cell inputs]]
     set data [measurements [file join $folder sleep.txt] $rows $vdd]
     set result [summarise $data [cvg_cell $cell kind] $vdd]
 

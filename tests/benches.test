@@ -131,7 +131,7 @@ test benches-1.53 {folder fails when SIGNOFF_DIR names nothing} -setup {
 } -returnCodes error -result {SIGNOFF_DIR does not name the run folder}
 
 # FO4 timings
-set fo4_good [file join $folder fo4_good.txt]
+set fo4_good [file join $folder fo4_nand2_f_1 fo4.txt]
 
 test benches-2.1 {a good FO4 file reads into side, input and edge} -body {
     set timings [fo4::timings $fo4_good {A B}]
@@ -161,7 +161,7 @@ foreach {number label changes pattern} {
     # Take the case file name from the message
     regexp {^[^ :]+} $pattern name
     test benches-2.$number "$label in an FO4 file fails" -body {
-        fo4::timings [variant fo4_good.txt $name $changes] {A B}
+        fo4::timings [variant [file join fo4_nand2_f_1 fo4.txt] $name $changes] {A B}
     } -returnCodes error -match glob -result $pattern
 }
 
@@ -197,13 +197,13 @@ foreach {side edge} {cvg rise cvg fall twin rise twin fall} {
 }
 
 # In units of 100 ps the slowest delays are cvg rise 2.0 (A) and fall 1.6 (B),
-# and twin rise 1.4 and fall 1.1 (both A)
+# and twin rise 1.45 (B) and fall 1.1 (A)
 test benches-3.10 {ratio and kit_ratio of the good FO4 file} -body {
     set result [fo4::summarise [fo4::timings $fo4_good {A B}]]
     list [dict get $result cvg rise_input] [dict get $result cvg fall_input] \
         [dict get $result twin rise_input] [dict get $result twin fall_input] \
         [rounded [list [dict get $result ratio] [dict get $result kit_ratio]]]
-} -result {A B A A {1.25 1.44}}
+} -result {A B B A {1.25 1.41176}}
 
 # Netlist footing
 test benches-4.1 {footing passes when both cells are extracted} -body {
@@ -248,6 +248,10 @@ test benches-4.8 {extracted_twin fails when both cells are schematics} -body {
     failure {figures::extracted_twin $path cvg_inv_f_1 sky130_fd_sc_hd__inv_1 $path}
 } -result {cvg_inv_f_1 and sky130_fd_sc_hd__inv_1 are schematics; the bench compares extracted netlists}
 
+test benches-4.9 {a gated cell without devices fails rather than counting as extracted} -body {
+    figures::footing [file join $folder netlist_no_devices.spice] cvg_inv_f_1 sky130_fd_sc_hd__inv_1
+} -returnCodes error -result {subcircuit cvg_inv_f_1 has no devices}
+
 # Subcircuit copy
 proc subcircuit_of {path name} {
     join [figures::subcircuit [read_text $path] $name $path] \n
@@ -287,7 +291,7 @@ test benches-4.14 {subcircuit of a block left open before the next block fails} 
 } -result 1
 
 # Sleep vector sets
-set sleep_vectors [file join $folder sleep_vectors.sp]
+set sleep_vectors [file join $folder sleep_nand2_f_1.sp]
 
 test benches-5.1 {a good vector set gives its rows} -body {
     sleep::vectors $sleep_vectors {A B}
@@ -310,7 +314,7 @@ foreach {number label changes pattern} {
     # Take the case file name from the message
     regexp {^[^ :]+} $pattern name
     test benches-5.$number "a vector set with $label fails" -body {
-        sleep::vectors [variant sleep_vectors.sp $name $changes] {A B}
+        sleep::vectors [variant sleep_nand2_f_1.sp $name $changes] {A B}
     } -returnCodes error -result $pattern
 }
 
@@ -432,6 +436,8 @@ foreach {number label kind points windows wrong} [list \
         {0 {0.9 1.8}} 0 \
     13 {a header receiver maximum of exactly half has not crossed} header [list [point] [point]] \
         {0 {0 0.9}} 0 \
+    14 {a footer DC level of exactly half has not crossed} footer [list [point receiver 0.9] [point]] {} 0 \
+    15 {a header DC level of exactly half has not crossed} header [list [point] [point receiver 0.9]] {} 0 \
 ] {
     test benches-8.$number $label -body {
         dict get [sleep::summarise [bench_data $kind $points $windows] $kind 1.8] wrong
@@ -573,6 +579,239 @@ test benches-10.1 {the runner counts a skipped test as a failure and exits non-z
 } -cleanup {
     file delete -force $runner
 } -result {1 1 1}
+
+# Printed figures of canned runs of cvg_nand2_f_1
+set saved_run [array get env SIGNOFF_*]
+set saved_kits [list $sleep::kit_folder $sleep::vector_folder $fo4::kit_folder]
+set netlist [file join $folder netlist_nand2.spice]
+set reference [file join $folder sky130_fd_sc_hd__nand2_1.spice]
+
+# Point a bench at a run folder and the canned netlists
+proc enter_run {run} {
+    global env folder netlist
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    array set env [list SIGNOFF_DIR $run SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8]
+    set sleep::kit_folder $folder
+    set sleep::vector_folder $folder
+    set fo4::kit_folder $folder
+}
+
+# Restore the environment and the folders
+proc leave_run {} {
+    global env saved_run saved_kits
+    foreach name [array names env SIGNOFF_*] {
+        unset env($name)
+    }
+    array set env $saved_run
+    lassign $saved_kits sleep::kit_folder sleep::vector_folder fo4::kit_folder
+}
+
+# Copy a canned FO4 run folder, since the bench writes its schematic run into it
+proc fo4_run {name {deck {}}} {
+    global folder output
+    set run [file join $output $name]
+    file delete -force $run
+    file copy [file join $folder fo4_nand2_f_1] $run
+    if {$deck ne ""} {
+        write_text [file join $run run.sp] $deck
+    }
+    return $run
+}
+
+# Footer, 1.8 V: vector 1 swings to 0.5 V, so one vector is wrong. The mean VDD
+# currents are 2.4 nA and 0.8 nA. Rail ratios 3/15, 6/10, 2/10 put the worst at
+# vector 1; VDD ratios 5/20, 10/20, 3/4 put it at vector 2.
+test benches-11.1 {the sleep bench prints each figure once from a canned run} -setup {
+    enter_run [file join $folder sleep_nand2_f_1]
+} -body {
+    sleep::main cvg_nand2_f_1
+} -cleanup {
+    leave_run
+} -match glob -output [join [list \
+    "sleep: cvg_nand2_f_1 and sky130_fd_sc_hd__nand2_1 are both extracted;\
+        sky130_fd_sc_hd__nand2_1 is $reference" \
+    "sleep: worst rail vector 1, inputs {1 0}: dut_vpwr -9e-15 dut_vpb -1e-15 dut_vgnd 6e-15\
+        dut_vnb 4e-15 twin_vpwr -2e-14 twin_vpb 0.0 twin_vgnd 1e-14 twin_vnb 1e-14 receiver 1.8" \
+    "sleep: worst static vector 2, inputs {1 1}: dut_vpwr -3e-15 dut_vpb 0.0 dut_vgnd 2e-15\
+        dut_vnb 1e-15 twin_vpwr -4e-15 twin_vpb 0.0 twin_vgnd 1e-14 twin_vnb 0.0 receiver 1.8" \
+    "wrong = 1" \
+    "mean_ratio = 3" \
+    "rail_ratio = 0.6" \
+    "static_ratio = 0.75" \
+    "mean_na = 2.4" \
+    "kit_mean_na = 0.8" \
+    ""] \n]
+
+foreach {number name message} {
+    2 SIGNOFF_VDD {SIGNOFF_VDD is not set}
+    3 SIGNOFF_NETLIST {SIGNOFF_NETLIST is not set}
+    4 SIGNOFF_DIR {SIGNOFF_DIR does not name the run folder}
+} {
+    test benches-11.$number "the sleep bench fails without $name" -setup {
+        enter_run [file join $folder sleep_nand2_f_1]
+        unset env($name)
+    } -body {
+        sleep::main cvg_nand2_f_1
+    } -cleanup {
+        leave_run
+    } -returnCodes error -result $message
+}
+
+test benches-11.5 {the sleep bench fails on a run folder without sleep.txt} -setup {
+    enter_run [file join $folder fo4_nand2_f_1]
+} -body {
+    sleep::main cvg_nand2_f_1
+} -cleanup {
+    leave_run
+} -returnCodes error -match glob -result {no measurement file */fo4_nand2_f_1/sleep.txt}
+
+# Write a reference whose twin has one junction area changed
+proc changed_reference {} {
+    global folder output
+    set kits [file join $output changed_kits]
+    file mkdir $kits
+    set text [read_text [file join $folder sky130_fd_sc_hd__nand2_1.spice]]
+    if {[regsub {(X0 VPWR A Y VPB \S+ )ad=\S+} $text {\1ad=0.5} text] != 1} {
+        error "no device line to change"
+    }
+    write_text [file join $kits sky130_fd_sc_hd__nand2_1.spice] $text
+    return $kits
+}
+
+test benches-11.6 {the sleep bench fails when the twin differs from the reference} -setup {
+    enter_run [file join $folder sleep_nand2_f_1]
+    set sleep::kit_folder [changed_reference]
+} -body {
+    sleep::main cvg_nand2_f_1
+} -cleanup {
+    leave_run
+} -returnCodes error -match glob -result {the twin sky130_fd_sc_hd__nand2_1 in * differs from *}
+
+# Drawn: cvg rise 200 ps from A, fall 160 ps from B; twin rise 145 ps from B, fall
+# 110 ps from A, so kit_ratio is 360/255.
+# The canned deck gives the schematic cvg rise 100 ps and fall 200 ps and the twin
+# 100 ps both ways, so schematic_ratio is 0.5 and kit_ratio_schematic 300/200.
+set fo4_printed [join [list \
+    "fo4: cvg_nand2_f_1 and sky130_fd_sc_hd__nand2_1 are both extracted;\
+        sky130_fd_sc_hd__nand2_1 is $reference" \
+    "fo4: slowest rise from A, slowest fall from B" \
+    "tplh_ps = 200" \
+    "tphl_ps = 160" \
+    "ratio = 1.25" \
+    "kit_tplh_ps = 145" \
+    "kit_tphl_ps = 110" \
+    "kit_ratio = 1.41176" \
+    "schematic_ratio = 0.5" \
+    "kit_ratio_schematic = 1.5" \
+    ""] \n]
+
+test benches-11.10 {the FO4 bench prints each figure once from a canned run} -setup {
+    enter_run [fo4_run fo4_printed]
+} -body {
+    fo4::main cvg_nand2_f_1
+} -cleanup {
+    leave_run
+} -match glob -output $fo4_printed
+
+test benches-11.11 {a second FO4 run in one folder starts its schematic run afresh} -setup {
+    enter_run [fo4_run fo4_again]
+    set saved_threads [array get env OMP_NUM_THREADS]
+    unset -nocomplain env(OMP_NUM_THREADS)
+} -body {
+    set here [pwd]
+    fo4::main cvg_nand2_f_1
+    fo4::main cvg_nand2_f_1
+    set cells [read_text [file join $env(SIGNOFF_DIR) schematic schematic_cells.spice]]
+    list [expr {[pwd] eq $here}] $env(OMP_NUM_THREADS) [lindex [split $cells \n] 0] \
+        [regexp -all -inline -line {^\.subckt \S+} $cells] [regexp -all -line {^\.ends} $cells]
+} -cleanup {
+    unset -nocomplain env(OMP_NUM_THREADS)
+    array set env $saved_threads
+    leave_run
+} -match glob -output [string repeat $fo4_printed 2] -result [list 1 1 \
+    {\* schematics of cvg_nand2_f_1 and sky130_fd_sc_hd__nand2_1} \
+    {{.subckt cvg_nand2_f_1} {.subckt sky130_fd_sc_hd__nand2_1}} 2]
+
+test benches-11.12 {the FO4 bench fails when the twin differs from the reference} -setup {
+    enter_run [fo4_run fo4_changed]
+    set fo4::kit_folder [changed_reference]
+} -body {
+    fo4::main cvg_nand2_f_1
+} -cleanup {
+    leave_run
+} -returnCodes error -match glob -result {the twin sky130_fd_sc_hd__nand2_1 in * differs from *}
+
+test benches-11.13 {the FO4 bench fails without PDK_ROOT} -setup {
+    enter_run [fo4_run fo4_no_pdk]
+    set saved_pdk [array get env PDK_ROOT]
+    unset -nocomplain env(PDK_ROOT)
+} -body {
+    failure {fo4::main cvg_nand2_f_1}
+} -cleanup {
+    array set env $saved_pdk
+    leave_run
+} -result {PDK_ROOT is not set}
+
+test benches-11.14 {the FO4 bench fails without SIGNOFF_NETLIST} -setup {
+    enter_run [fo4_run fo4_no_netlist]
+    unset env(SIGNOFF_NETLIST)
+} -body {
+    fo4::main cvg_nand2_f_1
+} -cleanup {
+    leave_run
+} -returnCodes error -result {SIGNOFF_NETLIST is not set}
+
+set canned_deck [read_text [file join $folder fo4_nand2_f_1 run.sp]]
+foreach {number label deck} [list \
+    15 twice [string map {".include cells.spice\n" ".include cells.spice\n.include cells.spice\n"} \
+        $canned_deck] \
+    16 never [string map {".include cells.spice\n" ""} $canned_deck] \
+] {
+    test benches-11.$number "a deck that includes cells.spice $label fails" -setup {
+        enter_run [fo4_run fo4_$label $deck]
+    } -body {
+        list [expr {$deck ne $canned_deck}] [failure {fo4::main cvg_nand2_f_1}]
+    } -cleanup {
+        leave_run
+    } -match glob -result {1 {run.sp does not include cells.spice exactly once}}
+}
+
+test benches-11.17 {a schematic run that writes no timings fails} -setup {
+    enter_run [fo4_run fo4_silent [regsub -all -line {^echo .*$} $canned_deck {}]]
+} -body {
+    failure {fo4::main cvg_nand2_f_1}
+} -cleanup {
+    leave_run
+} -match glob -result {no measurement file */fo4_silent/schematic/fo4.txt}
+
+test benches-11.18 {a schematic run that ngspice refuses fails} -setup {
+    enter_run [fo4_run fo4_refused [string map {".end\n" ".include no_such_file.spice\n.end\n"} \
+        $canned_deck]]
+} -body {
+    failure {fo4::main cvg_nand2_f_1}
+} -cleanup {
+    leave_run
+} -match glob -result {schematic run failed (*); see */fo4_refused/schematic/run.log}
+
+# Command lines
+foreach {number script} {20 sleep 21 fo4} {
+    test benches-11.$number "the $script command without a cell exits with its usage" -body {
+        list [first_line [run_script benches/$script.tcl]] \
+            [first_line [run_script benches/$script.tcl cvg_nand2_f_1 cvg_inv_f_1]]
+    } -result [lrepeat 2 [list 2 "usage: tclsh benches/$script.tcl CELL"]]
+}
+
+foreach {number script} {22 sleep 23 fo4} {
+    test benches-11.$number "the $script command exits non-zero on an unknown cell" -setup {
+        enter_run [fo4_run ${script}_unknown]
+    } -body {
+        first_line [run_script benches/$script.tcl cvg_nand9_f_1]
+    } -cleanup {
+        leave_run
+    } -result [list 1 "$script: cells.tcl: unknown cell cvg_nand9_f_1"]
+}
 
 file delete -force $output
 cleanupTests
