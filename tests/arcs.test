@@ -129,6 +129,62 @@ test arcs-4.2 {every side state of cvg_a21oi_f_1's B1 arc is listed} -body {
     brief cvg_a21oi_f_1 combinational B1
 } -result {negative_unate S {{rise fall {{A1 0 A2 0 S 1} {A1 0 A2 1 S 1} {A1 1 A2 0 S 1}}} {fall rise {{A1 0 A2 0 S 1} {A1 0 A2 1 S 1} {A1 1 A2 0 S 1}}}}}
 
+# B1 floats wherever A1 and A2 leave the output to it, so its three-state arcs list
+# three side states each
+test arcs-4.4 {cvg_a21oi_f_1's B1 disables and enables under three side states} -body {
+    list [brief cvg_a21oi_f_1 three_state_disable B1] [brief cvg_a21oi_f_1 three_state_enable B1]
+} -result [list \
+    [list positive_unate {(!A1&!A2&!S)|(!A1&A2&!S)|(A1&!A2&!S)} \
+        {{rise fall {{A1 0 A2 0 S 0} {A1 0 A2 1 S 0} {A1 1 A2 0 S 0}}}}] \
+    [list negative_unate {(!A1&!A2&!S)|(!A1&A2&!S)|(A1&!A2&!S)} \
+        {{fall rise {{A1 0 A2 0 S 0} {A1 0 A2 1 S 0} {A1 1 A2 0 S 0}}}}]]
+
+test arcs-4.5 {cvg_o21ai_h_1's B1 enables and disables under three side states} -body {
+    list [brief cvg_o21ai_h_1 three_state_enable B1] [brief cvg_o21ai_h_1 three_state_disable B1]
+} -result [list \
+    [list positive_unate {(!A1&A2&S_B)|(A1&!A2&S_B)|(A1&A2&S_B)} \
+        {{rise fall {{A1 0 A2 1 S_B 1} {A1 1 A2 0 S_B 1} {A1 1 A2 1 S_B 1}}}}] \
+    [list negative_unate {(!A1&A2&S_B)|(A1&!A2&S_B)|(A1&A2&S_B)} \
+        {{fall rise {{A1 0 A2 1 S_B 1} {A1 1 A2 0 S_B 1} {A1 1 A2 1 S_B 1}}}}]]
+
+test arcs-4.6 {each three-state B1 condition holds in exactly its side states} -body {
+    set result {}
+    foreach cell {cvg_a21oi_f_1 cvg_o21ai_h_1} {
+        foreach type {three_state_enable three_state_disable} {
+            set arc [arc_of $cell $type B1]
+            set holding {}
+            foreach state [arcs::states [list A1 A2 [cvg_cell $cell sleep]]] {
+                if {[arcs::evaluate [dict get $arc when] $state]} {
+                    lappend holding [join [dict values $state] ""]
+                }
+            }
+            lappend result $holding
+        }
+    }
+    set result
+} -result {{000 010 100} {000 010 100} {011 101 111} {011 101 111}}
+
+# The sleep pin takes the floating condition without its own literal, here true in five
+# of the eight data states
+test arcs-4.7 {cvg_a21oi_f_1's S enables Z to 0 wherever the pull-down would conduct} -body {
+    brief cvg_a21oi_f_1 three_state_enable S
+} -result {positive_unate ((A1&A2)|B1) {{rise fall {{A1 0 A2 0 B1 1} {A1 0 A2 1 B1 1} {A1 1 A2 0 B1 1} {A1 1 A2 1 B1 0} {A1 1 A2 1 B1 1}}}}}
+
+test arcs-4.8 {cvg_o21ai_h_1's S_B disables 1 to Z wherever the pull-up would conduct} -body {
+    brief cvg_o21ai_h_1 three_state_disable S_B
+} -result {positive_unate !((A1|A2)&B1) {{rise fall {{A1 0 A2 0 B1 0} {A1 0 A2 0 B1 1} {A1 0 A2 1 B1 0} {A1 1 A2 0 B1 0} {A1 1 A2 1 B1 0}}}}}
+
+# A binate pin splits into a positive and a negative arc, each under its own side state
+test arcs-4.9 {cvg_xor2_f_1's A follows A where B is 0 and inverts it where B is 1} -body {
+    set result {}
+    foreach arc [arcs::find cvg_xor2_f_1] {
+        if {[dict get $arc type] eq "combinational" && [dict get $arc pin] eq "A"} {
+            lappend result [list [dict get $arc sense] [dict get $arc when] [dict get $arc transitions]]
+        }
+    }
+    set result
+} -result {{positive_unate S&(!B) {{rise rise {{B 0 S 1}}} {fall fall {{B 0 S 1}}}}} {negative_unate S&(B) {{rise fall {{B 1 S 1}}} {fall rise {{B 1 S 1}}}}}}
+
 test arcs-4.3 {an unknown cell fails} -body {
     arcs::find cvg_nand9_f_1
 } -returnCodes error -match glob -result {*unknown cell cvg_nand9_f_1*}
