@@ -1,6 +1,9 @@
 # Bench post-script helpers
 
-namespace eval figures {}
+namespace eval figures {
+    # Kit twins as signoff extract writes them for the benches
+    variable kit_folder [file join [file dirname [file dirname [file normalize [info script]]]] build extracted]
+}
 
 # Read a number that ngspice printed, refusing anything but a finite value
 proc figures::number {text where} {

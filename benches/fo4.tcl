@@ -7,7 +7,6 @@ source [file join $root benches figures.tcl]
 namespace eval fo4 {
     variable sides {cvg twin}
     variable edges {rise fall}
-    variable kit_folder [file join $root build extracted]
 }
 
 # Read the middle-stage timings that the deck wrote
@@ -123,7 +122,6 @@ proc fo4::schematic {folder cell twin} {
 # Print the figures of one bench run
 proc fo4::main {cell} {
     global env
-    variable kit_folder
     set folder [figures::folder]
     if {![info exists env(SIGNOFF_NETLIST)]} {
         error "SIGNOFF_NETLIST is not set"
@@ -131,7 +129,7 @@ proc fo4::main {cell} {
     set inputs [cvg_cell $cell inputs]
     set twin [cvg_cell $cell twin]
 
-    set reference [file join $kit_folder $twin.spice]
+    set reference [file join $figures::kit_folder $twin.spice]
     figures::extracted_twin $env(SIGNOFF_NETLIST) $cell $twin $reference
     puts "fo4: $cell and $twin are both extracted; $twin is $reference"
     set drawn [summarise [timings [file join $folder fo4.txt] $inputs]]

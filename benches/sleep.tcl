@@ -8,7 +8,6 @@ namespace eval sleep {
     # An input must sit this close to a rail, as a fraction of the supply
     variable settled 0.1
     variable currents {dut_vpwr dut_vpb dut_vgnd dut_vnb twin_vpwr twin_vpb twin_vgnd twin_vnb}
-    variable kit_folder [file join $root build extracted]
     variable vector_folder [file join $root tests cases vectors]
 }
 
@@ -195,7 +194,6 @@ proc sleep::summarise {data kind vdd} {
 # Print the figures of one bench run
 proc sleep::main {cell} {
     global env
-    variable kit_folder
     variable vector_folder
     set folder [figures::folder]
     if {![info exists env(SIGNOFF_VDD)]} {
@@ -206,7 +204,7 @@ proc sleep::main {cell} {
         error "SIGNOFF_NETLIST is not set"
     }
     set twin [cvg_cell $cell twin]
-    set reference [file join $kit_folder $twin.spice]
+    set reference [file join $figures::kit_folder $twin.spice]
     figures::extracted_twin $env(SIGNOFF_NETLIST) $cell $twin $reference
     puts "sleep: $cell and $twin are both extracted; $twin is $reference"
     set short [string range $cell 4 end]

@@ -17,7 +17,6 @@ namespace eval sweep {
     variable models {footer nfet header pfet}
     variable rails {footer VGND header VPWR}
     variable sizes {w l ad as pd ps}
-    variable kit_folder [file join $root build extracted]
 }
 
 # Evaluate a cell's Liberty function for one input state
@@ -653,7 +652,6 @@ proc sweep::prepare {cell folder header netlist_path} {
     global root
     variable receivers
     variable driver
-    variable kit_folder
     variable models
     variable rails
     variable least_um
@@ -676,7 +674,7 @@ proc sweep::prepare {cell folder header netlist_path} {
     # Check the kit cells
     set kit_netlists {}
     foreach name [list $driver $receiver] {
-        set path [file join $kit_folder $name.spice]
+        set path [file join $figures::kit_folder $name.spice]
         if {![file isfile $path]} {
             error "no $path; make extracts the kit cells"
         }

@@ -582,7 +582,7 @@ test benches-10.1 {the runner counts a skipped test as a failure and exits non-z
 
 # Printed figures of canned runs of cvg_nand2_f_1
 set saved_run [array get env SIGNOFF_*]
-set saved_kits [list $sleep::kit_folder $sleep::vector_folder $fo4::kit_folder]
+set saved_kits [list $figures::kit_folder $sleep::vector_folder]
 set netlist [file join $folder netlist_nand2.spice]
 set reference [file join $folder sky130_fd_sc_hd__nand2_1.spice]
 
@@ -593,9 +593,8 @@ proc enter_run {run} {
         unset env($name)
     }
     array set env [list SIGNOFF_DIR $run SIGNOFF_NETLIST $netlist SIGNOFF_VDD 1.8]
-    set sleep::kit_folder $folder
+    set figures::kit_folder $folder
     set sleep::vector_folder $folder
-    set fo4::kit_folder $folder
 }
 
 # Restore the environment and the folders
@@ -605,7 +604,7 @@ proc leave_run {} {
         unset env($name)
     }
     array set env $saved_run
-    lassign $saved_kits sleep::kit_folder sleep::vector_folder fo4::kit_folder
+    lassign $saved_kits figures::kit_folder sleep::vector_folder
 }
 
 # Copy a canned FO4 run folder, since the bench writes its schematic run into it
@@ -682,7 +681,7 @@ proc changed_reference {} {
 
 test benches-11.6 {the sleep bench fails when the twin differs from the reference} -setup {
     enter_run [file join $folder sleep_nand2_f_1]
-    set sleep::kit_folder [changed_reference]
+    set figures::kit_folder [changed_reference]
 } -body {
     sleep::main cvg_nand2_f_1
 } -cleanup {
@@ -736,7 +735,7 @@ test benches-11.11 {a second FO4 run in one folder starts its schematic run afre
 
 test benches-11.12 {the FO4 bench fails when the twin differs from the reference} -setup {
     enter_run [fo4_run fo4_changed]
-    set fo4::kit_folder [changed_reference]
+    set figures::kit_folder [changed_reference]
 } -body {
     fo4::main cvg_nand2_f_1
 } -cleanup {

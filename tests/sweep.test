@@ -521,7 +521,7 @@ test sweep-9.4 {a port without a node fails} -body {
 # Command and its inputs
 
 set saved_env [array get env SIGNOFF_*]
-set saved_kits $sweep::kit_folder
+set saved_kits $figures::kit_folder
 
 test sweep-10.1 {the command without a cell exits with its usage} -body {
     first_line [run_script benches/sweep.tcl]
@@ -550,13 +550,13 @@ test sweep-10.3 {the command without a header exits non-zero} -setup {
 } -result {1 {sweep: SIGNOFF_HEADER is not set}}
 
 test sweep-10.4 {a missing kit netlist fails} -setup {
-    set sweep::kit_folder [file join $output no_kits]
+    set figures::kit_folder [file join $output no_kits]
     set netlist [file join $output nand2.spice]
     write_text $netlist $nand2_netlist
 } -body {
     failure {sweep::prepare cvg_nand2_f_1 $output $netlist $netlist}
 } -cleanup {
-    set sweep::kit_folder $saved_kits
+    set figures::kit_folder $saved_kits
 } -match glob -result {no */no_kits/sky130_fd_sc_hd__inv_1.spice; make extracts the kit cells}
 
 test sweep-10.5 {a kit netlist without junction areas fails} -setup {
@@ -568,13 +568,13 @@ test sweep-10.5 {a kit netlist without junction areas fails} -setup {
         {X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u}
         .ends
     } \n]\n
-    set sweep::kit_folder $kits
+    set figures::kit_folder $kits
     set netlist [file join $output nand2.spice]
     write_text $netlist $nand2_netlist
 } -body {
     failure {sweep::prepare cvg_nand2_f_1 $output $netlist $netlist}
 } -cleanup {
-    set sweep::kit_folder $saved_kits
+    set figures::kit_folder $saved_kits
 } -match glob -result {*/schematic_kits/sky130_fd_sc_hd__inv_1.spice is not an extracted netlist}
 
 test sweep-10.6 {a missing cell netlist fails} -body {
@@ -642,7 +642,7 @@ foreach {number cell text logic grid} [list \
     10 cvg_nor2_h_1 $nor2_netlist 1.0 {0.4200 0.5795 0.7997 1.1034 1.5225 2.1009 2.8989 4.0000} \
 ] {
     test sweep-10.$number "the grid that prepare builds for $cell" -setup {
-        set sweep::kit_folder $extracted_kits
+        set figures::kit_folder $extracted_kits
         set work [file join $output prepare_$cell]
         file mkdir $work
         set netlist [file join $work $cell.spice]
@@ -651,7 +651,7 @@ foreach {number cell text logic grid} [list \
         set setup [sweep::prepare $cell $work $netlist $netlist]
         list [dict get $setup logic] [dict get $setup grid]
     } -cleanup {
-        set sweep::kit_folder $saved_kits
+        set figures::kit_folder $saved_kits
     } -result [list $logic $grid]
 }
 
