@@ -293,13 +293,28 @@ proc liberty::write_cell {channel cell area {result ""}} {
     puts $channel "    \}"
 }
 
+# Load index of the delay and slew tables in pF
+#
+# Every output is three-state, and OpenSTA counts a three-state pin's own capacitance
+# as part of the net it drives, so these tables are indexed by the total net
+# capacitance: the external load each column was measured at plus the output pin's
+# capacitance as written, as in the kit's three-state cells. Power tables keep the
+# external load.
+proc liberty::net_loads {result} {
+    set pin [picofarads [dict get $result output_capacitance_f]]
+    return [lmap load [dict get $result loads] {expr {$load + $pin}}]
+}
+
 # Write the timing and internal power groups of an output
 #
 # Each arc carries the tables of the directions it was measured in, and nothing
-# else, because OpenSTA warns about a table an arc cannot use.
+# else, because OpenSTA warns about a table an arc cannot use. A disable arc's
+# transition is a scalar 0, as in the kit, because OpenSTA gives a pin the worst slew
+# of all its arcs, and the weak pull's slew would time every receiver of the net.
 proc liberty::write_arcs {channel result} {
     set slews [dict get $result slews]
     set loads [dict get $result loads]
+    set net_loads [net_loads $result]
     foreach arc [dict get $result arcs] {
         set tables [dict get $arc tables]
         puts $channel "            timing () \{"
@@ -311,10 +326,16 @@ proc liberty::write_arcs {channel result} {
             if {![dict exists $tables $output]} {
                 continue
             }
-            write_table $channel cell_$output delay_7x7 $slews $loads \
+            write_table $channel cell_$output delay_7x7 $slews $net_loads \
                 [dict get $tables $output delay_s] 1e9
-            write_table $channel ${output}_transition delay_7x7 $slews $loads \
-                [dict get $tables $output slew_s] 1e9
+            if {[dict get $arc type] eq "three_state_disable"} {
+                puts $channel "                ${output}_transition (\"scalar\") \{"
+                puts $channel "                    values (\"0\");"
+                puts $channel "                \}"
+            } else {
+                write_table $channel ${output}_transition delay_7x7 $slews $net_loads \
+                    [dict get $tables $output slew_s] 1e9
+            }
         }
         puts $channel "            \}"
     }

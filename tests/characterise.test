@@ -317,6 +317,64 @@ test characterise-5.2 {each disable arc carries only the table of its direction}
     set found
 } -result {{A 0 1} {S 1 0}}
 
+# Split a written library into its timing and internal power groups
+proc groups_of {text keyword} {
+    set found {}
+    foreach part [lrange [split [string map [list "$keyword () \{" \x01] $text] \x01] 1 end] {
+        lappend found [lindex [split [string map [list "timing () \{" \x01 \
+            "internal_power () \{" \x01] $part] \x01] 0]
+    }
+    return $found
+}
+
+# Read the index_2 lines of one table kind in a group
+proc load_indexes {group table} {
+    set pattern [string cat $table {\s*\("\w+"\)\s*\{\s*index_1\s*\("[^"]*"\);} \
+        {\s*index_2\s*\("([^"]*)"\)}]
+    regexp -all -inline $pattern $group
+}
+
+# The fake output capacitance is the mean of 1 fF and 3 fF, 0.002 pF
+test characterise-5.9 {delay and slew tables index the external load plus the output pin} -body {
+    set text [read_text [file join $output good.lib]]
+    set found {}
+    foreach group [groups_of $text timing] {
+        foreach table {cell_rise cell_fall rise_transition fall_transition} {
+            foreach {whole loads} [load_indexes $group $table] {
+                lappend found $loads
+            }
+        }
+    }
+    list [llength $found] [lsort -unique $found]
+} -result {10 {{0.0025, 0.00316575, 0.00471794, 0.00833687, 0.0167743, 0.0364461, 0.082}}}
+
+test characterise-5.10 {power tables index the external load} -body {
+    set text [read_text [file join $output good.lib]]
+    set found {}
+    foreach group [groups_of $text internal_power] {
+        foreach table {rise_power fall_power} {
+            foreach {whole loads} [load_indexes $group $table] {
+                lappend found $loads
+            }
+        }
+    }
+    list [llength $found] [lsort -unique $found]
+} -result {4 {{0.0005, 0.00116575, 0.00271794, 0.00633687, 0.0147743, 0.0344461, 0.08}}}
+
+test characterise-5.11 {disable arcs write their transition as a scalar 0 and keep the delay} -body {
+    set text [read_text [file join $output good.lib]]
+    set found {}
+    foreach group [groups_of $text timing] {
+        regexp {related_pin : "(\w+)"} $group -> pin
+        regexp {timing_type : "(\w+)"} $group -> type
+        lappend found [list $pin $type \
+            [regexp -all {_transition \("scalar"\) \{\s*values \("0"\);\s*\}} $group] \
+            [regexp -all {_transition \("delay_7x7"\)} $group] \
+            [regexp -all {cell_(rise|fall) \("delay_7x7"\)} $group]]
+    }
+    lsort $found
+} -result {{A combinational 0 2 2} {A three_state_disable 1 0 1} {A three_state_enable 0 1 1} {S three_state_disable 1 0 1} {S three_state_enable 0 1 1}}
+
 # Replace one table of an arc in a result
 proc with_table {result arc direction figure rows} {
     set arcs [dict get $result arcs]

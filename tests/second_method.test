@@ -121,7 +121,8 @@ proc timing_group {library cell related type} {
     return [lindex $found 0]
 }
 
-# Read the timing sense and table names of an arc
+# Read the timing sense and tables of an arc: each table's name and template, and a
+# scalar table's value
 proc arc_shape {timing} {
     set attributes [lindex $timing 2]
     if {![dict exists $attributes timing_sense]} {
@@ -129,11 +130,14 @@ proc arc_shape {timing} {
     }
     set tables {}
     foreach child [lindex $timing 3] {
-        if {[lindex $child 1 0] eq "delay_7x7"} {
-            lappend tables [lindex $child 0]
+        set template [lindex $child 1 0]
+        set entry [list [lindex $child 0] $template]
+        if {$template eq "scalar"} {
+            lappend entry [dict get [lindex $child 2] values]
         }
+        lappend tables $entry
     }
-    return [list [dict get $attributes timing_sense] [lsort $tables]]
+    return [list [dict get $attributes timing_sense] [lsort -index 0 $tables]]
 }
 
 # Read one table entry at the named slew and load
@@ -318,11 +322,11 @@ foreach name $corner_names {
         if {[dict get $figures sleep_level] > 0.1 * $vdd} {
             error "Y starts at [dict get $figures sleep_level] V, not near 0"
         }
-        foreach {figure table} {sleep_delay cell_rise sleep_slew rise_transition} {
-            set text [compare_time "$table of S" [dict get $figures $figure] \
-                [table_entry $timing $table $disable_slew $disable_load]]
-            puts "  $text"
-        }
+        set load [expr {$disable_load + [output_capacitance [read_liberty $name] cvg_nand2_f_1]}]
+        puts "  [compare_time "cell_rise of S" [dict get $figures sleep_delay] \
+            [table_entry $timing cell_rise $disable_slew $load]]"
+        puts [format "  20%% to 80%% time under the pull %.1f ps, written as 0" \
+            [expr {[dict get $figures sleep_slew] * 1e12}]]
         return within
     } -result within
 
@@ -333,21 +337,21 @@ foreach name $corner_names {
         if {[dict get $figures data_level] < 0.9 * $vdd} {
             error "Y starts at [dict get $figures data_level] V, not near $vdd"
         }
-        foreach {figure table} {data_delay cell_fall data_slew fall_transition} {
-            set text [compare_time "$table of A" [dict get $figures $figure] \
-                [table_entry $timing $table $disable_slew $disable_load]]
-            puts "  $text"
-        }
+        set load [expr {$disable_load + [output_capacitance [read_liberty $name] cvg_nand2_f_1]}]
+        puts "  [compare_time "cell_fall of A" [dict get $figures data_delay] \
+            [table_entry $timing cell_fall $disable_slew $load]]"
+        puts [format "  20%% to 80%% time under the pull %.1f ps, written as 0" \
+            [expr {[dict get $figures data_slew] * 1e12}]]
         return within
     } -result within
 
-    test second_method-2.3-$name "the S disable arc is 0 to Z only at $name" -body {
+    test second_method-2.3-$name "the S disable arc is 0 to Z only, with a 0 transition, at $name" -body {
         arc_shape [timing_group [read_liberty $name] cvg_nand2_f_1 S three_state_disable]
-    } -result {negative_unate {cell_rise rise_transition}}
+    } -result {negative_unate {{cell_rise delay_7x7} {rise_transition scalar 0}}}
 
-    test second_method-2.4-$name "the A disable arc is 1 to Z only at $name" -body {
+    test second_method-2.4-$name "the A disable arc is 1 to Z only, with a 0 transition, at $name" -body {
         arc_shape [timing_group [read_liberty $name] cvg_nand2_f_1 A three_state_disable]
-    } -result {positive_unate {cell_fall fall_transition}}
+    } -result {positive_unate {{cell_fall delay_7x7} {fall_transition scalar 0}}}
 }
 
 # Fail on missing inputs and bad results
