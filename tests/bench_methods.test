@@ -202,9 +202,10 @@ proc sta_arcs {cell input} {
         set target [expr {[pin_capacitance $group $cell $input]
             + 3 * [pin_capacitance $group $cell A]}]
 
-        # OpenSTA counts the driver's own output capacitance in the net, but the tables
-        # index the external load alone, so the port carries the rest of the target.
-        set port_load [expr {$target - [pin_capacitance $group $cell $output]}]
+        # OpenSTA adds the driver's own output capacitance to the net, and the tables
+        # index that net, so the port carries the whole external target.
+        set port_load $target
+        set net [expr {$target + [pin_capacitance $group $cell $output]}]
 
         # Every cell here inverts, so the output rise follows the input fall
         set timings [dict get [bench_timings $cell] cvg $input]
@@ -229,8 +230,8 @@ proc sta_arcs {cell input} {
             [file join $scratch arcs_${cell}_$input.tcl]]
         set arcs [read_arcs [run_sta $script]]
         foreach edge {rise fall} {
-            if {abs([dict get $arcs ${edge}_load] - $target) > 1e-6} {
-                error "OpenSTA loads $cell with [dict get $arcs ${edge}_load] pF, not $target pF"
+            if {abs([dict get $arcs ${edge}_load] - $net) > 1e-6} {
+                error "OpenSTA loads $cell with [dict get $arcs ${edge}_load] pF, not $net pF"
             }
         }
         dict set arcs load $target
