@@ -426,5 +426,29 @@ test arcs_at_load-4.1 {every delay and slew item of signoff's arcs check is with
         [expr {[lindex $lines end] eq "arcs at external load: [llength $names] of [llength $names] items within 5% or 2 ps"}]
 } -match glob -result {0 * {} 1}
 
+# signoff's own item names the net index as its load, 6.337 fF external plus Y's
+# 2.333 fF at tt, and its deck loads Y with that value
+test arcs_at_load-4.2 {signoff simulates the net index of cvg_inv_f_1 as an external load} -body {
+    set out [file join $root build signoff cvg]
+    set name cvg_inv_f_1/tt_025C_1v80/delay/A-Y@!S/rise
+    set text ""
+    foreach item [dict get [json::json2dict [read_text [file join $out report.json]]] checks arcs items] {
+        if {[dict get $item name] eq $name} {
+            set text [dict get $item text]
+        }
+    }
+    if {![regexp {load (\S+) fF} $text -> load]} {
+        error "no item $name with a load in [file join $out report.json]"
+    }
+    set folder [file join $out models cvg_inv_f_1 tt_025C_1v80]
+    set decks [glob -nocomplain -directory $folder arcs*.sp]
+    set lines {}
+    foreach deck $decks {
+        lappend lines {*}[regexp -all -inline -line {^alter cload_y = 8\.6\S*$} [read_text $deck]]
+    }
+    puts "  $name: [string range $text 0 [string first {;} $text]]"
+    list $load [lsort -unique $lines]
+} -result {8.67 {{alter cload_y = 8.66987e-15}}}
+
 file delete -force $scratch
 cleanupTests

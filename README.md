@@ -86,8 +86,20 @@ netlists that `signoff extract` writes into build/extracted/, because `signoff`
 simulates exactly those netlists. The characteriser (char/characterise.tcl) runs one
 ngspice session for each cell and corner and steps every grid point inside it, so the
 kit's models load once per session. Each table has seven input slews (the kit's, 0.01
-to 1.5 ns) by seven loads (0.5 fF to 80 fF, times the drive). Delays are taken at 50%,
-slews from 20% to 80%, and every input is a straight ramp.
+to 1.5 ns) by seven loads (0.5 fF to 80 fF of external load, times the drive). Delays
+are taken at 50%, slews from 20% to 80%, and every input is a straight ramp.
+
+Every output is three-state, and OpenSTA counts a three-state pin's own capacitance as
+part of the net it drives. The delay and slew tables are therefore indexed by the
+total net capacitance, the external load each column was measured at plus the
+`capacitance` of Y at that corner, as in the kit's three-state cells (einvp_1's delay
+index starts at 0.5 fF plus its 1.926 fF Z capacitance). A net that carries 6.34 fF of
+pins and wire beside a cvg_inv_f_1 reads as 8.67 fF in `report_net` at tt, which is
+exactly the column measured at 6.34 fF. The internal power tables keep the external
+load as their index, as the kit's do, so OpenSTA counts the charge of Y's own
+capacitance twice in switching power, once in the table and once as net load. It does
+the same for the kit's einvp_1. tests/opensta_reading.test reads every drawn cell in
+OpenSTA at both corners and checks both points.
 
 Each arc is taken in the slowest side state that its `when` allows:
 
@@ -102,11 +114,30 @@ before the edge. A floating output is never driven by anything else in a gated
 design, so a disable arc is measured under a weak pull: a current of 5 uA times the
 drive that pulls the output toward the rail it leaves. The disable delay runs from the
 input's 50% point until the output has moved 10% of the supply, at the smallest load,
-and the table repeats that value across the load index. Its slew is the 20% to 80%
-time under the same pull. A footer cell's sleep pin disables from
-0 (cell_rise) and its data pins from 1 (cell_fall). A header cell is the mirror image.
-Each enable or disable arc carries only the tables of the direction it was measured
-in.
+for each input slew, and the table repeats that value across the load index. The
+kit's disable tables are flat in both directions (einvp_1's TE disable is 95.7 to
+95.9 ps over its whole table at tt), while ours follow the input slew. A footer cell's
+sleep pin disables from 0 (cell_rise) and its data pins from 1 (cell_fall). A header
+cell is the mirror image. Each enable or disable arc carries only the tables of the
+direction it was measured in.
+
+A disable arc's transition is written as a scalar 0, as the kit writes it. The 20% to
+80% time under the weak pull is 0.28 to 0.90 ns over the drawn cells and both
+corners, and OpenSTA gives a pin the worst slew of all its arcs, so a written value
+would time every receiver of a gated net with it. With the scalar 0, the pin takes the
+slew of the arcs that drive it. An enable arc drives Y from the other rail and can be
+a little slower than the combinational arc, and then sets the pin's slew (0.8% at the
+fourth slew and load of cvg_inv_f_1 at ss, in tests/opensta_reading.test).
+
+`signoff`'s arcs check simulates a table's load index as an external load, so it
+loads Y once more with its own capacitance and finds every delay and slew item but one
+too fast by 5.6% to 58%. Those items stand in signoff/pending as 'tool:' rows.
+scripts/arcs_at_load.tcl stands in for them. It reruns `signoff`'s own saved arcs
+decks with only the load of each item's runs lowered by Y's capacitance, measures the
+delay and slew at the library's thresholds, and holds every delay and slew item, listed
+or not, to the same 5% or 2 ps. tests/arcs_at_load.test runs it after `signoff run`,
+and in the run on commit 35a2c9d all 72 items passed, the closest at 4.0% of 5%
+(cvg_nor2_h_1 rise slew from A at ss).
 
 Internal energy is the supply energy of a transition less leakage and, on a rising
 output, the load's C V^2. The output pin's capacitance is the charge over swing with
@@ -187,8 +218,8 @@ fault that is not built yet. A release is cut only when the list is empty.
 | scripts/magic/ | Magic batch scripts for GDS, LEF and extracted SPICE |
 | char/ | characteriser (ngspice sessions, waveform measurements, arcs) and the Liberty and Verilog writers |
 | benches/ | fo4 and sleep decks, their Tcl post scripts, the sweep command, the FO4 chain writer and the vector generator |
-| scripts/ | the cell source check and the sizing study |
+| scripts/ | the cell source check, the sizing study and the arcs check at the external load |
 | lef/, lib/, verilog/ | committed views, each generated and naming its generator on its first line |
 | signoff/ | the locked specification, the sign-off configuration and the pending list |
 | doc/ | bench figures, sizing study, sleep-width sweep, design review table and CI timings |
-| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin, fingers.test the extracted devices against the CDL finger by finger, sweep.test and sizing.test the sweep and the sizing study |
+| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin, fingers.test the extracted devices against the CDL finger by finger, arcs_at_load.test the delay and slew tables at the external load on `signoff`'s own decks, opensta_reading.test how OpenSTA reads the gated outputs, sweep.test and sizing.test the sweep and the sizing study |

@@ -110,7 +110,7 @@ tests/bench_methods.test checks the bench figures that `signoff` does not simula
 itself.
 
 - FO4 delays are compared with OpenSTA on lib/cvg_tt_025C_1v80.lib, at the input slew
-  and load of the bench's middle stage. They agree within -18% to +2%, inside the test's
+  and load of the bench's middle stage. They agree within -17.6% to +2.3%, inside the test's
   25%, which fails a factor of 2 and a swapped sense. OpenSTA drives a straight ramp
   into a lumped load, while the chain has the curved edge of the stage before and the
   real input pins of four cells, and that gap is larger than the 17% to 24% between a
@@ -121,10 +121,15 @@ itself.
   footer fingers solved for the middle-node voltage where their currents meet. All agree with the
   bench to better than 0.01% at both corners.
 
-Note that OpenSTA counts a gated cell's own output capacitance (1.8 fF to 3.1 fF, from
-the Liberty `capacitance` of Y) as load on the net the cell drives, as it does for the
-kit's three-state cells. That makes STA delays of a gated cell at FO4 up to 12%
-pessimistic. The test subtracts it to compare at the bench's load.
+OpenSTA counts a gated cell's own output capacitance (2.33 fF to 4.28 fF, the Liberty
+`capacitance` of Y) as load on the net the cell drives, as it does for the kit's
+three-state cells. The delay and slew tables are indexed by that total, so the test
+puts the whole FO4 load on the output port. With the Liberty of commit c4e4226, whose
+tables were indexed by the external load alone, the same port load gave OpenSTA delays
+of -7.7% to +21.9% against the bench, because the lookup landed one pin capacitance
+heavier than the load the table was measured at (cvg_inv_f_1 A fall 123.6 ps against
+109.4 ps now). Both ranges come from tests/bench_methods.test on commit 35a2c9d and on
+the same test pointed at the earlier Liberty.
 
 ## Limits of the figures
 
