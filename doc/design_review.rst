@@ -1,7 +1,7 @@
 Design review
 =============
 
-Four reviews of the plan found the cases on this page. Each finding is kept here with
+Five reviews of the plan found the cases on this page. Each finding is kept here with
 the test or run that covers it. Where the covering part is not built yet, the plan
 step that builds it is named, and the item stands in signoff/pending until then.
 
@@ -309,3 +309,52 @@ bench.
        channel the share of the diffusion it sits on (tests/sizing.test 7.1 to 7.9,
        7.6 for the o21ai's shared node). doc/sizing.md compares each drawn cell's
        estimate with its extraction net by net.
+
+Fifth review of the plan
+------------------------
+
+The fifth review took the Liberty conventions (delay and slew tables indexed by the
+total net capacitance, disable transitions of 0, 'tool:' rows for the arcs items that
+``signoff`` reads the other way) and the block recipe. It ran OpenSTA and OpenROAD on a
+shifted copy of the tt Liberty and on a throwaway routed 4-bit comparator, and no
+ngspice comparison, ss corner or 8-bit flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - With dont_touch on the nets alone, repair_timing swapped cvg_inv_f_1 for another
+       cvg drive, because the cells carry no footprint.
+     - serious
+     - DONT_USE_CELLS += cvg_* in the block's configuration.
+     - Open until the comparator block (plan step 5), row cvg:routed.
+   * - 2
+     - A stand-in that reruns the characteriser at the index less the pin capacitance
+       reproduces its own side state, start level and figure, so it always passes.
+     - serious
+     - The stand-in reruns ``signoff``'s saved arcs decks with only the load lowered,
+       for every delay and slew item of a three-state output, failing or not.
+     - scripts/arcs_at_load.tcl, run by tests/arcs_at_load.test on every delay and
+       slew item (72 in the CI run of commit d547ae3), with its own cases at the 5%
+       and 2 ps bar and a canned RC cell against hand values.
+   * - 3
+     - ``set_disable_timing -from S -to Y`` also cut the wake-up paths of the
+       comparator (WNS from -0.28 to 0.00 ns by losing real paths).
+     - serious
+     - ``set_false_path -fall_through`` on footer S pins and ``-rise_through`` on
+       header S_B pins, and nothing on the sleep net.
+     - Open until the comparator block (plan step 5), row cvg:routed.
+   * - 4
+     - OpenSTA counts the output's own charge twice in power: the net load holds Y's
+       capacitance, which the internal power table already holds.
+     - moderate
+     - Power tables keep the external load as their index, as the kit's do, and the
+       README states the double count, which holds for the kit's einvp_1 too.
+     - README, Timing and power views; tests/characterise.test 5.10 checks the
+       power index.

@@ -183,6 +183,48 @@ test arcs_at_load-1.9 {a lowered run without a load line of its own gets one, an
     lrange [split [read_text [file join $folder copy.sp]] \n] 5 end-2
 } -result {{alter cload_y = 2e-15} {tran 1e-12 1e-9} {wrdata run.0.txt v(a) v(y)} {alter cload_y = 1.5e-15} {tran 1e-12 1e-9} {wrdata run.1.txt v(a) v(y)} {alter cload_y = 2e-15} {tran 1e-12 1e-9} {wrdata run.2.txt v(a) v(y)}}
 
+test arcs_at_load-1.10 {a gap of exactly the 2 ps floor passes} -body {
+    dict get [arcs_at_load::judge 2e-12 0.0] pass
+} -result 1
+
+test arcs_at_load-1.11 {SPICE numbers take their scale suffix} -body {
+    list [arcs_at_load::spice_number 1meg] [arcs_at_load::spice_number 2mil] \
+        [format %.4g [arcs_at_load::spice_number 3f]] [arcs_at_load::spice_number 4m] \
+        [arcs_at_load::spice_number 5] [failure {arcs_at_load::spice_number 6x7}]
+} -result {1000000.0 5.08e-5 3e-15 0.004 5.0 {"6x7" is not a number}}
+
+test arcs_at_load-1.12 {a waveform of one row fails and one of two rows is read} -setup {
+    write_text [file join $scratch one_row.txt] " 0 0.0 1.8\n"
+    write_text [file join $scratch two_rows.txt] " 0 0.0 1.8\n 1e-12 0.1 1.7\n"
+} -body {
+    list [failure {arcs_at_load::read_table [file join $scratch one_row.txt] 3}] \
+        [arcs_at_load::read_table [file join $scratch two_rows.txt] 3]
+} -result {{one_row.txt holds 1 rows, too few for a waveform} {{0 1e-12} {0.0 0.1} {1.8 1.7}}}
+
+test arcs_at_load-1.13 {a sample on the level is the crossing, and a start on the level is none} -body {
+    list [arcs_at_load::crossing {0 1 2} {1.0 0.9 0.0} 0.9 fall 0] \
+        [arcs_at_load::crossing {0 1 2} {0.0 0.9 1.0} 0.9 rise 0] \
+        [failure {arcs_at_load::crossing {0 1 2} {0.9 0.9 0.0} 0.9 fall 0}]
+} -result {1.0 1.0 {no fall crossing of 0.9 V after 0 ps}}
+
+test arcs_at_load-1.14 {a control line that cannot be followed names its line} -setup {
+    set folder [file join $scratch unfollowed]
+    file mkdir $folder
+    write_text [file join $folder deck.sp] [join {
+        {* unfollowed}
+        {.param vdd=1.8}
+        {va a 0 pwl(0 0 1 0)}
+        {cload_y y 0 1f}
+        {.control}
+        {alter cload_y = 2e-15}
+        {alter @va[dc] = 1}
+        {tran 1e-12 1e-9}
+        {.endc}
+        {.end}} \n]
+} -body {
+    failure {arcs_at_load::read_deck [file join $folder deck.sp]}
+} -result {deck.sp line 7: cannot follow "alter @va[dc] = 1"}
+
 # Canned case end to end
 
 puts "  running the canned case"

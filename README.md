@@ -136,7 +136,7 @@ scripts/arcs_at_load.tcl stands in for them. It reruns `signoff`'s own saved arc
 decks with only the load of each item's runs lowered by Y's capacitance, measures the
 delay and slew at the library's thresholds, and holds every delay and slew item, listed
 or not, to the same 5% or 2 ps. tests/arcs_at_load.test runs it after `signoff run`,
-and in the run on commit 35a2c9d all 72 items passed, the closest at 4.0% of 5%
+and in the CI run of commit d547ae3 all 72 items passed, the closest at 4.0% of 5%
 (cvg_nor2_h_1 rise slew from A at ss).
 
 Internal energy is the supply energy of a transition less leakage and, on a rising
