@@ -225,6 +225,47 @@ test arcs_at_load-1.14 {a control line that cannot be followed names its line} -
     failure {arcs_at_load::read_deck [file join $folder deck.sp]}
 } -result {deck.sp line 7: cannot follow "alter @va[dc] = 1"}
 
+test arcs_at_load-1.15 {a sampled value is interpolated between its neighbours} -body {
+    list [arcs_at_load::value_at {0 1 2} {0.0 1.0 3.0} 1.5] \
+        [arcs_at_load::value_at {0 1 2} {0.0 1.0 3.0} 0.25] \
+        [arcs_at_load::value_at {0 1 2} {0.0 1.0 3.0} 4]
+} -result {2.0 0.25 3.0}
+
+test arcs_at_load-1.16 {a pwl edge that ends exactly where the window starts lies outside it} -body {
+    set points {0 0 1e-9 0 2e-9 1.8 3e-9 1.8}
+    list [llength [arcs_at_load::pwl_edges $points 2e-9 5e-9]] \
+        [llength [arcs_at_load::pwl_edges $points 1.999e-9 5e-9]]
+} -result {0 1}
+
+test arcs_at_load-1.17 {a level within 5% of a rail is that rail, and just past it neither} -body {
+    lmap value {1.0 1.0001 19.0 18.9999} {arcs_at_load::level $value 20.0}
+} -result {0 {} 1 {}}
+
+test arcs_at_load-1.18 {a value rounds to a four-digit figure within half its last digit} -body {
+    lmap value {171.64 171.66 171.54} {arcs_at_load::rounds_to $value 171.6}
+} -result {1 0 0}
+
+test arcs_at_load-1.19 {sources and capacitors inside an inline subcircuit are not the bench's} -setup {
+    set folder [file join $scratch inline]
+    file mkdir $folder
+    write_text [file join $folder deck.sp] [join {
+        {* inline subcircuit}
+        {.param vdd=1.8}
+        {.subckt cell a y}
+        {vinner inner 0 pwl(0 0 1 1.8)}
+        {cinner y 0 5f}
+        {.ends}
+        {va a 0 pwl(0 0 1 0)}
+        {cload_y y 0 1f}
+        {.control}
+        {tran 1e-12 1e-9}
+        {.endc}
+        {.end}} \n]
+} -body {
+    set deck [arcs_at_load::read_deck [file join $folder deck.sp]]
+    list [dict keys [dict get $deck nodes]] [dict keys [dict get $deck capacitors]]
+} -result {a cload_y}
+
 # Canned case end to end
 
 puts "  running the canned case"
