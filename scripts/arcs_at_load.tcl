@@ -1004,6 +1004,17 @@ proc arcs_at_load::evaluate {out lib run_folder} {
     return [list $items $outcomes]
 }
 
+# Keep the item of a corner whose gap takes the greatest share of its allowance
+proc arcs_at_load::keep_worst {worst corner verdict name} {
+    set ratio [expr {abs([dict get $verdict gap]) / [dict get $verdict allowed]}]
+    if {![dict exists $worst $corner] || $ratio > [lindex [dict get $worst $corner] 0]} {
+        dict set worst $corner [list $ratio [format "%s, gap %.3g ps of %.3g ps allowed" \
+            $name [expr {abs([dict get $verdict gap]) / 1e-12}] \
+            [expr {[dict get $verdict allowed] / 1e-12}]]]
+    }
+    return $worst
+}
+
 # Check every delay and slew item and print one line each
 proc arcs_at_load::check {out lib run_folder} {
     lassign [evaluate $out $lib $run_folder] items outcomes
@@ -1022,13 +1033,7 @@ proc arcs_at_load::check {out lib run_folder} {
             if {[dict get $verdict pass]} {
                 incr passed
             }
-            set ratio [expr {abs([dict get $verdict gap]) / [dict get $verdict allowed]}]
-            set corner [dict get $item corner]
-            if {![dict exists $worst $corner] || $ratio > [lindex [dict get $worst $corner] 0]} {
-                dict set worst $corner [list $ratio [format "%s, gap %.3g ps of %.3g ps allowed" \
-                    [dict get $item name] [expr {abs([dict get $verdict gap]) / 1e-12}] \
-                    [expr {[dict get $verdict allowed] / 1e-12}]]]
-            }
+            set worst [keep_worst $worst [dict get $item corner] $verdict [dict get $item name]]
         }
         incr index
     }

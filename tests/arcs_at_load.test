@@ -263,8 +263,37 @@ test arcs_at_load-1.19 {sources and capacitors inside an inline subcircuit are n
         {.end}} \n]
 } -body {
     set deck [arcs_at_load::read_deck [file join $folder deck.sp]]
-    list [dict keys [dict get $deck nodes]] [dict keys [dict get $deck capacitors]]
-} -result {a cload_y}
+    list [dict keys [dict get $deck nodes]] [dict keys [dict get $deck capacitors]] \
+        [dict get [lindex [dict get $deck runs] 0] start]
+} -result {a cload_y 0.0}
+
+test arcs_at_load-1.20 {the worst item of a corner is kept in both orders} -body {
+    set found {}
+    foreach order {{first second} {second first}} {
+        set worst [dict create]
+        foreach name $order {
+            set verdict [expr {$name eq "first" ? {gap 1e-12 allowed 2e-12} : {gap -3e-12 allowed 4e-12}}]
+            set worst [arcs_at_load::keep_worst $worst tt $verdict $name]
+        }
+        set worst [arcs_at_load::keep_worst $worst ss {gap 1e-12 allowed 4e-12} third]
+        lappend found [lindex [dict get $worst tt] 1] [lindex [dict get $worst ss] 1]
+    }
+    set found
+} -result {{second, gap 3 ps of 4 ps allowed} {third, gap 1 ps of 4 ps allowed} {second, gap 3 ps of 4 ps allowed} {third, gap 1 ps of 4 ps allowed}}
+
+test arcs_at_load-1.21 {a deck without a control section fails} -setup {
+    set folder [file join $scratch no_control]
+    file mkdir $folder
+    write_text [file join $folder deck.sp] "* no control\n.param vdd=1.8\ncload_y y 0 1f\n.end\n"
+} -body {
+    failure {arcs_at_load::read_deck [file join $folder deck.sp]}
+} -result {deck.sp has no .control section}
+
+test arcs_at_load-1.22 {a garbled waveform value is named in a row that also holds zeros} -setup {
+    write_text [file join $scratch garbled_row.txt] " 0 0.0 1.8\n 1e-12 0.0 1.7q\n"
+} -body {
+    failure {arcs_at_load::read_table [file join $scratch garbled_row.txt] 3}
+} -result {garbled_row.txt line 2 has "1.7q", which is not a number}
 
 # Canned case end to end
 
@@ -313,7 +342,8 @@ test arcs_at_load-2.4 {tables just past and just inside the bar are judged as pr
         incr index
     }
 
-    # Past and inside 5% at 10 fF, past and inside 2 ps at 5 fF, slow and fast tables
+    # Past and inside 5% at 10 fF, past and inside 2 ps at 5 fF, slow and fast tables.
+    # The two 2.01 ps gaps differ only in their last bits, where the slew's is larger.
     set tables [dict create]
     foreach {key near far} {
             delay/rise {+2.01e-12} 1.0501
@@ -353,8 +383,8 @@ test arcs_at_load-2.4 {tables just past and just inside the bar are judged as pr
         regexp {^(\S+) .*ngspice \S+ ps \(([^,]*), allowed (\S+) ps\)} $line -> verdict percent allowed
         lappend result "$name $load fF $verdict $percent $allowed"
     }
-    lappend result [count_line $output]
-} -result {1 {delay/A-Y@S/rise 10 fF fail +5.0% 4.16} {delay/A-Y@S/fall 10 fF pass +5.0% 4.16} {slew/A-Y@S/rise 10 fF fail -5.0% 8.32} {slew/A-Y@S/fall 10 fF pass -5.0% 8.32} {delay/A-Y@S/rise 5 fF fail +14.3% 2} {delay/A-Y@S/fall 5 fF pass -14.2% 2} {slew/A-Y@S/rise 5 fF fail -7.2% 2} {slew/A-Y@S/fall 5 fF pass +7.2% 2} {arcs at external load: 4 of 8 items within 5% or 2 ps}}
+    lappend result [lsearch -inline -glob [split $output \n] "worst at *"] [count_line $output]
+} -result {1 {delay/A-Y@S/rise 10 fF fail +5.0% 4.16} {delay/A-Y@S/fall 10 fF pass +5.0% 4.16} {slew/A-Y@S/rise 10 fF fail -5.0% 8.32} {slew/A-Y@S/fall 10 fF pass -5.0% 8.32} {delay/A-Y@S/rise 5 fF fail +14.3% 2} {delay/A-Y@S/fall 5 fF pass -14.2% 2} {slew/A-Y@S/rise 5 fF fail -7.2% 2} {slew/A-Y@S/fall 5 fF pass +7.2% 2} {worst at tt_025C_1v80: cvg_inv_f_1/tt_025C_1v80/slew/A-Y@S/rise, gap 2.01 ps of 2 ps allowed} {arcs at external load: 4 of 8 items within 5% or 2 ps}}
 
 # Missing and garbled figures
 
