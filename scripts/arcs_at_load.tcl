@@ -1,6 +1,7 @@
 # Arc tables at the external load
 
 package require json
+package require fileutil
 
 namespace eval arcs_at_load {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -11,20 +12,7 @@ namespace eval arcs_at_load {
 }
 
 source [file join $arcs_at_load::root char liberty_read.tcl]
-
-# Read and write a whole file
-proc arcs_at_load::read_text {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc arcs_at_load::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $arcs_at_load::root char waveform.tcl]
 
 # Read a SPICE number with its scale suffix
 proc arcs_at_load::spice_number {text} {
@@ -86,7 +74,7 @@ proc arcs_at_load::report_items {out} {
     if {![file readable $path]} {
         error "$path is missing; run signoff run signoff/cvg.toml --only liberty,arcs,logic first"
     }
-    if {[catch {json::json2dict [read_text $path]} report]} {
+    if {[catch {json::json2dict [fileutil::cat $path]} report]} {
         error "$path is not JSON: $report"
     }
     if {[catch {dict get $report checks arcs} arcs]} {
@@ -345,7 +333,7 @@ proc arcs_at_load::read_deck {path} {
     if {![file readable $path]} {
         error "deck $path is missing"
     }
-    set lines [split [read_text $path] \n]
+    set lines [split [fileutil::cat $path] \n]
     set name [file tail $path]
 
     # Join the netlist's continuation lines
@@ -455,24 +443,7 @@ proc arcs_at_load::read_deck {path} {
 
 # Value of a pwl at a time
 proc arcs_at_load::pwl_value {points time} {
-    return [value_at [lmap {at value} $points {set at}] [lmap {at value} $points {set value}] $time]
-}
-
-# Value of a sampled signal at a time, interpolated linearly
-proc arcs_at_load::value_at {times values time} {
-    set previous_time ""
-    foreach at $times value $values {
-        if {$at >= $time} {
-            if {$previous_time eq "" || $at == $previous_time} {
-                return $value
-            }
-            return [expr {$previous_value + ($time - $previous_time) / ($at - $previous_time)
-                * ($value - $previous_value)}]
-        }
-        set previous_time $at
-        set previous_value $value
-    }
-    return [lindex $values end]
+    return [waveform::value_at [lmap {at value} $points {set at}] [lmap {at value} $points {set value}] $time]
 }
 
 # Segments of a pwl that change its value within a window
@@ -658,7 +629,7 @@ proc arcs_at_load::write_copy {deck lowered path} {
         lappend result $line
         incr index
     }
-    write_text $path [join $result \n]
+    fileutil::writeFile $path [join $result \n]
 }
 
 # Run one ngspice session in the deck's folder
@@ -675,7 +646,7 @@ proc arcs_at_load::simulate {path} {
         set failed [catch {exec ngspice -b [file tail $path] >& $log} message]
         set text ""
         if {[file readable $log]} {
-            set text [read_text $log]
+            set text [fileutil::cat $log]
         }
     } finally {
         cd $here
@@ -699,7 +670,7 @@ proc arcs_at_load::read_table {path columns} {
     set result [lrepeat $columns {}]
     set number 0
     set previous -Inf
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [fileutil::cat $path] \n] {
         incr number
         set values [regexp -all -inline {\S+} $line]
         if {[llength $values] == 0} {
@@ -733,30 +704,6 @@ proc arcs_at_load::read_table {path columns} {
     return $result
 }
 
-# First time after a moment at which a signal crosses a level in one direction
-proc arcs_at_load::crossing {times values level direction after} {
-    set previous_time ""
-    foreach time $times value $values {
-        if {$previous_time ne "" && $time > $after} {
-            if {$direction eq "rise"} {
-                set crossed [expr {$previous_value < $level && $value >= $level}]
-            } else {
-                set crossed [expr {$previous_value > $level && $value <= $level}]
-            }
-            if {$crossed} {
-                set found [expr {$previous_time + ($level - $previous_value)
-                    / ($value - $previous_value) * ($time - $previous_time)}]
-                if {$found >= $after} {
-                    return $found
-                }
-            }
-        }
-        set previous_time $time
-        set previous_value $value
-    }
-    error "no $direction crossing of [format %.4g $level] V after [format %.4g [expr {$after / 1e-12}]] ps"
-}
-
 # Delay and slew of one run from its waveform
 #
 # Returns an empty list when the output does not move in the item's direction.
@@ -787,7 +734,7 @@ proc arcs_at_load::measure {item candidate vdd folder} {
     set edge [dict get $item edge]
     set begin [lindex [dict get $candidate edge] 0]
     set middle [expr {[dict get $item output_threshold_pct_$edge] * $vdd}]
-    set before [value_at $times $output $begin]
+    set before [waveform::value_at $times $output $begin]
     set after [lindex $output end]
     if {$edge eq "rise" ? !($before < $middle && $after > $middle) : !($before > $middle && $after < $middle)} {
         return {}
@@ -795,17 +742,17 @@ proc arcs_at_load::measure {item candidate vdd folder} {
 
     # Measure at the library's thresholds
     set direction [dict get $candidate direction]
-    set input_time [crossing $times $input \
+    set input_time [waveform::crossing $times $input \
         [expr {[dict get $item input_threshold_pct_$direction] * $vdd}] $direction $begin]
-    set output_time [crossing $times $output $middle $edge $begin]
+    set output_time [waveform::crossing $times $output $middle $edge $begin]
     set lower [expr {[dict get $item slew_lower_threshold_pct_$edge] * $vdd}]
     set upper [expr {[dict get $item slew_upper_threshold_pct_$edge] * $vdd}]
     if {$edge eq "rise"} {
-        set first [crossing $times $output $lower rise $begin]
-        set second [crossing $times $output $upper rise $first]
+        set first [waveform::crossing $times $output $lower rise $begin]
+        set second [waveform::crossing $times $output $upper rise $first]
     } else {
-        set first [crossing $times $output $upper fall $begin]
-        set second [crossing $times $output $lower fall $first]
+        set first [waveform::crossing $times $output $upper fall $begin]
+        set second [waveform::crossing $times $output $lower fall $first]
     }
     return [dict create delay [expr {$output_time - $input_time}] slew [expr {$second - $first}]]
 }

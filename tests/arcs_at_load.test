@@ -157,7 +157,7 @@ test arcs_at_load-1.8 {an output that never reaches 80% fails its slew} -body {
     set candidate [dict create deck arcs1-0.sp run 1 file wrdata_flat.txt \
         vectors {v(a) v(s) v(y)} edge {1e-10 1.08333333e-10 1.8 0} direction fall]
     failure {arcs_at_load::measure $item $candidate 1.8 $canned}
-} -result {no rise crossing of 1.44 V after 135.3 ps}
+} -result {no rise crossing of 1.44 after 1.353e-10 s}
 
 test arcs_at_load-1.9 {a lowered run without a load line of its own gets one, and the next run its value back} -setup {
     set folder [file join $scratch copy]
@@ -201,12 +201,6 @@ test arcs_at_load-1.12 {a waveform of one row fails and one of two rows is read}
         [arcs_at_load::read_table [file join $scratch two_rows.txt] 3]
 } -result {{one_row.txt holds 1 rows, too few for a waveform} {{0 1e-12} {0.0 0.1} {1.8 1.7}}}
 
-test arcs_at_load-1.13 {a sample on the level is the crossing, and a start on the level is none} -body {
-    list [arcs_at_load::crossing {0 1 2} {1.0 0.9 0.0} 0.9 fall 0] \
-        [arcs_at_load::crossing {0 1 2} {0.0 0.9 1.0} 0.9 rise 0] \
-        [failure {arcs_at_load::crossing {0 1 2} {0.9 0.9 0.0} 0.9 fall 0}]
-} -result {1.0 1.0 {no fall crossing of 0.9 V after 0 ps}}
-
 test arcs_at_load-1.14 {a control line that cannot be followed names its line} -setup {
     set folder [file join $scratch unfollowed]
     file mkdir $folder
@@ -224,12 +218,6 @@ test arcs_at_load-1.14 {a control line that cannot be followed names its line} -
 } -body {
     failure {arcs_at_load::read_deck [file join $folder deck.sp]}
 } -result {deck.sp line 7: cannot follow "alter @va[dc] = 1"}
-
-test arcs_at_load-1.15 {a sampled value is interpolated between its neighbours} -body {
-    list [arcs_at_load::value_at {0 1 2} {0.0 1.0 3.0} 1.5] \
-        [arcs_at_load::value_at {0 1 2} {0.0 1.0 3.0} 0.25] \
-        [arcs_at_load::value_at {0 1 2} {0.0 1.0 3.0} 4]
-} -result {2.0 0.25 3.0}
 
 test arcs_at_load-1.16 {a pwl edge that ends exactly where the window starts lies outside it} -body {
     set points {0 0 1e-9 0 2e-9 1.8 3e-9 1.8}

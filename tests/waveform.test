@@ -86,6 +86,10 @@ test waveform-2.8 {a crossing in nanoseconds} -body {
     format %.6g [waveform::crossing $times [dict get $data v(y)] 1.35 fall]
 } -result 1.5e-10
 
+test waveform-2.10 {a signal that starts on the level and leaves it has not crossed it} -body {
+    waveform::crossing {0 1 2} {0.9 0.9 0.0} 0.9 fall
+} -returnCodes error -result {no fall crossing of 0.9 after 0 s}
+
 test waveform-2.9 {an unknown direction fails} -body {
     waveform::crossing {0 1} {0 1} 0.5 up
 } -returnCodes error -match glob -result {*rise or fall*}
