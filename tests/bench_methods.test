@@ -121,21 +121,6 @@ proc pin_capacitance {group cell pin} {
     return [dict get $attributes capacitance]
 }
 
-# Write a one-cell Verilog netlist
-proc write_netlist {cell path} {
-    set inputs [concat [cvg_cell $cell inputs] [cvg_cell $cell sleep]]
-    set output [cvg_cell $cell output]
-    set pins [concat $inputs $output]
-    set connections [lmap pin $pins {string cat .$pin ($pin)}]
-    write_text $path [join [list \
-        "module arc_top ([join $pins {, }]);" \
-        "    input [join $inputs {, }];" \
-        "    output $output;" \
-        "    $cell dut ([join $connections {, }]);" \
-        "endmodule" ""] \n]
-    return $path
-}
-
 # Run one OpenSTA script and return its output
 proc run_sta {script} {
     require_tool sta
@@ -221,7 +206,7 @@ proc sta_arcs {cell input} {
             }
         }
 
-        set netlist [write_netlist $cell [file join $scratch arc_$cell.v]]
+        set netlist [cell_netlist $cell [file join $scratch arc_$cell.v]]
         set script [write_template arcs.tcl [list \
             @CELL@ $cell @INPUT@ $input @OUTPUT@ $output @CORNER@ $delay_corner \
             @LIBERTY@ [file join $library cvg_$delay_corner.lib] @NETLIST@ $netlist \

@@ -158,3 +158,26 @@ proc post_figures {folder} {
     }
     return $result
 }
+
+# Find the one Liberty group of a name and first argument
+proc only_group {group keyword name where} {
+    set found [liberty_read::children $group $keyword $name]
+    if {[llength $found] != 1} {
+        error "$where has [llength $found] $keyword groups named $name, expected 1"
+    }
+    return [lindex $found 0]
+}
+
+# Write a Verilog netlist of one cell with every pin on a port
+proc cell_netlist {cell path} {
+    set inputs [concat [cvg_cell $cell inputs] [cvg_cell $cell sleep]]
+    set output [cvg_cell $cell output]
+    set pins [concat $inputs $output]
+    write_text $path [join [list \
+        "module cell_top ([join $pins {, }]);" \
+        "    input [join $inputs {, }];" \
+        "    output $output;" \
+        "    $cell dut ([join [lmap pin $pins {string cat .$pin ($pin)}] {, }]);" \
+        "endmodule" ""] \n]
+    return $path
+}

@@ -17,15 +17,6 @@ set row 3
 # OpenSTA prints six digits in ns and pF
 set tolerance 2e-6
 
-# Find the one group of a name and first argument
-proc only_group {group keyword name where} {
-    set found [liberty_read::children $group $keyword $name]
-    if {[llength $found] != 1} {
-        error "$where has [llength $found] $keyword groups named $name, expected 1"
-    }
-    return [lindex $found 0]
-}
-
 # Split a Liberty index or values row into numbers
 proc numbers {text where} {
     set result {}
@@ -89,20 +80,6 @@ proc cell_tables {path cell} {
         error "$cell has no combinational arc"
     }
     return $result
-}
-
-# Write a netlist with the cell's output on a port
-proc write_netlist {cell path} {
-    set inputs [concat [cvg_cell $cell inputs] [cvg_cell $cell sleep]]
-    set output [cvg_cell $cell output]
-    set pins [concat $inputs $output]
-    write_text $path [join [list \
-        "module reading_top ([join $pins {, }]);" \
-        "    input [join $inputs {, }];" \
-        "    output $output;" \
-        "    $cell dut ([join [lmap pin $pins {string cat .$pin ($pin)}] {, }]);" \
-        "endmodule" ""] \n]
-    return $path
 }
 
 # Read the net capacitance, each arc's delay and slew, and the pin's slews
@@ -182,7 +159,7 @@ proc run_reading {path cell corner} {
     }
     set name [file rootname [file tail $path]]_$cell
     set script [write_template reading.tcl [list @CELL@ $cell @CORNER@ $corner \
-        @LIBERTY@ $path @NETLIST@ [write_netlist $cell [file join $scratch $name.v]] \
+        @LIBERTY@ $path @NETLIST@ [cell_netlist $cell [file join $scratch $name.v]] \
         @OUTPUT@ $output @SLEW@ [lindex [dict get $tables slews] $row] \
         @LOAD@ [lindex [dict get $tables external] $column] @ARCS@ [join $arcs \n]] \
         [file join $scratch $name.tcl]]

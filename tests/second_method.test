@@ -79,15 +79,6 @@ proc read_liberty {name {folder ""}} {
     return [liberty_read::read $path]
 }
 
-# Find the one group of a name and first argument
-proc only_group {group keyword name where} {
-    set found [liberty_read::children $group $keyword $name]
-    if {[llength $found] != 1} {
-        error "$where has [llength $found] $keyword groups named $name, expected 1"
-    }
-    return [lindex $found 0]
-}
-
 # Find a cell's output pin Y
 proc output_pin {library cell} {
     set block [only_group $library cell $cell "the Liberty"]

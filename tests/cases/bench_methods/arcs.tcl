@@ -1,7 +1,7 @@
 # OpenSTA arcs of @CELL@ from @INPUT@ at @CORNER@
 read_liberty @LIBERTY@
 read_verilog @NETLIST@
-link_design arc_top
+link_design cell_top
 
 # Hold the cell awake and sensitised
 @CASES@

@@ -1,7 +1,7 @@
 # OpenSTA reading of @CELL@ at @CORNER@
 read_liberty @LIBERTY@
 read_verilog @NETLIST@
-link_design reading_top
+link_design cell_top
 
 # Load Y with one measured external load
 set_input_transition @SLEW@ [all_inputs]
