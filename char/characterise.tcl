@@ -17,6 +17,15 @@ namespace eval characterise {
     variable settle 1.0e-9
     variable settle_per_farad 1.0e5
 
+    # A combinational arc is also timed after an edge the other way on the same pin,
+    # 2.4 ns plus the load's settling time before the timed edge. A stack node that
+    # only a pfet discharges is still near the pfet's threshold then, and from there
+    # the output edge can be slower than from DC (6.4% in slew for cvg_a21oi_f_1's A2
+    # falling at ss_100C_1v60).
+    variable histories {settled recent}
+    variable recent_ramp 0.0885548e-9
+    variable recent_gap 2.4e-9
+
     # Precharge conductance of an enable arc, and the pull of a disable arc
     variable precharge_siemens 1e-3
     variable disable_pull_amperes 5e-6
@@ -93,17 +102,12 @@ proc characterise::pwl {initial edges} {
 proc characterise::plan {cell corner} {
     variable slews
     variable edge_start
-    variable enable_start
     variable settle
-    variable settle_per_farad
-    variable precharge_siemens
-    variable disable_pull_amperes
     variable capacitance_slew
     variable capacitance_load
 
     set vdd [dict get [characterise::corner $corner] voltage]
     set pins [concat [cvg_cell $cell inputs] [cvg_cell $cell sleep]]
-    set drive [cvg_cell $cell drive]
     set loads [load_index $cell]
     set runs {}
 
@@ -121,9 +125,6 @@ proc characterise::plan {cell corner} {
                 set slew_index -1
                 foreach slew $slews {
                     incr slew_index
-
-                    # Stretch the ramp so that its 20% to 80% time is the slew
-                    set ramp [expr {$slew * 1e-9 / 0.6}]
                     set load_list $loads
                     if {$type eq "three_state_disable"} {
                         set load_list [lrange $loads 0 0]
@@ -131,43 +132,12 @@ proc characterise::plan {cell corner} {
                     set load_index -1
                     foreach load $load_list {
                         incr load_index
-                        set start [expr {$type eq "three_state_enable" ? $enable_start : $edge_start}]
-                        set from [expr {$edge eq "rise" ? 0 : $vdd}]
-                        set to [expr {$edge eq "rise" ? $vdd : 0}]
-                        set sources [held $side $vdd]
-                        dict set sources $pin [pwl $from [list [list $start $to $ramp]]]
-                        set pull0 [pwl 0 {}]
-                        set pull1 [pwl 0 {}]
-                        set current [pwl 0 {}]
-                        if {$type eq "three_state_enable"} {
-                            # Start the floating output at the other rail
-                            set precharge [pwl 0 [list \
-                                [list 0.05e-9 $precharge_siemens 0.03e-9] \
-                                [list 4.9e-9 0 0.03e-9]]]
-                            if {$output eq "rise"} {
-                                set pull0 $precharge
-                            } else {
-                                set pull1 $precharge
-                            }
+                        foreach history [histories $type] {
+                            lappend runs [arc_run $cell $vdd [dict create arc $arc_number \
+                                type $type pin $pin edge $edge output $output side $side \
+                                side_number $side_number history $history slew $slew \
+                                slew_index $slew_index load $load load_index $load_index]]
                         }
-                        if {$type eq "three_state_disable"} {
-                            # Pull the output toward the rail it is leaving for
-                            set amperes [expr {$disable_pull_amperes * $drive}]
-                            set current [pwl [expr {$output eq "rise" ? -$amperes : $amperes}] {}]
-                        }
-                        set stop [expr {$start + $ramp + $settle \
-                            + $settle_per_farad * $load * 1e-12}]
-                        if {$type eq "three_state_disable"} {
-                            set stop [expr {$start + $ramp + 5e-9}]
-                        }
-                        set step [expr {max(min($ramp / 50.0, 4e-12), 0.001 * ($stop - $start))}]
-                        lappend runs [idle_run kind $type arc $arc_number pin $pin \
-                            edge $edge output $output side $side_number \
-                            slew_index $slew_index load_index $load_index \
-                            label "$type $pin $edge, [minterm_text $side], slew $slew ns, load [format %.6g $load] pF" \
-                            sources $sources pull0 $pull0 pull1 $pull1 current $current \
-                            load [expr {$load * 1e-12}] start $start ramp $ramp \
-                            stop $stop step $step]
                     }
                 }
             }
@@ -211,6 +181,74 @@ proc characterise::plan {cell corner} {
             load 0 start 0 ramp 0 stop 2e-12 step 1e-12]
     }
     return $runs
+}
+
+# Plan one timing run of an arc at one grid point, side state and history
+proc characterise::arc_run {cell vdd point} {
+    variable edge_start
+    variable enable_start
+    variable settle
+    variable settle_per_farad
+    variable precharge_siemens
+    variable disable_pull_amperes
+    variable recent_ramp
+    variable recent_gap
+    dict with point {}
+
+    # Stretch the ramp so that its 20% to 80% time is the slew
+    set ramp [expr {$slew * 1e-9 / 0.6}]
+    set start [expr {$type eq "three_state_enable" ? $enable_start : $edge_start}]
+    set from [expr {$edge eq "rise" ? 0 : $vdd}]
+    set to [expr {$edge eq "rise" ? $vdd : 0}]
+    set sources [held $side $vdd]
+    set after ""
+    if {$history eq "recent"} {
+        # Step the pin the other way first, then time the edge
+        set edges [list [list $start $from $recent_ramp]]
+        set start [expr {$start + $recent_ramp + $recent_gap + $settle_per_farad * $load * 1e-12}]
+        lappend edges [list $start $to $ramp]
+        dict set sources $pin [pwl $to $edges]
+        set after ", after an edge the other way"
+    } else {
+        dict set sources $pin [pwl $from [list [list $start $to $ramp]]]
+    }
+
+    set pull0 [pwl 0 {}]
+    set pull1 [pwl 0 {}]
+    set current [pwl 0 {}]
+    if {$type eq "three_state_enable"} {
+        # Start the floating output at the other rail
+        set precharge [pwl 0 [list \
+            [list 0.05e-9 $precharge_siemens 0.03e-9] \
+            [list 4.9e-9 0 0.03e-9]]]
+        if {$output eq "rise"} {
+            set pull0 $precharge
+        } else {
+            set pull1 $precharge
+        }
+    }
+    if {$type eq "three_state_disable"} {
+        # Pull the output toward the rail it is leaving for
+        set amperes [expr {$disable_pull_amperes * [cvg_cell $cell drive]}]
+        set current [pwl [expr {$output eq "rise" ? -$amperes : $amperes}] {}]
+    }
+
+    set stop [expr {$start + $ramp + $settle + $settle_per_farad * $load * 1e-12}]
+    if {$type eq "three_state_disable"} {
+        set stop [expr {$start + $ramp + 5e-9}]
+    }
+    set step [expr {max(min($ramp / 50.0, 4e-12), 0.001 * ($stop - $start))}]
+    return [idle_run kind $type arc $arc pin $pin edge $edge output $output \
+        side $side_number history $history slew_index $slew_index load_index $load_index \
+        label "$type $pin $edge, [minterm_text $side], slew $slew ns, load [format %.6g $load] pF$after" \
+        sources $sources pull0 $pull0 pull1 $pull1 current $current \
+        load [expr {$load * 1e-12}] start $start ramp $ramp stop $stop step $step]
+}
+
+# Histories that an arc type is timed after
+proc characterise::histories {type} {
+    variable histories
+    return [expr {$type eq "combinational" ? $histories : [lrange $histories 0 0]}]
 }
 
 # Steady sources of some pins at their logic levels
@@ -493,8 +531,9 @@ proc characterise::collect {cell corner runs folder} {
 
 # Reduce the runs to Liberty figures
 #
-# Each table entry takes the slowest of the side states that its arc allows, for the
-# delay and the slew alike; energy is the mean over those states.
+# Each table entry takes the slowest of the side states and histories that its arc
+# allows, for the delay and the slew alike; energy is the mean over the side states
+# from DC.
 proc characterise::summarise {cell corner measured} {
     set arcs [arcs::find $cell]
     set loads [load_index $cell]
@@ -518,7 +557,7 @@ proc characterise::summarise {cell corner measured} {
             default {
                 set key [list [dict get $run arc] [dict get $run output] \
                     [dict get $run slew_index] [dict get $run load_index]]
-                dict lappend tables $key $figures
+                dict lappend tables $key [list [dict get $run history] $figures]
             }
         }
     }
@@ -549,6 +588,7 @@ proc characterise::summarise {cell corner measured} {
                     incr side_count [llength [lindex $transition 2]]
                 }
             }
+            set history_count [llength [histories [dict get $arc type]]]
             foreach figure $figures_wanted {
                 set rows {}
                 for {set slew 0} {$slew < 7} {incr slew} {
@@ -561,14 +601,29 @@ proc characterise::summarise {cell corner measured} {
                             error "characterise.tcl: $cell $corner has no result for $place"
                         }
 
-                        # Every side state must be there, or the slowest could be missing
+                        # Every side state and history must be there, or the slowest
+                        # could be missing
                         set runs [dict get $tables $key]
-                        if {[llength $runs] != $side_count} {
-                            error "characterise.tcl: $cell $corner has [llength $runs] of\
-                                $side_count side states for $place"
+                        foreach history [histories [dict get $arc type]] {
+                            set count [llength [lsearch -all -exact -index 0 $runs $history]]
+                            if {$count != $side_count} {
+                                error "characterise.tcl: $cell $corner has $count of\
+                                    $side_count side states for $place, $history"
+                            }
                         }
+                        if {[llength $runs] != $side_count * $history_count} {
+                            error "characterise.tcl: $cell $corner has [llength $runs] runs,\
+                                not [expr {$side_count * $history_count}], for $place"
+                        }
+
+                        # Energy is taken from DC starts only, so that the other
+                        # history's settling is not counted
                         set values {}
-                        foreach figures $runs {
+                        foreach pair $runs {
+                            lassign $pair history figures
+                            if {$figure eq "energy_j" && $history ne "settled"} {
+                                continue
+                            }
                             if {![dict exists $figures $figure]} {
                                 error "characterise.tcl: $cell $corner has no $figure for $place"
                             }

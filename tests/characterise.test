@@ -22,7 +22,8 @@ proc arc_number {cell type pin} {
 
 # Build the measured list of a cell with the same figures everywhere
 #
-# changes maps {arc output side slew load} to figures that replace the defaults.
+# changes maps {arc output side slew load} to figures that replace the defaults in
+# every history, and {arc output side slew load history} in that history alone.
 proc fake_measured {cell {changes {}}} {
     set measured {}
     set number 0
@@ -35,18 +36,22 @@ proc fake_measured {cell {changes {}}} {
             for {set side 1} {$side <= [llength $sides]} {incr side} {
                 for {set slew 0} {$slew < 7} {incr slew} {
                     for {set load 0} {$load < $columns} {incr load} {
-                        set run [dict create kind $type arc $number pin [dict get $arc pin] \
-                            edge $edge output $direction side $side slew_index $slew \
-                            load_index $load]
-                        set figures [dict create delay_s 1e-10 slew_s 5e-11]
-                        if {$type ne "three_state_disable"} {
-                            dict set figures energy_j 1e-14
+                        foreach history [characterise::histories $type] {
+                            set run [dict create kind $type arc $number pin [dict get $arc pin] \
+                                edge $edge output $direction side $side history $history \
+                                slew_index $slew load_index $load]
+                            set figures [dict create delay_s 1e-10 slew_s 5e-11]
+                            if {$type ne "three_state_disable"} {
+                                dict set figures energy_j 1e-14
+                            }
+                            set key [list $number $direction $side $slew $load]
+                            foreach key [list $key [concat $key $history]] {
+                                if {[dict exists $changes $key]} {
+                                    set figures [dict merge $figures [dict get $changes $key]]
+                                }
+                            }
+                            lappend measured $run $figures
                         }
-                        set key [list $number $direction $side $slew $load]
-                        if {[dict exists $changes $key]} {
-                            set figures [dict merge $figures [dict get $changes $key]]
-                        }
-                        lappend measured $run $figures
                     }
                 }
             }
@@ -69,12 +74,14 @@ proc fake_measured {cell {changes {}}} {
 }
 
 # Drop the runs of one arc, direction and grid point, optionally of one side state
-proc drop {measured arc direction slew load {side *}} {
+# and history
+proc drop {measured arc direction slew load {side *} {history *}} {
     set kept {}
     foreach {run figures} $measured {
         if {[dict exists $run arc] && [dict get $run arc] == $arc \
                 && [dict get $run output] eq $direction && [dict get $run slew_index] == $slew \
-                && [dict get $run load_index] == $load && [string match $side [dict get $run side]]} {
+                && [dict get $run load_index] == $load && [string match $side [dict get $run side]]
+                && [string match $history [dict get $run history]]} {
             continue
         }
         lappend kept $run $figures
@@ -168,6 +175,40 @@ test characterise-2.9 {a missing side state fails and names the grid point} -bod
     characterise::summarise $a21oi $corner $measured
 } -returnCodes error -match glob -result {*cvg_a21oi_f_1*combinational B1*slew 5*load 6*}
 
+test characterise-2.11 {delay and slew take the slower history, in both orders} -body {
+    set changes {}
+    dict set changes [list $b1 rise 2 6 0 settled] {delay_s 3e-10 slew_s 2e-11}
+    dict set changes [list $b1 rise 2 6 0 recent] {delay_s 2e-10 slew_s 4e-11}
+    dict set changes [list $b1 fall 2 6 0 settled] {delay_s 2e-10 slew_s 4e-11}
+    dict set changes [list $b1 fall 2 6 0 recent] {delay_s 3e-10 slew_s 2e-11}
+    set result [characterise::summarise $a21oi $corner [fake_measured $a21oi $changes]]
+    rounded [list [lindex [table $result $b1 rise delay_s] 6 0] [lindex [table $result $b1 rise slew_s] 6 0] \
+        [lindex [table $result $b1 fall delay_s] 6 0] [lindex [table $result $b1 fall slew_s] 6 0]]
+} -result {3e-10 5e-11 3e-10 5e-11}
+
+test characterise-2.12 {energy leaves out the runs after an edge the other way} -body {
+    set changes [dict create [list $b1 fall 1 3 4 recent] {energy_j 9e-14}]
+    set result [characterise::summarise $a21oi $corner [fake_measured $a21oi $changes]]
+    rounded [lindex [table $result $b1 fall energy_j] 3 4]
+} -result 1e-14
+
+test characterise-2.13 {a missing run after an edge the other way fails and names it} -body {
+    set measured [drop [fake_measured $a21oi] $b1 fall 5 6 2 recent]
+    characterise::summarise $a21oi $corner $measured
+} -returnCodes error -match glob -result {*cvg_a21oi_f_1*2 of 3 side states*combinational B1 fall, slew 5, load 6, recent}
+
+test characterise-2.14 {a run too many fails} -body {
+    set measured [fake_measured $a21oi]
+    foreach {run figures} $measured {
+        if {[dict exists $run arc] && [dict get $run arc] == $b1 && [dict get $run output] eq "fall"
+                && [dict get $run slew_index] == 5 && [dict get $run load_index] == 6} {
+            lappend measured [dict replace $run history sideways] $figures
+            break
+        }
+    }
+    characterise::summarise $a21oi $corner $measured
+} -returnCodes error -match glob -result {*cvg_a21oi_f_1*7 runs, not 6,*combinational B1 fall, slew 5, load 6*}
+
 test characterise-2.10 {a grid point without energy fails and names it} -body {
     set measured {}
     foreach {run figures} [fake_measured $a21oi] {
@@ -228,11 +269,31 @@ set middle [planned combinational A rise 3 4]
 test characterise-3.1 {the inverter plan covers every arc and grid point} -body {
     set count [dict create]
     foreach run $plan {
-        dict incr count [dict get $run kind]
+        set key [dict get $run kind]
+        if {[dict exists $run history]} {
+            lappend key [dict get $run history]
+        }
+        dict incr count $key
     }
-    list [dict get $count combinational] [dict get $count three_state_enable] \
-        [dict get $count three_state_disable] [dict get $count leakage]
-} -result {98 98 14 4}
+    list [dict get $count {combinational settled}] [dict get $count {combinational recent}] \
+        [dict get $count {three_state_enable settled}] [dict get $count {three_state_disable settled}] \
+        [dict get $count leakage] [dict size $count]
+} -result {98 98 98 14 4 7}
+
+test characterise-3.5 {a run after an edge the other way steps the pin first, 2.4 ns and the settling of its load earlier} -body {
+    foreach run $plan {
+        if {[dict get $run kind] eq "combinational" && [dict get $run history] eq "recent"
+                && [dict get $run edge] eq "rise" && [dict get $run slew_index] == 3
+                && [dict get $run load_index] == 4} {
+            break
+        }
+    }
+    set settled [planned combinational A rise 3 4]
+    list [dict get $run sources A] [format %.6g [dict get $run start]] \
+        [format %.6g [expr {[dict get $run stop] - [dict get $run start]}]] \
+        [format %.6g [expr {[dict get $settled stop] - [dict get $settled start]}]] \
+        [string match "*, after an edge the other way" [dict get $run label]]
+} -result {{0 1.8 1e-10 1.8 1.88555e-10 0 4.06598e-09 0 4.27011e-09 1.8 1 1.8} 4.06598e-09 2.68155e-09 2.68155e-09 1}
 
 test characterise-3.2 {a delay run gives its delay, slew and energy} -body {
     set figures [characterise::measure $inverter $corner $fast $good_run]
