@@ -1,6 +1,6 @@
 # enfold-sleep views and tests
 
-CELLS ?= cvg_inv_f_1 cvg_nand2_f_1 cvg_nor2_h_1
+CELLS ?= cvg_inv_f_1 cvg_nand2_f_1 cvg_a21oi_f_1 cvg_nor2_h_1 cvg_o21ai_h_1
 TWINS := sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__nor2_1 \
     sky130_fd_sc_hd__a21oi_1 sky130_fd_sc_hd__o21ai_1
 CORNERS := tt_025C_1v80 ss_100C_1v60

@@ -13,7 +13,7 @@ source [file join $root benches sleep.tcl]
 
 # OpenSTA drives an arc with a straight ramp into a lumped load, while a bench stage sees
 # the curved edge of the stage before it and four real input pins. That moves the delays
-# by -18% to +2% here, so 25% keeps a margin and still fails a factor of 2.
+# by -19% to +2% here, so 25% keeps a margin and still fails a factor of 2.
 set delay_tolerance 0.25
 
 # One device at the bench's bias, models and ngspice settings gives the bench's DC current
@@ -32,11 +32,13 @@ set sleep_corners {tt_025C_1v80 ss_100C_1v60}
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8_hvt
 
-# Timed cells, their benches and the level that sensitises a side input
+# Timed cells and their benches; side inputs take the levels of the cell table
 set timed_cells {
-    cvg_inv_f_1 {bench fo4_inv_f_1 side {}}
-    cvg_nand2_f_1 {bench fo4_nand2_f_1 side 1}
-    cvg_nor2_h_1 {bench fo4_nor2_h_1 side 0}
+    cvg_inv_f_1 {bench fo4_inv_f_1}
+    cvg_nand2_f_1 {bench fo4_nand2_f_1}
+    cvg_a21oi_f_1 {bench fo4_a21oi_f_1}
+    cvg_nor2_h_1 {bench fo4_nor2_h_1}
+    cvg_o21ai_h_1 {bench fo4_o21ai_h_1}
 }
 
 # Run signoff sim on some benches at one corner
@@ -184,8 +186,9 @@ proc sta_arcs {cell input} {
     set code [catch {
         set group [liberty]
         set output [cvg_cell $cell output]
+        set first [lindex [cvg_cell $cell inputs] 0]
         set target [expr {[pin_capacitance $group $cell $input]
-            + 3 * [pin_capacitance $group $cell A]}]
+            + 3 * [pin_capacitance $group $cell $first]}]
 
         # OpenSTA adds the driver's own output capacitance to the net, and the tables
         # index that net, so the port carries the whole external target.
@@ -200,10 +203,8 @@ proc sta_arcs {cell input} {
         # Set the sleep pin awake and the side inputs
         set awake [expr {[cvg_cell $cell kind] eq "footer" ? 1 : 0}]
         set cases [list "set_case_analysis $awake [cvg_cell $cell sleep]"]
-        foreach other [cvg_cell $cell inputs] {
-            if {$other ne $input} {
-                lappend cases "set_case_analysis [dict get $timed_cells $cell side] $other"
-            }
+        dict for {other level} [dict get [cvg_cell $cell sides] $input] {
+            lappend cases "set_case_analysis $level $other"
         }
 
         set netlist [cell_netlist $cell [file join $scratch arc_$cell.v]]
@@ -469,14 +470,18 @@ dict for {cell entry} $timed_cells {
     } -result [lrepeat [llength [cvg_cell $cell inputs]] 0]
 }
 
-# A swapped edge should fail the comparison, but rise and fall differ by only 17% to 24%
-# here, less than the method's own spread. The arcs whose swapped edge still passes are
+# A swapped edge should fail the comparison, but rise and fall often differ by less
+# than the method's own spread. The arcs whose swapped edge still passes are
 # a listed miss (signoff/pending, project:method:fo4_swapped_edge); the test fails when
 # that list changes.
 set swap_misses {
     {cvg_inv_f_1 A rise} {cvg_inv_f_1 A fall}
     {cvg_nand2_f_1 A rise} {cvg_nand2_f_1 A fall} {cvg_nand2_f_1 B rise} {cvg_nand2_f_1 B fall}
+    {cvg_a21oi_f_1 A1 rise} {cvg_a21oi_f_1 A1 fall} {cvg_a21oi_f_1 A2 rise} {cvg_a21oi_f_1 A2 fall}
+    {cvg_a21oi_f_1 B1 fall}
     {cvg_nor2_h_1 A fall} {cvg_nor2_h_1 B fall}
+    {cvg_o21ai_h_1 A1 rise} {cvg_o21ai_h_1 A1 fall} {cvg_o21ai_h_1 A2 fall} {cvg_o21ai_h_1 B1 rise}
+    {cvg_o21ai_h_1 B1 fall}
 }
 set swap_misses [lrange $swap_misses 0 end]
 

@@ -532,24 +532,57 @@ test benches-9.2 {draw gives other rows for another seed} -body {
     expr {$first eq $second}
 } -result 0
 
-set number 3
-foreach short {inv_f_1 nand2_f_1 nor2_h_1} {
-    test benches-9.$number "write reproduces the committed vector set of cvg_$short" -body {
+foreach short {inv_f_1 nand2_f_1 a21oi_f_1 nor2_h_1 o21ai_h_1} {
+    test benches-9.3-$short "write reproduces the committed vector set of cvg_$short" -body {
         set path [file join $output vectors sleep_$short.sp]
         vectors::write cvg_$short $path
         expr {[read_bytes $path] eq [read_bytes [file join $cases vectors sleep_$short.sp]]}
     } -result 1
-    incr number
 }
 
-foreach short {inv_f_1 nand2_f_1 nor2_h_1} {
-    test benches-9.$number "write_sweep reproduces the committed sweep set of cvg_$short" -body {
+foreach short {inv_f_1 nand2_f_1 a21oi_f_1 nor2_h_1 o21ai_h_1} {
+    test benches-9.4-$short "write_sweep reproduces the committed sweep set of cvg_$short" -body {
         set path [file join $output vectors sweep_$short.sp]
         vectors::write_sweep cvg_$short $path
         expr {[read_bytes $path] eq [read_bytes [file join $cases vectors sweep_$short.sp]]}
     } -result 1
-    incr number
 }
+
+# List the input states that a sleep vector set leaves out
+proc missing_states {path inputs} {
+    set seen [lsort -unique [sleep::vectors $path $inputs]]
+    set count [llength $inputs]
+    set missing {}
+    for {set state 0} {$state < (1 << $count)} {incr state} {
+        set bits {}
+        for {set bit [expr {$count - 1}]} {$bit >= 0} {incr bit -1} {
+            lappend bits [expr {($state >> $bit) & 1}]
+        }
+        if {$bits ni $seen} {
+            lappend missing $bits
+        }
+    }
+    return $missing
+}
+
+foreach short {inv_f_1 nand2_f_1 a21oi_f_1 nor2_h_1 o21ai_h_1} {
+    test benches-9.5-$short "the sleep vectors of cvg_$short hold every input state" -body {
+        missing_states [file join $cases vectors sleep_$short.sp] [cvg_cell cvg_$short inputs]
+    } -result {}
+}
+
+test benches-9.6 {a vector set without one state names that state} -body {
+    set rows [sleep::vectors [file join $cases vectors sleep_a21oi_f_1.sp] {A1 A2 B1}]
+    set lines [list "* vector A1 A2 B1"]
+    set index 0
+    foreach row [lsearch -all -inline -not -exact $rows {0 0 1}] {
+        lappend lines [format "* %6d %s" $index [join $row { }]]
+        incr index
+    }
+    set path [file join $output sleep_lacking.sp]
+    write_text $path "[join $lines \n]\n"
+    missing_states $path {A1 A2 B1}
+} -result {{0 0 1}}
 
 # A changes at vectors 2 and 4, B at vector 3, 20 ns apart with 0.1 ns edges
 test benches-9.10 {the PWL source has a point pair at each change} -body {

@@ -11,7 +11,10 @@ set listed {
     {inv_f_1 static_ratio}
     {nand2_f_1 static_ratio}
     {nand2_f_1 rail_ratio}
+    {a21oi_f_1 static_ratio}
     {nor2_h_1 rail_ratio}
+    {o21ai_h_1 rail_ratio}
+    {o21ai_h_1 static_ratio}
 }
 
 # Write the configuration again with a smaller gmin
@@ -35,7 +38,7 @@ proc sleep_figures {configuration short label} {
 
 set lower [gmin_configuration 1e-16]
 
-foreach short {inv_f_1 nand2_f_1 nor2_h_1} {
+foreach short {inv_f_1 nand2_f_1 a21oi_f_1 nor2_h_1 o21ai_h_1} {
     puts "gmin: sleep_$short at $corner, gmin 1e-15 and 1e-16"
     set base [sleep_figures signoff/cvg.toml $short base_]
     set moved [sleep_figures $lower $short lower_]

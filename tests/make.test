@@ -21,8 +21,8 @@ proc run_make {folder args} {
 
 test make-1.1 {a cell with no layout stops make, naming the cell and file} -body {
     set folder [scratch_tree no_layout]
-    lassign [run_make $folder CELLS=cvg_a21oi_f_1 views] code output
-    list $code [string match "*check_cell: cvg_a21oi_f_1: cells/cvg_a21oi_f_1/cvg_a21oi_f_1.mag is missing*" $output]
+    lassign [run_make $folder CELLS=cvg_inv_f_2 views] code output
+    list $code [string match "*check_cell: cvg_inv_f_2: cells/cvg_inv_f_2/cvg_inv_f_2.mag is missing*" $output]
 } -result {1 1}
 
 test make-1.2 {a CDL with an unknown device stops make, naming the cell and file} -body {

@@ -9,6 +9,7 @@ set extracted [file join $root build extracted]
 
 source [file join $root char corners.tcl]
 source [file join $root char liberty_read.tcl]
+source [file join $root cells cells.tcl]
 set corner_names [dict keys $corners::table]
 
 # At 1 MHz inner nodes also follow Y through devices in weak inversion, which the
@@ -16,6 +17,7 @@ set corner_names [dict keys $corners::table]
 # 20% allows that and still fails a factor of 2 or the output net alone.
 set capacitance_tolerance 0.20
 set frequency 1e6
+set amplitude 1
 
 # Both transients use the same models and thresholds and differ only in time step and
 # integration method, worth well under a picosecond, so 2% or 2 ps suffices.
@@ -222,25 +224,53 @@ proc biases {vdd} {
     return $points
 }
 
+# Cells whose output capacitance is checked, each in its named floating state
+set capacitance_cells {cvg_nand2_f_1 cvg_a21oi_f_1 cvg_nor2_h_1 cvg_o21ai_h_1}
+
+# Write the AC circuit of one cell: instance, state sources and the AC source on Y
+proc capacitance_circuit {cell vdd} {
+    global extracted amplitude
+    set prefix [string range $cell 4 end]
+    set output [cvg_cell $cell output]
+    set pins [concat [cvg_cell $cell inputs] [cvg_cell $cell sleep] $output]
+    set netlist [file join $extracted $cell.spice]
+    set lines [list "x$prefix [join [subckt_nodes $netlist $cell $prefix $pins]] $cell"]
+    dict for {pin level} [cvg_cell $cell float_state] {
+        set node ${prefix}_[string tolower $pin]
+        lappend lines "v$node $node 0 [expr {$level ? $vdd : 0}]"
+    }
+    lappend lines "v${prefix}_[string tolower $output] ${prefix}_[string tolower $output] 0 dc 0 ac $amplitude"
+    return [join $lines \n]
+}
+
 # Run the AC session of a corner once and keep its output
 proc capacitance_log {name} {
-    global scratch extracted frequency capacitance_runs
+    global scratch extracted frequency amplitude capacitance_runs capacitance_cells
     if {[info exists capacitance_runs($name)]} {
         lassign $capacitance_runs($name) code result
         return -code $code $result
     }
     set code [catch {
         set vdd [dict get [corner $name] vdd]
+        set includes {}
+        set circuits {}
+        set alters {}
+        set measures {}
+        foreach cell $capacitance_cells {
+            set prefix [string range $cell 4 end]
+            set source v${prefix}_[string tolower [cvg_cell $cell output]]
+            lappend includes ".include \"[file join $extracted $cell.spice]\""
+            lappend circuits [capacitance_circuit $cell $vdd]
+            lappend alters "  alter @$source\[dc\] = \$bias"
+            lappend measures "  let c_$prefix = -imag(i($source)) / (2 * pi * $frequency * $amplitude)" \
+                "  echo \"capacitance $cell \$bias \$&c_$prefix\""
+        }
         set deck [write_template output_capacitance.sp [list \
             @CORNER@ $name @MODELS@ [kit_models $name] \
             @TEMP@ [dict get [corner $name] temp] @VDD@ $vdd \
-            @NAND2_NETLIST@ [file join $extracted cvg_nand2_f_1.spice] \
-            @NOR2_NETLIST@ [file join $extracted cvg_nor2_h_1.spice] \
-            @NAND2_NODES@ [subckt_nodes [file join $extracted cvg_nand2_f_1.spice] \
-                cvg_nand2_f_1 nand2 {A B S Y}] \
-            @NOR2_NODES@ [subckt_nodes [file join $extracted cvg_nor2_h_1.spice] \
-                cvg_nor2_h_1 nor2 {A B S_B Y}] \
-            @BIASES@ [biases $vdd] @FREQUENCY@ $frequency @VAC@ 1] \
+            @INCLUDES@ [join $includes \n] @CIRCUITS@ [join $circuits \n\n] \
+            @ALTERS@ [join $alters \n] @MEASURES@ [join $measures \n] \
+            @BIASES@ [biases $vdd] @FREQUENCY@ $frequency] \
             [file join $scratch capacitance_$name.sp]]
         puts "  AC session at $name, [llength [biases $vdd]] biases at $frequency Hz"
         flush stdout
@@ -283,17 +313,19 @@ proc disable_figures {name} {
 }
 
 # Check the simulated states against the cell table
-test second_method-1.0 {the decks use the cells' named floating states} -body {
-    source [file join $root cells cells.tcl]
-    list [cvg_cell cvg_nand2_f_1 float_state] [cvg_cell cvg_nor2_h_1 float_state]
-} -result {{A 1 B 1 S 0} {A 0 B 0 S_B 1}}
+test second_method-1.0 {the deck places each cell in its named floating state} -body {
+    capacitance_circuit cvg_a21oi_f_1 1.8
+} -result {xa21oi_f_1 a21oi_f_1_a1 a21oi_f_1_a2 a21oi_f_1_b1 a21oi_f_1_s vgnd vnb vpb vpwr a21oi_f_1_y cvg_a21oi_f_1
+va21oi_f_1_a1 a21oi_f_1_a1 0 1.8
+va21oi_f_1_a2 a21oi_f_1_a2 0 1.8
+va21oi_f_1_b1 a21oi_f_1_b1 0 1.8
+va21oi_f_1_s a21oi_f_1_s 0 0
+va21oi_f_1_y a21oi_f_1_y 0 dc 0 ac 1}
 
 # Compare output capacitance with AC admittance
 foreach name $corner_names {
-    foreach {cell state} {
-        cvg_nand2_f_1 {A=1 B=1 S=0}
-        cvg_nor2_h_1 {A=0 B=0 S_B=1}
-    } {
+    foreach cell $capacitance_cells {
+        set state [lmap {pin level} [cvg_cell $cell float_state] {string cat $pin = $level}]
         test second_method-1.1-$cell-$name "$cell output capacitance at $name, $state" -body {
             set picofarads [output_capacitance [read_liberty $name] $cell]
             set text [compare_capacitance [capacitance_log $name] $cell \
