@@ -44,8 +44,8 @@ supply pins unconnected.
 | cvg_inv_f_1 | Y = !A | S | A & !S | 6 | drawn |
 | cvg_nand2_f_1 | Y = !(A&B) | S | A & B & !S | 4 | drawn |
 | cvg_nor2_h_1 | Y = !(A\|B) | S_B | !A & !B & S_B | 6 | drawn |
-| cvg_a21oi_f_1 | Y = !((A1&A2)\|B1) | S | ((A1&A2)\|B1) & !S | | planned |
-| cvg_o21ai_h_1 | Y = !((A1\|A2)&B1) | S_B | !((A1\|A2)&B1) & S_B | | planned |
+| cvg_a21oi_f_1 | Y = !((A1&A2)\|B1) | S | ((A1&A2)\|B1) & !S | 8 | drawn |
+| cvg_o21ai_h_1 | Y = !((A1\|A2)&B1) | S_B | !((A1\|A2)&B1) & S_B | 8 | drawn |
 | cvg_inv_f_2, cvg_nand2_f_2, cvg_nor2_h_2, cvg_xor2_f_1 | | | | | planned |
 
 The drawn cells use these devices (width in um, L = 0.15 um unless given). Each finger
@@ -56,6 +56,8 @@ is a device of its own.
 | cvg_inv_f_1 | A, two fingers of 0.64 | A 0.42 | footer, three fingers of 0.52 |
 | cvg_nand2_f_1 | A 1.0, B 1.0, sharing the output diffusion | A 0.42, B 0.42 in series | footer, one finger of 0.42, in the pull-down's diffusion |
 | cvg_nor2_h_1 | A 1.0, B 1.0 in series | A 0.42, B 0.42, L = 0.40 | header, two fingers of 1.0 |
+| cvg_a21oi_f_1 | A1 and A2 in parallel, in series with B1, two fingers of 0.75 each | A1 0.42 and A2 0.42 in series, beside B1 0.42 | footer, two fingers of 0.42, in a diffusion of their own |
+| cvg_o21ai_h_1 | A1 1.0 and A2 1.0 in series, beside B1 1.0 | A1 0.42 and A2 0.42 in parallel, in series with B1 0.42, L = 0.40 | header, three fingers of 1.0 |
 
 The sizes come from the sizing study (doc/sizing.md). Within the width cap of twice
 the kit twin and the FO4 ratio window, each cell takes the sizing with the least FO4
@@ -65,14 +67,23 @@ low, and the pull-up leaks into it as the twin's does, so cvg_nand2_f_1 keeps na
 own pull-up, one 1.0 um pfet an input on a shared output diffusion. Four 0.64 um
 fingers made it faster, but drew 1.65 times the twin's VDD current at ss_100C_1v60.
 At tt, both sides extracted, the gated cells take 1.20 times (cvg_inv_f_1), 1.33 times
-(cvg_nand2_f_1) and 1.74 times (cvg_nor2_h_1) the FO4 delay of their kit twins.
-cvg_nor2_h_1 is the slowest, because a header cell has three PMOS in series and
-balances its edges with a longer pull-down channel. Asleep, the cells draw 0.6% to
-2.9% of their twin's mean supply current over a toggling vector set, and the footer
-cells at most 0.87 times the twin's VDD current in any input state. A header cell
-whose output is driven low ties its twin, because its output pfet is the twin's under
-the same bias, so cvg_nor2_h_1 draws 1.03 times the twin's at ss_100C_1v60.
+(cvg_nand2_f_1), 1.31 times (cvg_a21oi_f_1), 1.74 times (cvg_nor2_h_1) and 1.84 times
+(cvg_o21ai_h_1) the FO4 delay of their kit twins. The header cells are the slowest,
+because a header cell has three PMOS in series and balances its edges with a longer
+pull-down channel. Asleep, the cells draw 0.6% to 3.2% of their twin's mean supply
+current over a toggling vector set, and the footer cells at most 0.89 times the twin's
+VDD current in any input state. A header cell whose output is driven low ties its
+twin, because its output pfet is the twin's under the same bias, so cvg_nor2_h_1 draws
+1.03 times the twin's at ss_100C_1v60. cvg_o21ai_h_1 draws 2.99 times the twin's at tt
+and 1.32 times at ss, where its output floats low while the twin's is driven high.
 doc/benches.md gives the figures at both corners.
+
+cvg_a21oi_f_1 joins two nets in met1 inside the cell. Its A1 input reaches the second
+pair of A1 fingers through a met1 strap at y = 1.415 to 1.645 um, which is part of the
+A1 pin, and the three diffusions of its virtual ground are joined by a met1 strap at
+y = 0.38 to 0.61 um, which the LEF gives as an obstruction. Every pin keeps an li1
+landing spot with met1 room around it, and tests/pin_access.test routes every pin of
+every drawn cell in a row with OpenROAD.
 
 The cells abut sky130_fd_sc_hd on the unithd site, 2.72 um tall, with the kit's rails,
 wells and implant edges. Use the kit's tapvpwrvgnd_1 in your rows, because the cells
@@ -101,7 +112,16 @@ capacitance twice in switching power, once in the table and once as net load. It
 the same for the kit's einvp_1. tests/opensta_reading.test reads every drawn cell in
 OpenSTA at both corners and checks both points.
 
-Each arc is taken in the slowest side state that its `when` allows:
+Each arc is taken in the slowest side state that its `when` allows. A combinational arc
+is timed twice at every grid point: from DC, and 2.4 ns plus the load's settling time
+after an edge the other way on the same pin. Each delay and slew entry takes the slower
+of the two, and the energy comes from the DC starts alone. A stack node that only a
+pfet discharges stays near the pfet's threshold long after such an edge, and from
+there the output edge can be slower than from DC. Before the second start was added,
+cvg_a21oi_f_1's table held a rising slew of 146.1 ps for A2 falling at ss (sixth slew,
+third load), and scripts/arcs_at_load.tcl measured 156.1 ps on `signoff`'s own deck,
+in which A2 had risen 2.5 ns earlier, 6.4% over the table. The table now holds
+155.5 ps.
 
 | Arc | Cell state | What is measured |
 |---|---|---|
@@ -130,14 +150,15 @@ a little slower than the combinational arc, and then sets the pin's slew (0.8% a
 fourth slew and load of cvg_inv_f_1 at ss, in tests/opensta_reading.test).
 
 `signoff`'s arcs check simulates a table's load index as an external load, so it
-loads Y once more with its own capacitance and finds every delay and slew item but one
-too fast by 5.6% to 58%. Those items stand in signoff/pending as 'tool:' rows.
+loads Y once more with its own capacitance and finds 140 of the 152 delay and slew
+items too fast by 5.6% to 61%. Those items stand in signoff/pending as 'tool:' rows.
 scripts/arcs_at_load.tcl stands in for them. It reruns `signoff`'s own saved arcs
 decks with only the load of each item's runs lowered by Y's capacitance, measures the
 delay and slew at the library's thresholds, and holds every delay and slew item, listed
 or not, to the same 5% or 2 ps. tests/arcs_at_load.test runs it after `signoff run`,
-and in the CI run of commit d547ae3 all 72 items passed, the closest at 4.0% of 5%
-(cvg_nor2_h_1 rise slew from A at ss).
+and in the run of commit 2435946 all 152 items passed, the closest at 78% of its
+allowance (cvg_a21oi_f_1's enable delay from A2 at tt, 3.58 ps off against 4.61 ps
+allowed).
 
 Internal energy is the supply energy of a transition less leakage and, on a rising
 output, the load's C V^2. The output pin's capacitance is the charge over swing with
@@ -176,9 +197,11 @@ to measure how far extraction moves static_ratio, and splits the worst state's V
 current into channel, junction and GIDL current beside the twin.
 
 Each cell and corner is one make job, which runs one ngspice session for each finger
-arrangement, and make runs as many jobs at once as there are cores. The last run took
-25 minutes with six jobs at once, most of it the tt runs of the two three-input cells.
-It is not part of `make test`.
+arrangement, and make runs as many jobs at once as there are cores. The last run, for
+the drawn cvg_a21oi_f_1 and cvg_o21ai_h_1, took 53 minutes for the grids with four jobs
+at once on a machine that was also building the cells, most of it the tt runs of the
+two three-input cells, and about 5 minutes more for the references. It is not part of
+`make test`.
 
 ## Tools
 
@@ -222,4 +245,4 @@ fault that is not built yet. A release is cut only when the list is empty.
 | lef/, lib/, verilog/ | committed views, each generated and naming its generator on its first line |
 | signoff/ | the locked specification, the sign-off configuration and the pending list |
 | doc/ | bench figures, sizing study, sleep-width sweep, design review table and CI timings |
-| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin, fingers.test the extracted devices against the CDL finger by finger, arcs_at_load.test the delay and slew tables at the external load on `signoff`'s own decks, opensta_reading.test how OpenSTA reads the gated outputs, sweep.test and sizing.test the sweep and the sizing study |
+| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin, fingers.test the extracted devices against the CDL finger by finger, arcs_at_load.test the delay and slew tables at the external load on `signoff`'s own decks, opensta_reading.test how OpenSTA reads the gated outputs, pin_access.test whether OpenROAD can route every pin of the drawn cells in a row, sweep.test and sizing.test the sweep and the sizing study |

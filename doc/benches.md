@@ -63,7 +63,8 @@ These figures come from `signoff run signoff/cvg.toml` on commit 3688eea, with
 cvg_inv_f_1 and cvg_nand2_f_1 as redrawn under the binding supply row
 (doc/sizing.md). The FO4 figures at ss_100C_1v60 come from `signoff sim signoff/cvg.toml
 fo4_CELL --corner ss_100C_1v60` on the same commit, because the FO4 rows are judged at
-tt only.
+tt only. The rows of cvg_a21oi_f_1 and cvg_o21ai_h_1 come the same way from commit
+2435946, which drew them.
 
 | Cell | Corner | tplh (ps) | tphl (ps) | ratio | Twin tplh (ps) | Twin tphl (ps) | kit_ratio | kit_ratio_schematic |
 |---|---|---|---|---|---|---|---|---|
@@ -73,6 +74,10 @@ tt only.
 | cvg_nand2_f_1 | ss_100C_1v60 | 325.1 | 288.4 | 1.127 | 234.8 | 180.3 | 1.478 | 1.414 |
 | cvg_nor2_h_1 | tt_025C_1v80 | 331.2 | 271.6 | 1.220 | 221.6 | 125.8 | 1.736 | 1.787 |
 | cvg_nor2_h_1 | ss_100C_1v60 | 509.6 | 445.6 | 1.144 | 322.6 | 208.2 | 1.800 | 1.859 |
+| cvg_a21oi_f_1 | tt_025C_1v80 | 310.5 | 279.8 | 1.110 | 279.6 | 170.1 | 1.313 | 1.133 |
+| cvg_a21oi_f_1 | ss_100C_1v60 | 503.0 | 497.4 | 1.011 | 416.6 | 280.5 | 1.435 | 1.235 |
+| cvg_o21ai_h_1 | tt_025C_1v80 | 419.6 | 348.0 | 1.206 | 268.3 | 148.1 | 1.844 | 1.885 |
+| cvg_o21ai_h_1 | ss_100C_1v60 | 662.0 | 602.7 | 1.098 | 396.3 | 246.8 | 1.966 | 2.026 |
 
 | Cell | Corner | wrong | mean_ratio | rail_ratio | static_ratio | Mean current (nA) | Twin mean current (nA) |
 |---|---|---|---|---|---|---|---|
@@ -82,10 +87,14 @@ tt only.
 | cvg_nand2_f_1 | ss_100C_1v60 | 0 | 0.019 | 0.0059 | 0.865 | 1.55 | 79.9 |
 | cvg_nor2_h_1 | tt_025C_1v80 | 0 | 0.0061 | 0.426 | 0.9999 | 0.48 | 78.1 |
 | cvg_nor2_h_1 | ss_100C_1v60 | 0 | 0.0069 | 0.107 | 1.031 | 0.49 | 71.7 |
+| cvg_a21oi_f_1 | tt_025C_1v80 | 0 | 0.025 | 0.140 | 0.201 | 3.00 | 117.7 |
+| cvg_a21oi_f_1 | ss_100C_1v60 | 0 | 0.032 | 0.027 | 0.894 | 3.46 | 108.7 |
+| cvg_o21ai_h_1 | tt_025C_1v80 | 0 | 0.010 | 0.437 | 2.99 | 1.19 | 115.7 |
+| cvg_o21ai_h_1 | ss_100C_1v60 | 0 | 0.011 | 0.150 | 1.318 | 1.17 | 106.9 |
 
-The FO4 ratio lies in its window at tt for all three cells, and at both corners no
+The FO4 ratio lies in its window at tt for all five cells, and at both corners no
 vector is wrong and mean_ratio and rail_ratio stay under 0.5. The sleep device cuts
-the mean current to 0.6% to 2.9% of the twin's. The footer cells also meet the supply
+the mean current to 0.6% to 3.2% of the twin's. The footer cells also meet the supply
 row, static_ratio at most 0.98, at both corners. These rows and goals are missed:
 
 - static_ratio of cvg_nor2_h_1 is 0.9999 at tt (A=B=1) and 1.031 at ss (A=1, B=0).
@@ -96,13 +105,22 @@ row, static_ratio at most 0.98, at both corners. These rows and goals are missed
   pull-ups, which is drawn 0.27 um long against the twin's 0.21 um. No header sizing within
   the width cap was found below the twin at both corners (doc/sizing.md, fourth
   design review), so the row stands in signoff/pending.
-- The FO4 speed goal of 1.15 is missed by all three cells (1.20, 1.33 and 1.74 at
-  tt). cvg_nand2_f_1 lost speed to the supply row: with four 0.64 um pull-up
+- static_ratio of cvg_o21ai_h_1 is 2.99 at tt and 1.318 at ss, both with
+  A1=A2=B1=0. The twin drives its output to VPWR there, while the sleeping header
+  cell leaves it floating at 0.53 V (tt) or 1.54 V (ss), so the cell's pull-up pfets
+  see their drains low. At tt they draw 57 fA of GIDL and junction current from VDD
+  against the twin's 19 fA of channel current, and at ss 3.17 pA more junction current
+  than the twin. Header cells are not held to the supply row (doc/sizing.md), so the
+  row stands in signoff/pending.
+- The FO4 speed goal of 1.15 is missed by all five cells (1.20, 1.33, 1.31, 1.74 and
+  1.84 at tt). cvg_nand2_f_1 lost speed to the supply row: with four 0.64 um pull-up
   fingers it took 1.28 times the twin's delay but drew 1.65 times the twin's VDD
   current at ss. It now has nand2_1's own pull-up, and only a single 0.42 um footer
   keeps its ratio in the window. cvg_nor2_h_1 stays about 1.7 times as slow as
   nor2_1, because a header cell has three PMOS in series and balances by slowing its
-  pull-down.
+  pull-down. cvg_o21ai_h_1 is slower still, for the same reason. cvg_a21oi_f_1 keeps
+  0.42 um data nfets, because the 0.52 um point of the sizing grid reads static_ratio
+  0.985 at ss with extraction.
 
 ## Second methods
 
@@ -110,12 +128,12 @@ tests/bench_methods.test checks the bench figures that `signoff` does not simula
 itself.
 
 - FO4 delays are compared with OpenSTA on lib/cvg_tt_025C_1v80.lib, at the input slew
-  and load of the bench's middle stage. They agree within -17.6% to +2.3%, inside the test's
-  25%, which fails a factor of 2 and a swapped sense. OpenSTA drives a straight ramp
-  into a lumped load, while the chain has the curved edge of the stage before and the
-  real input pins of four cells, and that gap is larger than the 17% to 24% between a
-  cell's rise and fall. A swapped edge therefore still passes on 8 of 10 arcs, which
-  stands in signoff/pending.
+  and load of the bench's middle stage. Over the five cells they agree within -18.8%
+  to +2.3%, inside the test's 25%, which fails a factor of 2 and a swapped sense.
+  OpenSTA drives a straight ramp into a lumped load, while the chain has the curved
+  edge of the stage before and the real input pins of four cells, and that gap is
+  larger than the difference between rise and fall of most cells. A swapped edge
+  therefore still passes on 18 of 22 arcs, which stands in signoff/pending.
 - Sleep currents of cvg_inv_f_1 and inv_1 are compared with single devices at the
   same bias: each twin transistor held off, and the gated cell's A nfet over its three
   footer fingers solved for the middle-node voltage where their currents meet. All agree with the
@@ -136,7 +154,8 @@ the same test pointed at the earlier Liberty.
 The DC currents of a sleeping cell are a few fA at tt, as small as the current of gmin
 itself (1e-15 S at 1.8 V). tests/gmin.test runs every sleep bench at tt again with gmin
 at 1e-16 S. In its run on the working tree after the redraw (commit 3688eea), mean_ratio
-moved by about 1% at most and wrong not at all, but four figures moved by more than 2%:
+moved by about 1% at most and wrong not at all, but four figures moved by more than 2%.
+The run on commit 2435946 added three figures of the two new cells:
 
 | Cell | Figure | gmin 1e-15 | gmin 1e-16 |
 |---|---|---|---|
@@ -144,7 +163,10 @@ moved by about 1% at most and wrong not at all, but four figures moved by more t
 | cvg_nand2_f_1 | static_ratio | 0.324 | 0.198 |
 | cvg_nand2_f_1 | rail_ratio | 0.1106 | 0.1129 |
 | cvg_nor2_h_1 | rail_ratio | 0.426 | 0.444 |
+| cvg_a21oi_f_1 | static_ratio | 0.201 | 0.164 |
+| cvg_o21ai_h_1 | rail_ratio | 0.437 | 0.490 |
+| cvg_o21ai_h_1 | static_ratio | 2.99 | 3.24 |
 
-The worst vectors behind them compare a few fA or less with the twin's, so treat these
+The worst vectors behind them compare tens of fA or less with the twin's, so treat these
 figures as bounds rather than measurements. At ss the currents are in the pA range and
 the figures are firm.

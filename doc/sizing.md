@@ -21,9 +21,9 @@ Each shift is measured on a drawn cell as its extracted figure less that of its 
 |---|---|---|---|---|---|---|---|---|---|
 | cvg_inv_f_1 | 0.42 / 3 x 0.52 / 2 x 0.64 | 6 | 1.211 | 94.0 | 80.3 | 1.17 | 0.111 | 0.814 |  |
 | cvg_nand2_f_1 | 0.42 / 0.42 / 1.0 | 4 | 1.229 | 140.6 | 105.9 | 1.33 | 0.320 | 0.859 |  |
-| cvg_a21oi_f_1 | 0.42 / 2 x 0.42 / 2 x 0.75 | 8 | 1.169 | 204.0 | 169.5 | 1.20 | 0.201 | 0.833 |  |
+| cvg_a21oi_f_1 | 0.42 / 2 x 0.42 / 2 x 0.75 | 8 | 1.110 | 204.0 | 169.6 | 1.20 | 0.202 | 0.892 |  |
 | cvg_nor2_h_1 | 0.42 / 2 x 1.0 / 1.0, L 0.4 | 6 | 1.220 | 256.3 | 138.0 | 1.86 | 1.000 | 1.031 | supply row not applied (header cell) |
-| cvg_o21ai_h_1 | 0.42 / 3 x 1.0 / 1.0, L 0.4 | 8 | 1.215 | 325.6 | 165.0 | 1.97 | 2.996 | 1.349 | supply row not applied (header cell) |
+| cvg_o21ai_h_1 | 0.42 / 3 x 1.0 / 1.0, L 0.4 | 8 | 1.207 | 325.6 | 165.0 | 1.97 | 2.987 | 1.318 | supply row not applied (header cell) |
 
 Mean and Twin are the FO4 mean delays of the chosen point and of the twin's kit SPICE at tt_025C_1v80. static_ratio here includes the extraction shift.
 
@@ -41,17 +41,17 @@ Each cell's worst input state for static_ratio, solved once more beside its extr
 | sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | extracted | A=0 B=0 | 1.800 | 0.012 | -0.000 | 0.009 | 0.003 | 0.012 | 0.000 | 0.000 | -0.000 |  |  |
 | cvg_nand2_f_1 | ss_100C_1v60 | drawn, extracted | A=1 B=1 | 0.077 | 0.847 | 0.874 | 0.012 | 1.710 | 0.847 | 0.608 | 0.267 | 0.000 | 0.859 | GIDL, -0.25 pA |
 | sky130_fd_sc_hd__nand2_1 | ss_100C_1v60 | extracted | A=1 B=1 | 0.000 | 0.883 | 1.121 | 2.004 | 0.000 | 0.883 | 0.608 | 0.513 | 0.000 |  |  |
-| cvg_a21oi_f_1 | tt_025C_1v80 | chosen point, estimate | A1=1 A2=1 B1=0 | 0.720 | 0.012 | 0.014 | 0.018 | 0.008 | 0.012 | 0.010 | 0.003 | 0.000 | 0.201 | GIDL, -0.11 pA |
+| cvg_a21oi_f_1 | tt_025C_1v80 | drawn, extracted | A1=1 A2=1 B1=0 | 0.718 | 0.012 | 0.014 | 0.018 | 0.008 | 0.012 | 0.010 | 0.003 | 0.000 | 0.202 | GIDL, -0.11 pA |
 | sky130_fd_sc_hd__a21oi_1 | tt_025C_1v80 | extracted | A1=1 A2=1 B1=0 | 0.000 | 0.006 | 0.120 | 0.126 | 0.000 | 0.006 | 0.008 | 0.112 | 0.000 |  |  |
-| cvg_a21oi_f_1 | ss_100C_1v60 | chosen point, estimate | A1=1 A2=1 B1=0 | 1.543 | 0.472 | 3.494 | 0.128 | 3.838 | 0.472 | 3.494 | 0.000 | 0.000 | 0.833 | junction, -0.54 pA |
+| cvg_a21oi_f_1 | ss_100C_1v60 | drawn, extracted | A1=1 A2=1 B1=0 | 1.533 | 0.497 | 3.753 | 0.128 | 4.122 | 0.497 | 3.753 | 0.000 | 0.000 | 0.892 | junction, -0.28 pA |
 | sky130_fd_sc_hd__a21oi_1 | ss_100C_1v60 | extracted | A1=1 A2=1 B1=0 | 0.000 | 0.720 | 4.042 | 4.763 | 0.000 | 0.720 | 4.029 | 0.013 | 0.000 |  |  |
 | cvg_nor2_h_1 | tt_025C_1v80 | drawn, extracted | A=1 B=1 | 0.000 | 0.000 | 1.502 | 1.502 | 0.000 | 0.000 | 0.003 | 1.499 | -0.000 | 1.000 | none, within 2% |
 | sky130_fd_sc_hd__nor2_1 | tt_025C_1v80 | extracted | A=1 B=1 | 0.000 | 0.000 | 1.502 | 1.502 | 0.000 | 0.000 | 0.003 | 1.499 | 0.000 |  |  |
 | cvg_nor2_h_1 | ss_100C_1v60 | drawn, extracted | A=1 B=0 | 0.000 | 0.039 | 2.581 | 2.620 | 0.000 | 0.039 | 2.570 | 0.010 | 0.000 | 1.031 | junction, +0.41 pA |
 | sky130_fd_sc_hd__nor2_1 | ss_100C_1v60 | extracted | A=1 B=0 | 0.000 | 0.369 | 2.173 | 2.542 | 0.000 | 0.369 | 2.162 | 0.011 | 0.000 |  |  |
-| cvg_o21ai_h_1 | tt_025C_1v80 | chosen point, estimate | A1=0 A2=0 B1=0 | 0.532 | 0.008 | 0.049 | 0.057 | 0.001 | 0.008 | 0.013 | 0.036 | -0.000 | 2.984 | GIDL, +0.04 pA |
+| cvg_o21ai_h_1 | tt_025C_1v80 | drawn, extracted | A1=0 A2=0 B1=0 | 0.532 | 0.008 | 0.049 | 0.057 | 0.001 | 0.008 | 0.013 | 0.036 | -0.000 | 2.985 | GIDL, +0.04 pA |
 | sky130_fd_sc_hd__o21ai_1 | tt_025C_1v80 | extracted | A1=0 A2=0 B1=0 | 1.800 | 0.019 | 0.000 | 0.016 | 0.003 | 0.019 | 0.000 | 0.000 | 0.000 |  |  |
-| cvg_o21ai_h_1 | ss_100C_1v60 | chosen point, estimate | A1=0 A2=0 B1=0 | 1.536 | 0.367 | 3.155 | 2.053 | 1.470 | 0.367 | 3.155 | 0.000 | 0.000 | 1.317 | junction, +3.16 pA |
+| cvg_o21ai_h_1 | ss_100C_1v60 | drawn, extracted | A1=0 A2=0 B1=0 | 1.544 | 0.352 | 3.174 | 2.056 | 1.470 | 0.352 | 3.174 | 0.000 | 0.000 | 1.318 | junction, +3.17 pA |
 | sky130_fd_sc_hd__o21ai_1 | ss_100C_1v60 | extracted | A1=0 A2=0 B1=0 | 1.600 | 2.675 | 0.000 | 0.419 | 2.256 | 2.675 | 0.000 | 0.000 | 0.000 |  |  |
 
 ## cvg_inv_f_1
@@ -136,32 +136,45 @@ The drawn cell is 0.42 / 0.42 / 1.0, the chosen point. Its diffusion, net by net
 
 ## cvg_a21oi_f_1
 
-Grid: 108 points. Extraction shifts: -0.040 on the ratio (taken from cvg_nand2_f_1), -0.000 on static_ratio at tt_025C_1v80 (taken from cvg_inv_f_1) and +0.000 at ss_100C_1v60 (taken from cvg_nand2_f_1).
+Grid: 108 points. Extraction shifts: -0.099 on the ratio (measured on the drawn cell), +0.002 on static_ratio at tt_025C_1v80 (measured on the drawn cell) and +0.059 at ss_100C_1v60 (measured on the drawn cell).
 
 | Point | wn / ws / wp | Sites | tplh (ps) | tphl (ps) | Ratio | Mean (ps) | rail tt | rail ss | static tt | static ss | Sleep pin (fF) | Excursion (V) | Refused for |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | chosen | 0.42 / 2 x 0.42 / 2 x 0.75 | 8 | 223.3 | 184.7 | 1.209 | 204.0 | 0.14 | 0.0268 | 0.201 | 0.833 | 1.07 | 0.20 | allowed |
-| neighbour | 0.42 / 2 x 0.42 / 0.75 | 7 | 233.9 | 152.9 | 1.530 | 193.4 | 0.118 | 0.019 | 0.171 | 0.862 | 1.07 | 0.13 | ratio 1.489 with extraction |
+| neighbour | 0.42 / 2 x 0.42 / 0.75 | 7 | 233.9 | 152.9 | 1.530 | 193.4 | 0.118 | 0.019 | 0.171 | 0.862 | 1.07 | 0.13 | ratio 1.431 with extraction |
 | neighbour | 0.42 / 0.42 / 2 x 0.75 | 7 | 237.4 | 205.4 | 1.156 | 221.4 | 0.0895 | 0.0136 | 0.15 | 0.78 | 0.54 | 0.49 | allowed |
-| neighbour | 0.42 / 2 x 0.65 / 2 x 0.75 | 8 | 217.9 | 176.9 | 1.232 | 197.4 | 0.426 | 0.384 | 0.476 | 1.23 | 1.67 | 0.10 | static_ratio 1.228 at slow with extraction |
+| neighbour | 0.42 / 2 x 0.65 / 2 x 0.75 | 8 | 217.9 | 176.9 | 1.232 | 197.4 | 0.426 | 0.384 | 0.476 | 1.23 | 1.67 | 0.10 | static_ratio 1.287 at slow with extraction |
 | neighbour | 0.42 / 2 x 0.42 / 2 x 0.84 | 8 | 225.6 | 192.9 | 1.169 | 209.3 | 0.138 | 0.0269 | 0.199 | 0.833 | 1.07 | 0.22 | allowed |
-| neighbour | 0.52 / 2 x 0.42 / 2 x 0.75 | 8 | 224.9 | 174.2 | 1.291 | 199.5 | 0.14 | 0.0284 | 0.202 | 0.925 | 1.08 | 0.19 | ratio 1.251 with extraction |
-| neighbour | 0.42 / 3 x 0.42 / 2 x 0.75 | 8 | 218.7 | 178.0 | 1.228 | 198.3 | 0.19 | 0.0398 | 0.256 | 1.04 | 1.61 | 0.10 | static_ratio 1.045 at slow with extraction |
+| neighbour | 0.52 / 2 x 0.42 / 2 x 0.75 | 8 | 224.9 | 174.2 | 1.291 | 199.5 | 0.14 | 0.0284 | 0.202 | 0.925 | 1.08 | 0.19 | static_ratio 0.985 at slow with extraction |
+| neighbour | 0.42 / 3 x 0.42 / 2 x 0.75 | 8 | 218.7 | 178.0 | 1.228 | 198.3 | 0.19 | 0.0398 | 0.256 | 1.04 | 1.61 | 0.10 | static_ratio 1.104 at slow with extraction |
 
-73 grid points are faster than the chosen one. The three fastest are refused as follows.
+74 grid points are faster than the chosen one. The three fastest are refused as follows.
 
 | Point | wn / ws / wp | Sites | tplh (ps) | tphl (ps) | Ratio | Mean (ps) | rail tt | rail ss | static tt | static ss | Sleep pin (fF) | Excursion (V) | Refused for |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| faster | 0.65 / 3 x 0.65 / 2 x 0.75 | 8 | 217.2 | 149.2 | 1.456 | 183.2 | 0.598 | 0.225 | 0.659 | 1.27 | 2.51 | 0.05 | ratio 1.416 with extraction, rail_ratio 0.598 at typical, static_ratio 1.272 at slow with extraction |
-| faster | 0.65 / 3 x 0.65 / 2 x 0.84 | 8 | 215.1 | 152.7 | 1.409 | 183.9 | 0.597 | 0.232 | 0.659 | 1.32 | 2.51 | 0.06 | ratio 1.368 with extraction, rail_ratio 0.597 at typical, static_ratio 1.320 at slow with extraction |
-| faster | 0.42 / 3 x 0.65 / 0.84 | 8 | 223.3 | 147.0 | 1.519 | 185.2 | 0.532 | 0.206 | 0.585 | 0.915 | 2.50 | 0.05 | ratio 1.478 with extraction, rail_ratio 0.532 at typical, sleep device over four times the logic device |
+| faster | 0.65 / 3 x 0.65 / 2 x 0.75 | 8 | 217.2 | 149.2 | 1.456 | 183.2 | 0.598 | 0.225 | 0.659 | 1.27 | 2.51 | 0.05 | ratio 1.357 with extraction, rail_ratio 0.598 at typical, static_ratio 1.331 at slow with extraction |
+| faster | 0.65 / 3 x 0.65 / 2 x 0.84 | 8 | 215.1 | 152.7 | 1.409 | 183.9 | 0.597 | 0.232 | 0.659 | 1.32 | 2.51 | 0.06 | ratio 1.310 with extraction, rail_ratio 0.597 at typical, static_ratio 1.379 at slow with extraction |
+| faster | 0.42 / 3 x 0.65 / 0.84 | 8 | 223.3 | 147.0 | 1.519 | 185.2 | 0.532 | 0.206 | 0.585 | 0.915 | 2.50 | 0.05 | ratio 1.420 with extraction, rail_ratio 0.532 at typical, sleep device over four times the logic device |
 
 References, each in a FO4 chain at tt_025C_1v80 and, where it sleeps beside the extracted twin, with its worst static_ratio:
 
 | Netlist | tplh (ps) | tphl (ps) | Ratio | Mean (ps) | static tt | static ss |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_1, kit SPICE | 214.2 | 124.9 | 1.714 | 169.5 |  |  |
+| drawn cell, CDL with the junction estimate | 223.3 | 184.7 | 1.209 | 204.0 | 0.2 | 0.833 |
+| drawn cell, extracted | 310.6 | 279.8 | 1.110 | 295.2 | 0.201 | 0.892 |
+| sky130_fd_sc_hd__a21oi_1, kit SPICE | 214.2 | 124.9 | 1.714 | 169.6 |  |  |
 | sky130_fd_sc_hd__a21oi_1, extracted | 279.7 | 169.9 | 1.646 | 224.8 |  |  |
+
+The drawn cell is 0.42 / 2 x 0.42 / 2 x 0.75, the chosen point. Its diffusion, net by net, where the estimate is furthest from the extraction on MID's area, -22%:
+
+| Net | Area, estimate (um2) | Area, extracted (um2) | Perimeter, estimate (um) | Perimeter, extracted (um) |
+|---|---|---|---|---|
+| FOOT | 0.3318 | 0.3528 | 4.100 | 4.200 |
+| MID | 0.0882 | 0.1134 | 1.260 | 1.380 |
+| UP | 0.7950 | 0.7950 | 8.120 | 8.120 |
+| VGND | 0.2184 | 0.2184 | 2.720 | 2.720 |
+| VPWR | 0.4050 | 0.4050 | 4.080 | 4.080 |
+| Y | 0.3159 | 0.3159 | 3.420 | 3.420 |
 
 ## cvg_nor2_h_1
 
@@ -208,30 +221,43 @@ The drawn cell is 0.42 / 2 x 1.0 / 1.0, L 0.4, the chosen point. Its diffusion, 
 
 ## cvg_o21ai_h_1
 
-Grid: 240 points. Extraction shifts: +0.004 on the ratio (taken from cvg_nor2_h_1), +0.000 on static_ratio at tt_025C_1v80 (taken from cvg_nor2_h_1) and +0.032 at ss_100C_1v60 (taken from cvg_nor2_h_1).
+Grid: 240 points. Extraction shifts: -0.003 on the ratio (measured on the drawn cell), -0.009 on static_ratio at tt_025C_1v80 (measured on the drawn cell) and +0.001 at ss_100C_1v60 (measured on the drawn cell).
 
 | Point | wn / ws / wp | Sites | tplh (ps) | tphl (ps) | Ratio | Mean (ps) | rail tt | rail ss | static tt | static ss | Sleep pin (fF) | Excursion (V) | Refused for |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | chosen | 0.42 / 3 x 1.0 / 1.0, L 0.4 | 8 | 356.6 | 294.6 | 1.210 | 325.6 | 0.438 | 0.165 | 3 | 1.32 | 2.94 | 0.16 | allowed |
-| neighbour | 0.42 / 2 x 1.0 / 1.0, L 0.4 | 7 | 373.9 | 300.5 | 1.244 | 337.2 | 0.303 | 0.0926 | 2.97 | 1.32 | 1.97 | 0.27 | ratio 1.248 with extraction |
-| neighbour | 0.42 / 3 x 1.0 / 0.84, L 0.4 | 8 | 362.6 | 286.8 | 1.264 | 324.7 | 0.438 | 0.18 | 2.99 | 1.32 | 2.94 | 0.17 | ratio 1.268 with extraction |
-| neighbour | 0.42 / 3 x 0.75 / 1.0, L 0.4 | 8 | 368.8 | 298.8 | 1.234 | 333.8 | 0.551 | 0.162 | 3 | 1.32 | 2.23 | 0.26 | ratio 1.239 with extraction, rail_ratio 0.551 at typical |
-| neighbour | 0.42 / 3 x 1.0 / 1.0, L 0.35 | 8 | 331.0 | 253.1 | 1.308 | 292.1 | 0.44 | 0.179 | 3.16 | 1.36 | 2.94 | 0.14 | ratio 1.312 with extraction |
+| neighbour | 0.42 / 2 x 1.0 / 1.0, L 0.4 | 7 | 373.9 | 300.5 | 1.244 | 337.2 | 0.303 | 0.0926 | 2.97 | 1.32 | 1.97 | 0.27 | ratio 1.241 with extraction |
+| neighbour | 0.42 / 3 x 1.0 / 0.84, L 0.4 | 8 | 362.6 | 286.8 | 1.264 | 324.7 | 0.438 | 0.18 | 2.99 | 1.32 | 2.94 | 0.17 | ratio 1.261 with extraction |
+| neighbour | 0.42 / 3 x 0.75 / 1.0, L 0.4 | 8 | 368.8 | 298.8 | 1.234 | 333.8 | 0.551 | 0.162 | 3 | 1.32 | 2.23 | 0.26 | ratio 1.231 with extraction, rail_ratio 0.551 at typical |
+| neighbour | 0.42 / 3 x 1.0 / 1.0, L 0.35 | 8 | 331.0 | 253.1 | 1.308 | 292.1 | 0.44 | 0.179 | 3.16 | 1.36 | 2.94 | 0.14 | ratio 1.305 with extraction |
 | neighbour | 0.42 / 3 x 1.0 / 1.0, L 0.45 | 8 | 383.2 | 339.3 | 1.130 | 361.3 | 0.433 | 0.14 | 2.79 | 1.25 | 2.94 | 0.18 | allowed |
-| neighbour | 0.65 / 3 x 1.0 / 1.0, L 0.4 | 8 | 395.3 | 284.7 | 1.389 | 340.0 | 0.418 | 0.139 | 2.1 | 1.18 | 2.94 | 0.23 | ratio 1.393 with extraction |
+| neighbour | 0.65 / 3 x 1.0 / 1.0, L 0.4 | 8 | 395.3 | 284.7 | 1.389 | 340.0 | 0.418 | 0.139 | 2.1 | 1.18 | 2.94 | 0.23 | ratio 1.385 with extraction |
 | neighbour | 0.42 / 3 x 1.0 / 2 x 1.0, L 0.4 | 11 | 373.0 | 375.0 | 0.995 | 374.0 | 0.429 | 0.19 | 3.04 | 1.45 | 2.95 | 0.12 | 11 sites |
 
 66 grid points are faster than the chosen one. The three fastest are refused as follows.
 
 | Point | wn / ws / wp | Sites | tplh (ps) | tphl (ps) | Ratio | Mean (ps) | rail tt | rail ss | static tt | static ss | Sleep pin (fF) | Excursion (V) | Refused for |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| faster | 0.42 / 3 x 1.0 / 0.84, L 0.15 | 8 | 241.0 | 139.5 | 1.728 | 190.3 | 0.171 | 0.131 | 1.02 | 0.73 | 2.94 | 0.08 | ratio 1.732 with extraction |
-| faster | 0.42 / 3 x 1.0 / 1.0, L 0.15 | 8 | 238.8 | 145.0 | 1.648 | 191.9 | 0.161 | 0.126 | 1.04 | 0.706 | 2.94 | 0.08 | ratio 1.652 with extraction |
-| faster | 0.42 / 3 x 0.75 / 0.84, L 0.15 | 8 | 249.8 | 142.0 | 1.759 | 195.9 | 0.233 | 0.131 | 1.02 | 0.73 | 2.23 | 0.15 | ratio 1.763 with extraction |
+| faster | 0.42 / 3 x 1.0 / 0.84, L 0.15 | 8 | 241.0 | 139.5 | 1.728 | 190.3 | 0.171 | 0.131 | 1.02 | 0.73 | 2.94 | 0.08 | ratio 1.725 with extraction |
+| faster | 0.42 / 3 x 1.0 / 1.0, L 0.15 | 8 | 238.8 | 145.0 | 1.648 | 191.9 | 0.161 | 0.126 | 1.04 | 0.706 | 2.94 | 0.08 | ratio 1.645 with extraction |
+| faster | 0.42 / 3 x 0.75 / 0.84, L 0.15 | 8 | 249.8 | 142.0 | 1.759 | 195.9 | 0.233 | 0.131 | 1.02 | 0.73 | 2.23 | 0.15 | ratio 1.756 with extraction |
 
 References, each in a FO4 chain at tt_025C_1v80 and, where it sleeps beside the extracted twin, with its worst static_ratio:
 
 | Netlist | tplh (ps) | tphl (ps) | Ratio | Mean (ps) | static tt | static ss |
 |---|---|---|---|---|---|---|
+| drawn cell, CDL with the junction estimate | 356.6 | 294.6 | 1.210 | 325.6 | 2.994 | 1.317 |
+| drawn cell, extracted | 419.6 | 347.6 | 1.207 | 383.6 | 2.985 | 1.318 |
 | sky130_fd_sc_hd__o21ai_1, kit SPICE | 213.6 | 116.5 | 1.834 | 165.0 |  |  |
 | sky130_fd_sc_hd__o21ai_1, extracted | 268.4 | 148.0 | 1.813 | 208.2 |  |  |
+
+The drawn cell is 0.42 / 3 x 1.0 / 1.0, L 0.4, the chosen point. Its diffusion, net by net, where the estimate is furthest from the extraction on MID's area, -22%:
+
+| Net | Area, estimate (um2) | Area, extracted (um2) | Perimeter, estimate (um) | Perimeter, extracted (um) |
+|---|---|---|---|---|
+| HEAD | 0.8000 | 0.8600 | 7.600 | 7.720 |
+| LOW | 0.2226 | 0.2226 | 2.740 | 2.740 |
+| MID | 0.2100 | 0.2700 | 2.420 | 2.540 |
+| VGND | 0.1134 | 0.1134 | 1.380 | 1.380 |
+| VPWR | 0.5300 | 0.5300 | 5.060 | 5.060 |
+| Y | 0.3792 | 0.3792 | 3.900 | 3.900 |

@@ -36,7 +36,8 @@ and read the per-width table in the run folder's sweep.txt.
 
 From `signoff run signoff/cvg.toml` on commit 3688eea, the redraw of cvg_inv_f_1 and
 cvg_nand2_f_1 (tt_025C_1v80), and `signoff sim signoff/cvg.toml sweep_CELL --corner
-ss_100C_1v60` on the same commit.
+ss_100C_1v60` on the same commit. The rows of cvg_a21oi_f_1 and cvg_o21ai_h_1 come the
+same way from commit 2435946, which drew them.
 
 | Cell | Corner | Drawn width (um) | width_um | at_grid_end | width_delay_um | logic_width_um | width_ratio | energy_fj |
 |---|---|---|---|---|---|---|---|---|
@@ -46,6 +47,10 @@ ss_100C_1v60` on the same commit.
 | cvg_nand2_f_1 | ss_100C_1v60 | 0.42 | 0.42 | 1 | 0.761 | 0.42 | 1.81 | 1380 |
 | cvg_nor2_h_1 | tt_025C_1v80 | 2.00 | 0.42 | 1 | 2.101 | 1.00 | 2.10 | 1798 |
 | cvg_nor2_h_1 | ss_100C_1v60 | 2.00 | 0.42 | 1 | 2.101 | 1.00 | 2.10 | 1465 |
+| cvg_a21oi_f_1 | tt_025C_1v80 | 0.84 | 0.42 | 1 | 0.624 | 0.42 | 1.49 | 1720 |
+| cvg_a21oi_f_1 | ss_100C_1v60 | 0.84 | 0.42 | 1 | 0.624 | 0.42 | 1.49 | 1395 |
+| cvg_o21ai_h_1 | tt_025C_1v80 | 3.00 | 0.42 | 1 | 1.523 | 1.00 | 1.52 | 1848 |
+| cvg_o21ai_h_1 | ss_100C_1v60 | 3.00 | 0.42 | 1 | 1.523 | 1.00 | 1.52 | 1500 |
 
 Energy and excursion at each width, tt_025C_1v80:
 
@@ -88,6 +93,32 @@ cvg_nor2_h_1:
 | 2.899 | 2170 | 288.1 | 1.64 | 3.41 |
 | 4.000 | 2348 | 280.8 | 1.65 | 4.52 |
 
+cvg_a21oi_f_1:
+
+| Width (um) | Energy (fJ) | FO4 delay (ps) | Excursion (V) | Sleep pin (fF) |
+|---|---|---|---|---|
+| 0.420 | 1720 | 320.9 | 1.81 | 1.06 |
+| 0.512 | 1739 | 311.7 | 1.82 | 1.19 |
+| 0.624 | 1762 | 302.6 | 1.82 | 1.35 |
+| 0.761 | 1794 | 295.0 | 1.81 | 1.54 |
+| 0.927 | 1828 | 289.5 | 1.80 | 1.76 |
+| 1.131 | 1869 | 285.6 | 1.77 | 2.04 |
+| 1.378 | 1926 | 282.7 | 1.76 | 2.37 |
+| 1.680 | 1989 | 280.4 | 1.68 | 2.79 |
+
+cvg_o21ai_h_1:
+
+| Width (um) | Energy (fJ) | FO4 delay (ps) | Excursion (V) | Sleep pin (fF) |
+|---|---|---|---|---|
+| 0.420 | 1848 | 568.0 | 1.79 | 0.99 |
+| 0.580 | 1870 | 506.9 | 1.77 | 1.17 |
+| 0.800 | 1902 | 460.1 | 1.75 | 1.40 |
+| 1.103 | 1946 | 430.4 | 1.75 | 1.73 |
+| 1.522 | 2015 | 409.0 | 1.71 | 2.18 |
+| 2.101 | 2120 | 394.0 | 1.63 | 2.78 |
+| 2.899 | 2270 | 383.4 | 1.66 | 3.60 |
+| 4.000 | 2469 | 375.7 | 1.61 | 4.72 |
+
 ## Against the reference dissertation
 
 The reference dissertation (chapter 5, "The Sizing of Sleep Transistors in CV-based
@@ -105,15 +136,15 @@ over the 4 us set is small beside it.
 
 For cvg_inv_f_1 the least width, 0.42 um, equals the logic device, so the grid starts
 exactly at the dissertation's optimum ratio of 1 and cannot go below it. The same holds
-for cvg_nand2_f_1, whose data nfets are also 0.42 um. The dissertation's range down to
+for cvg_nand2_f_1 and cvg_a21oi_f_1, whose data nfets are also 0.42 um. The dissertation's range down to
 0.3 times the core transistor (1.0 unit against 3.3) is out of reach in this kit.
-cvg_nor2_h_1's data pfet is 1.0 um, so its grid reaches down to 0.42 times the logic
-device, and the minimum still sits at the grid end.
+The data pfets of cvg_nor2_h_1 and cvg_o21ai_h_1 are 1.0 um, so their grids reach down
+to 0.42 times the logic device, and the minimum still sits at the grid end.
 
 width_ratio, which first asks for an FO4 delay within 10% of the widest point's, lies
-in the claimed range of 0.5 to 2 at tt for the two footer cells (1.81 and 1.49) and
-just above it for cvg_nor2_h_1 (2.10), whose three series pull-ups need a wide header
-to stay near their best delay. The nor2 miss stands in signoff/pending. The row is
+in the claimed range of 0.5 to 2 at tt for the three footer cells (1.81, 1.49 and
+1.49) and for cvg_o21ai_h_1 (1.52), and just above it for cvg_nor2_h_1 (2.10), whose
+three series pull-ups need a wide header to stay near their best delay. The nor2 miss stands in signoff/pending. The row is
 judged at tt only. At ss the FO4 delay leans harder on the footer, and cvg_inv_f_1
 reads 2.21.
 
@@ -121,8 +152,9 @@ reads 2.21.
 
 The drawn widths come from the sizing study (doc/sizing.md), which takes the least
 FO4 delay that the ratio window, the width cap and the sleep rows allow. The sleep
-devices of cvg_inv_f_1 and cvg_nor2_h_1 are drawn wider than the sweep's least-energy
-width, and the single footer of cvg_nand2_f_1 is drawn at it. Where a drawn width falls
+devices of cvg_inv_f_1, cvg_a21oi_f_1, cvg_nor2_h_1 and cvg_o21ai_h_1 are drawn wider
+than the sweep's least-energy width, and the single footer of cvg_nand2_f_1 is drawn at
+it. Where a drawn width falls
 between two grid points, its energy is interpolated linearly from the tt table above.
 
 | Cell | Drawn width (um) | Energy at 0.42 um (fJ) | Energy at the drawn width (fJ) | Over the least |
@@ -130,15 +162,22 @@ between two grid points, its energy is interpolated linearly from the tt table a
 | cvg_inv_f_1 | 1.56 | 1755 | 1994 | +13.7% |
 | cvg_nand2_f_1 | 0.42 | 1692 | 1692 | 0% |
 | cvg_nor2_h_1 | 2.00 | 1798 | 2029 | +12.9% |
+| cvg_a21oi_f_1 | 0.84 | 1720 | 1810 | +5.2% |
+| cvg_o21ai_h_1 | 3.00 | 1848 | 2288 | +23.8% |
 
-That is the energy a designer pays for the speed of the two wider cells. The sweep also
+That is the energy a designer pays for the speed of the wider cells. cvg_o21ai_h_1
+pays most, because its three 1.0 um header fingers, which its FO4 delay needs, carry
+4.7 fF of sleep pin at the drawn width. The sweep also
 shows the wake-up hazard: a narrow footer wakes slowly, so the receiver's output moves
 further before the cell pulls its stale output to the right level. cvg_nand2_f_1's
 receiver moves by 0.80 V to 1.70 V at tt over its grid even in the wake-ups whose data
 inputs stay the same (the held_v column of sweep.txt), so only its widest points keep
 the move under half the supply. The supply row put its single footer at the grid's
 least width, where the move is largest (1.70 V), so the three-input bench (plan step
-6) must show how a receiver in a real path rides it out.
+6) must show how a receiver in a real path rides it out. cvg_o21ai_h_1's receiver moves
+by 0.80 V to 1.79 V in such wake-ups over its grid, 0.80 V only at the widest point,
+while cvg_a21oi_f_1's moves by under 1 mV in them: its worst moves (1.68 V to 1.82 V)
+all come from a wake-up in which a data input changes at the same edge.
 
 ## Hand check
 
