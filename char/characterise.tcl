@@ -97,8 +97,8 @@ proc characterise::pwl {initial edges} {
 
 # Plan every run of a cell at a corner
 #
-# A run is a dict: kind, label, sources (name to pwl points), load, stop, step,
-# and what its measurement needs.
+# A run is a dict: kind, label, sources (name to pwl points), load, stop, step, the
+# time from which its waveform is kept, and what its measurement needs.
 proc characterise::plan {cell corner} {
     variable slews
     variable edge_start
@@ -202,12 +202,15 @@ proc characterise::arc_run {cell vdd point} {
     set to [expr {$edge eq "rise" ? $vdd : 0}]
     set sources [held $side $vdd]
     set after ""
+    set save_from 0
     if {$history eq "recent"} {
-        # Step the pin the other way first, then time the edge
+        # Step the pin the other way first, then time the edge; keep only the
+        # waveform from just before the timed edge, as nothing before it is measured
         set edges [list [list $start $from $recent_ramp]]
         set start [expr {$start + $recent_ramp + $recent_gap + $settle_per_farad * $load * 1e-12}]
         lappend edges [list $start $to $ramp]
         dict set sources $pin [pwl $to $edges]
+        set save_from [expr {$start - $edge_start}]
         set after ", after an edge the other way"
     } else {
         dict set sources $pin [pwl $from [list [list $start $to $ramp]]]
@@ -242,7 +245,8 @@ proc characterise::arc_run {cell vdd point} {
         side $side_number history $history slew_index $slew_index load_index $load_index \
         label "$type $pin $edge, [minterm_text $side], slew $slew ns, load [format %.6g $load] pF$after" \
         sources $sources pull0 $pull0 pull1 $pull1 current $current \
-        load [expr {$load * 1e-12}] start $start ramp $ramp stop $stop step $step]
+        load [expr {$load * 1e-12}] start $start ramp $ramp stop $stop step $step \
+        save_from $save_from]
 }
 
 # Histories that an arc type is timed after
@@ -264,7 +268,7 @@ proc characterise::held {state vdd} {
 proc characterise::idle_run {args} {
     set off [pwl 0 {}]
     return [dict merge [dict create pull0 $off pull1 $off current $off \
-        force_conductance $off force $off] [dict create {*}$args]]
+        force_conductance $off force $off save_from 0] [dict create {*}$args]]
 }
 
 proc characterise::minterm_text {state} {
@@ -361,7 +365,8 @@ proc characterise::deck {cell corner netlist runs folder} {
         set load [dict get $run load]
         lappend lines "alter cload = [format %.6g [expr {$load > 0 ? $load : 1e-18}]]"
         set step [format %.6g [dict get $run step]]
-        lappend lines "tran $step [format %.6g [dict get $run stop]] 0 $step"
+        lappend lines "tran $step [format %.6g [dict get $run stop]]\
+            [format %.6g [dict get $run save_from]] $step"
         lappend lines "wrdata [file join $folder run$number.txt] [join $saved]"
         lappend lines "destroy all"
         incr number

@@ -292,8 +292,22 @@ test characterise-3.5 {a run after an edge the other way steps the pin first, 2.
     list [dict get $run sources A] [format %.6g [dict get $run start]] \
         [format %.6g [expr {[dict get $run stop] - [dict get $run start]}]] \
         [format %.6g [expr {[dict get $settled stop] - [dict get $settled start]}]] \
+        [format %.6g [dict get $run save_from]] [dict get $settled save_from] \
         [string match "*, after an edge the other way" [dict get $run label]]
-} -result {{0 1.8 1e-10 1.8 1.88555e-10 0 4.06598e-09 0 4.27011e-09 1.8 1 1.8} 4.06598e-09 2.68155e-09 2.68155e-09 1}
+} -result {{0 1.8 1e-10 1.8 1.88555e-10 0 4.06598e-09 0 4.27011e-09 1.8 1 1.8} 4.06598e-09 2.68155e-09 2.68155e-09 3.96598e-09 0 1}
+
+test characterise-3.6 {the deck keeps a run's waveform from its save time} -body {
+    set runs [list [planned combinational A rise 3 4]]
+    foreach run $plan {
+        if {[dict get $run kind] eq "combinational" && [dict get $run history] eq "recent"} {
+            lappend runs $run
+            break
+        }
+    }
+    set text [characterise::deck $inverter $corner [file join $root build extracted cvg_inv_f_1.spice] \
+        $runs $output]
+    regexp -all -inline -line {^tran .*$} $text
+} -result {{tran 4e-12 2.78155e-09 0 4e-12} {tran 1.06667e-12 3.70522e-09 2.53855e-09 1.06667e-12}}
 
 test characterise-3.2 {a delay run gives its delay, slew and energy} -body {
     set figures [characterise::measure $inverter $corner $fast $good_run]
