@@ -46,7 +46,8 @@ proc row_netlist {cells path} {
     return $path
 }
 
-# Route one row and return the output, the DRC report and the count of open nets
+# Route one row, returning its open nets and DRC violations, or the first pin the
+# router found no access point for
 proc route_row {name cells lefs orients row_y} {
     global scratch tech_lef tracks
     require_tool openroad
