@@ -532,7 +532,10 @@ test benches-9.2 {draw gives other rows for another seed} -body {
     expr {$first eq $second}
 } -result 0
 
-foreach short {inv_f_1 nand2_f_1 a21oi_f_1 nor2_h_1 o21ai_h_1} {
+# Cells with committed vector sets, by short name
+set bench_cells {inv_f_1 nand2_f_1 a21oi_f_1 nor2_h_1 o21ai_h_1}
+
+foreach short $bench_cells {
     test benches-9.3-$short "write reproduces the committed vector set of cvg_$short" -body {
         set path [file join $output vectors sleep_$short.sp]
         vectors::write cvg_$short $path
@@ -540,7 +543,7 @@ foreach short {inv_f_1 nand2_f_1 a21oi_f_1 nor2_h_1 o21ai_h_1} {
     } -result 1
 }
 
-foreach short {inv_f_1 nand2_f_1 a21oi_f_1 nor2_h_1 o21ai_h_1} {
+foreach short $bench_cells {
     test benches-9.4-$short "write_sweep reproduces the committed sweep set of cvg_$short" -body {
         set path [file join $output vectors sweep_$short.sp]
         vectors::write_sweep cvg_$short $path
@@ -565,7 +568,7 @@ proc missing_states {path inputs} {
     return $missing
 }
 
-foreach short {inv_f_1 nand2_f_1 a21oi_f_1 nor2_h_1 o21ai_h_1} {
+foreach short $bench_cells {
     test benches-9.5-$short "the sleep vectors of cvg_$short hold every input state" -body {
         missing_states [file join $cases vectors sleep_$short.sp] [cvg_cell cvg_$short inputs]
     } -result {}

@@ -168,6 +168,18 @@ proc only_group {group keyword name where} {
     return [lindex $found 0]
 }
 
+# List the cells of cells/cells.tcl that have a layout, in table order
+proc drawn_cells {} {
+    global root cvg_cells
+    set drawn {}
+    foreach cell [dict keys $cvg_cells] {
+        if {[file exists [file join $root cells $cell $cell.mag]]} {
+            lappend drawn $cell
+        }
+    }
+    return $drawn
+}
+
 # Write a Verilog netlist of one cell with every pin on a port
 proc cell_netlist {cell path} {
     set inputs [concat [cvg_cell $cell inputs] [cvg_cell $cell sleep]]

@@ -74,11 +74,8 @@ test fingers-1.5 {a missing netlist fails} -body {
 
 # Check every drawn cell as make built it
 set number 1
-foreach cell [dict keys $cvg_cells] {
+foreach cell [drawn_cells] {
     set cdl [file join $root cells $cell $cell.cdl]
-    if {![file exists [file join $root cells $cell $cell.mag]]} {
-        continue
-    }
     test fingers-2.$number "$cell extracted equals its CDL device by device" -body {
         set extracted [file join $root build extracted $cell.spice]
         if {![file readable $extracted]} {

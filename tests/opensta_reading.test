@@ -8,7 +8,7 @@ source [file join $root char liberty_read.tcl]
 set scratch [scratch_folder opensta_reading]
 set templates [file join $cases opensta]
 set library [file join $root lib]
-set drawn {cvg_inv_f_1 cvg_nand2_f_1 cvg_a21oi_f_1 cvg_nor2_h_1 cvg_o21ai_h_1}
+set drawn [drawn_cells]
 
 # Grid point of the reading: fourth slew, fourth load
 set column 3

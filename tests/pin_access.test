@@ -12,18 +12,6 @@ set tracks [file join $env(PDK_ROOT) sky130A libs.tech openlane sky130_fd_sc_hd 
 # join inside a cell can cover another pin's only landing place. Each drawn cell is
 # therefore routed in a row beside the others, every pin to a port of its own.
 
-# List the cells that have a layout
-proc drawn_cells {} {
-    global root cvg_cells
-    set drawn {}
-    foreach cell [dict keys $cvg_cells] {
-        if {[file exists [file join $root cells $cell $cell.mag]]} {
-            lappend drawn $cell
-        }
-    }
-    return $drawn
-}
-
 # Write a netlist of one instance a cell, each pin on a port of its own
 proc row_netlist {cells path} {
     set ports {}
