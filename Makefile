@@ -18,12 +18,12 @@ EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIB := $(CORNERS:%=build/lib/cvg_%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all views update signoff unit test clean sizing
+.PHONY: all views update signoff unit test clean sizing block
 .SECONDEXPANSION:
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: views
+all: views block
 
 views: $(GDS) $(LEF) $(SPICE) $(LIB) $(VERILOG) build/extracted/twins.stamp
 
@@ -95,6 +95,25 @@ build/sizing/%/done: scripts/sizing.tcl cells/cells.tcl build/extracted/twins.st
 sizing:
 	$(MAKE) -j $$(nproc) $(SIZING_RUNS)
 	$(TCLSH) scripts/sizing.tcl report doc/sizing.md build/sizing
+
+# Comparator block: OpenROAD-flow-scripts places and routes the hand-gated netlist
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK := block/comparator
+BLOCK_RESULTS := build/block/work/results/sky130hd/comparator/base
+BLOCK_SOURCES := $(BLOCK)/netlist/comparator_gated.v $(addprefix $(BLOCK)/flow/,config.mk constraint.sdc dont_touch.tcl) \
+    $(wildcard lef/cvg_*.lef) lib/cvg_tt_025C_1v80.lib
+
+block: build/block/6_final.odb
+
+build/block/6_final.odb: $(GDS) $(BLOCK_SOURCES)
+	@rm -rf build/block/work
+	@mkdir -p build/block build/log
+	@start=$$(date +%s); \
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK)/flow/config.mk) \
+	    WORK_HOME=$(abspath build/block/work) NUM_CORES=$$(nproc) >build/log/block.log 2>&1 \
+	    || { tail -20 build/log/block.log; exit 1; }; \
+	echo "block: flow took $$(( $$(date +%s) - start )) s on $$(nproc) cores"
+	for ext in odb gds v sdc spef; do cp $(BLOCK_RESULTS)/6_final.$$ext build/block/ || exit 1; done
 
 signoff: views
 	signoff run signoff/cvg.toml

@@ -1,0 +1,6 @@
+// A gated cell with an empty connection on its sleep pin
+module open_sleep (input a, input s, output y);
+    wire g;
+    cvg_inv_f_1 u1 (.A(a), .S(), .Y(g));
+    sky130_fd_sc_hd__nand2_1 u2 (.A(g), .B(s), .Y(y));
+endmodule

@@ -32,10 +32,68 @@ load. A pin that first feeds an inner inverter, such as A_N of nand2b_1, draws c
 current from a floating input. A header cell whose S_B is a footer cell's S is awake
 exactly when the footer cell floats, so it must not take that footer cell's output.
 
-In OpenROAD-flow-scripts, keep the resizer off the floating nets by marking the nets
-that cvg cells drive dont_touch (for example in a POST_SYNTH_TCL hook). Mark the nets,
-not the cells, because global_connect skips dont-touch instances and leaves their
-supply pins unconnected.
+### Placing and routing a gated netlist
+
+Write the gated netlist by hand and give it to OpenROAD-flow-scripts as a netlist, so
+that synthesis cannot restructure it. The resizer must never buffer a net that a cvg
+cell drives, because that net floats, and never buffer or clone the driver of a sleep
+net, because the gated cell and its receiver's side input would then sit on different
+nets. The comparator block (block/comparator/flow/) uses this recipe, and you can copy
+it into your own config.mk:
+
+```make
+export SYNTH_NETLIST_FILES = $(DESIGN_HOME)/src/mydesign/mydesign_gated.v
+export ADDITIONAL_LEFS = $(wildcard $(ENFOLD)/lef/cvg_*.lef)
+export ADDITIONAL_LIBS = $(ENFOLD)/lib/cvg_tt_025C_1v80.lib
+export ADDITIONAL_GDS = $(wildcard $(ENFOLD)/build/gds/cvg_*.gds)
+export POST_SYNTH_TCL = $(ENFOLD)/block/comparator/flow/dont_touch.tcl
+export SKIP_PIN_SWAP = 1
+export DONT_USE_CELLS += cvg_*
+```
+
+| Setting | Why |
+|---|---|
+| POST_SYNTH_TCL | dont_touch.tcl marks every net that a cvg cell drives and every net on a sleep pin as dont_touch. It marks nets, not cells, because global_connect skips dont-touch instances and would leave their supply pins open. Without it, a trial run buffered 3 of 9 sleep nets. |
+| SKIP_PIN_SWAP = 1 | repair_timing's pin swap stops with ODB-0372 on a dont-touch net. |
+| DONT_USE_CELLS += cvg_* | The cells carry no footprint, so the resizer would otherwise swap one cvg drive for another. |
+
+The sky130hd PDN needs a core of at least 28.8 um in each direction (PDN-0185 below
+that). Keep the pins clear of the rails' via stacks at the die edge, with a margin of
+at least one site or one row between core and die, because a pin on a via stack gives
+an LVS short to VSS and a met3 spacing error.
+
+In the SDC, a gated cell falling asleep floats its output into a receiver whose side
+input already decides the receiver's output, so that disable arc is a false path. Cut
+it on the sleep pin's edge, and nothing else:
+
+```tcl
+set_false_path -fall_through [get_pins -of_objects [get_cells -filter "ref_name =~ cvg_*_f_*"] -filter "direction == input && name == S"]
+set_false_path -rise_through [get_pins -of_objects [get_cells -filter "ref_name =~ cvg_*_h_*"] -filter "direction == input && name == S_B"]
+```
+
+The wake-up path (S rising into a footer cell, or S_B falling into a header cell,
+through the enable arc to the receiver) stays timed, and so does the side input's own
+path. `set_disable_timing` on S or S_B, or any `-through` on the sleep net itself, would
+cut those paths as well and hide real slack.
+
+### Checking a gated netlist
+
+Two checks run on the hand-written netlist and again on the routed one (6_final.v):
+
+```
+tclsh scripts/gated_nets.tcl sleep NETLIST
+tclsh block/comparator/tb/simulate.tcl NETLIST FOLDER
+```
+
+The first follows every gated output to its receivers and fails, one line a finding,
+where a receiver has no other input on the gated cell's sleep net, where a gated load
+is of the other kind or asleep on another net, or where a gated output reaches a port.
+A buffer that the flow put on a sleep net shows up here. It does not yet check which
+receiver pins are safe; keep to the list above. The second is the comparator's own
+testbench, which runs every input pair against the RTL in Icarus Verilog with the
+kit's functional models and the cvg models, counts an x or z on an output as a
+mismatch, and prints how many vectors had a floating gated net. Write a testbench of
+the same kind for your own design.
 
 ## Cells
 
@@ -185,6 +243,21 @@ sweep. Two planted faults in tests/faults/ check that the checks catch what they
 must: S and A swapped on cvg_nand2_f_1 (caught by logic) and its footer bridged drain
 to source (caught by the row nand2_f_1_sleep_mean).
 
+## The comparator block
+
+An 8-bit magnitude comparator (outputs gt and eq) shows the cells in a routed block.
+Its RTL is block/comparator/rtl/comparator.v. The gated netlist,
+block/comparator/netlist/comparator_gated.v, is written by hand from kit cells and
+all five drawn cells. It merges bit pairs, then nibbles, then the two nibbles, each
+time as G = Gh | (Eh & Gl), and the last gate of each lower operand sleeps while the
+upper half is unequal. `make block` places and routes it with OpenROAD-flow-scripts
+on sky130hd into build/block/, with the recipe above and a 2.5 ns virtual clock.
+`signoff run` checks the routed GDS under [routed] with DRC and LVS, and
+tests/block.test simulates both netlists against the RTL over all 65,536 input pairs,
+runs the sleep-net check on the routed netlist, and times it with OpenSTA at both
+corners. doc/block.md gives the die, the cell counts, the timing and the simulation
+counts.
+
 ## Sizing
 
 `make sizing` runs the sizing study on the schematics of the five central cells and
@@ -210,7 +283,7 @@ You need these on your PATH, with `PDK_ROOT` pointing at the folder that holds s
 - Magic 8.3 (it reads the kit's sky130A tech file), netgen and KLayout
 - ngspice 45
 - OpenSTA (`sta`), Yosys and Icarus Verilog
-- OpenROAD-flow-scripts, for the routed block
+- OpenROAD-flow-scripts, for the routed block, in `FLOW_HOME` (default /opt/orfs/flow)
 - tclsh 8.6 with tcllib
 - `signoff`, the project's sign-off command
 
@@ -219,7 +292,7 @@ You need these on your PATH, with `PDK_ROOT` pointing at the folder that holds s
 Two commands do everything:
 
 ```
-make        # builds every view of every drawn cell into build/, Liberty included
+make        # builds every view of every drawn cell into build/, Liberty included, and the block
 make test   # runs signoff on what make built, then the unit tests
 ```
 
@@ -240,9 +313,10 @@ fault that is not built yet. A release is cut only when the list is empty.
 | tech/ | template.tcl, the row template constants |
 | scripts/magic/ | Magic batch scripts for GDS, LEF and extracted SPICE |
 | char/ | characteriser (ngspice sessions, waveform measurements, arcs) and the Liberty and Verilog writers |
+| block/comparator/ | the comparator's RTL, hand-gated netlist, flow configuration, SDC, timing script and testbench |
 | benches/ | fo4 and sleep decks, their Tcl post scripts, the sweep command, the FO4 chain writer and the vector generator |
-| scripts/ | the cell source check, the sizing study and the arcs check at the external load |
+| scripts/ | the cell source check, the sizing study, the arcs check at the external load and the sleep-net check of gated netlists |
 | lef/, lib/, verilog/ | committed views, each generated and naming its generator on its first line |
 | signoff/ | the locked specification, the sign-off configuration and the pending list |
-| doc/ | bench figures, sizing study, sleep-width sweep, design review table and CI timings |
-| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin, fingers.test the extracted devices against the CDL finger by finger, arcs_at_load.test the delay and slew tables at the external load on `signoff`'s own decks, opensta_reading.test how OpenSTA reads the gated outputs, pin_access.test whether OpenROAD can route every pin of the drawn cells in a row, sweep.test and sizing.test the sweep and the sizing study |
+| doc/ | bench figures, sizing study, sleep-width sweep, the comparator block, design review table and CI timings |
+| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin, fingers.test the extracted devices against the CDL finger by finger, arcs_at_load.test the delay and slew tables at the external load on `signoff`'s own decks, opensta_reading.test how OpenSTA reads the gated outputs, pin_access.test whether OpenROAD can route every pin of the drawn cells in a row, gated_nets.test the sleep-net check, block.test the comparator block, sweep.test and sizing.test the sweep and the sizing study |
