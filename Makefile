@@ -96,7 +96,9 @@ sizing:
 	$(MAKE) -j $$(nproc) $(SIZING_RUNS)
 	$(TCLSH) scripts/sizing.tcl report doc/sizing.md build/sizing
 
-# Comparator block: OpenROAD-flow-scripts places and routes the hand-gated netlist
+# Comparator block: OpenROAD-flow-scripts places and routes the hand-gated netlist.
+# The flow's own make runs one job at a time, because under -j it looks for
+# 2_1_floorplan.sdc before writing it.
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK := block/comparator
 BLOCK_RESULTS := build/block/work/results/sky130hd/comparator/base
@@ -109,7 +111,7 @@ build/block/6_final.odb: $(GDS) $(BLOCK_SOURCES)
 	@rm -rf build/block/work
 	@mkdir -p build/block build/log
 	@start=$$(date +%s); \
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK)/flow/config.mk) \
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath $(BLOCK)/flow/config.mk) \
 	    WORK_HOME=$(abspath build/block/work) NUM_CORES=$$(nproc) >build/log/block.log 2>&1 \
 	    || { tail -20 build/log/block.log; exit 1; }; \
 	echo "block: flow took $$(( $$(date +%s) - start )) s on $$(nproc) cores"
