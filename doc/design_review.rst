@@ -97,7 +97,10 @@ The first review worked every case in ngspice 45 on schematic netlists.
      - moderate
      - The fault lives in the hand-written gated netlist and is caught by Icarus and
        the gating rule check on that netlist.
-     - The header polarity fault, with the block (plan step 5).
+     - tests/faults/header_polarity.patch moves S_B of u_ng_lo from ne_hi to its
+       complement e_hi in the hand-written netlist, and its [[fault]] command runs
+       the Icarus testbench on that netlist alone (doc/block.md). The gating rule
+       check is not written yet (rows project:rule:*).
 
 Second review of the plan
 -------------------------

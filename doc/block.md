@@ -1,0 +1,98 @@
+# The comparator block
+
+The comparator compares two 8-bit numbers and drives gt (a > b) and eq (a == b). Its
+RTL is block/comparator/rtl/comparator.v. The gated netlist,
+block/comparator/netlist/comparator_gated.v, is written by hand from 34 kit cells and 8
+cvg cells, and it uses every drawn cell. It merges bit pairs, then nibbles, then the
+two nibbles, each time as G = Gh | (Eh & Gl) and E = Eh & El. The lower operand of a
+merge matters only while the upper half is equal, so the last gate of that operand is
+a cvg cell asleep on the upper half's equal signal. A footer cell takes the equal
+signal on S and drives a NAND or AND whose side input is the same net. A header cell
+takes the unequal signal on S_B and drives a NOR whose side input is the same net.
+
+| Instance | Cell | Sleep net | Drives | Side input | Floating or unknown in |
+|---|---|---|---|---|---|
+| u_g6 | cvg_inv_f_1 | eq_bit[7] | u_r76 (nand2_1) | eq_bit[7] | 24,576 vectors |
+| u_ng54 | cvg_a21oi_f_1 | e76 | u_g54 (cvg_inv_f_1) | | 18,432 vectors |
+| u_g54 | cvg_inv_f_1 | e76 | u_r_hi (nand2_1) | e76 | 49,152 vectors |
+| u_ng32 | cvg_nor2_h_1 | lt3 | u_g32 (nor2_1) | lt3 | 12,288 vectors |
+| u_ng10 | cvg_o21ai_h_1 | ne32 | u_q_lo (nor2_1) | ne32 | 30,720 vectors |
+| u_ng_lo | cvg_nor2_h_1 | ne_hi | u_q_top (nor2_1) | ne_hi | 32,640 vectors |
+| u_ne_lo | cvg_nand2_f_1 | e_hi | u_e_lo (cvg_inv_f_1) | | 3,840 vectors |
+| u_e_lo | cvg_inv_f_1 | e_hi | u_eq (and2_1) | e_hi | 61,440 vectors |
+
+u_ng54 and u_ne_lo drive a footer cell on their own sleep net, as in the three-input
+example, and that cell drives the receiver. A cell whose input floats gives x in the
+Verilog models, which the counts include: u_g54 floats outright in 30,720 vectors, and
+its input floats in the other 18,432.
+
+## Placement and routing
+
+`make block` runs OpenROAD-flow-scripts on sky130hd into build/block/work/ and copies
+6_final.odb, .gds, .v, .sdc and .spef into build/block/. The configuration is
+block/comparator/flow/config.mk, with the recipe of the README's wiring section and
+port buffers of sky130_fd_sc_hd__buf_2. The figures below come from `make block`
+pinned to two cores (`taskset -c 2,3`) on a clean clone of commit 4ff6e75.
+
+| Figure | Value |
+|---|---|
+| Die | 41.40 um by 40.80 um |
+| Core | 30.36 um by 29.92 um (66 sites by 11 rows), 5.52 um and 5.44 um in from the die edge |
+| Cells | 60 standard cells (8 cvg, 34 kit logic, 18 buf_2 port buffers), 13 tap cells, 109 fill cells |
+| Standard cell area | 365.35 um2, and 381.6 um2 with the tap cells |
+| Utilisation | 42% of the core |
+| Routing | 0 violations after detailed routing |
+| Flow run time | 85 s on two cores |
+
+`signoff run signoff/cvg.toml` judges the routed GDS under [routed]. In the CI run of
+commit b4e12b9 it found every drawn cell in the block as now drawn, no violation in
+Magic's or KLayout's DRC, and 383 devices matching in LVS.
+
+## Timing
+
+The SDC (block/comparator/flow/constraint.sdc) puts inputs and outputs on a 2.5 ns
+virtual clock, drives every input from an inv_2 and loads every output with 10 fF. A
+gated cell falling asleep floats its output into a receiver whose side input already
+decides the receiver's output, so that disable arc is a false path. The SDC cuts it
+with `set_false_path -fall_through` on every footer cell's S and `-rise_through` on
+every header cell's S_B, which keeps the wake-up path and the side input's own path
+timed.
+
+block/comparator/flow/timing.tcl times the routed netlist in OpenSTA with the kit's
+Liberty and the project's Liberty of one corner and the flow's SPEF. The flow
+extracts that SPEF with OpenRCX and the platform's rules, and the same parasitics
+serve both corners. The flow itself sized the kit cells against the typical Liberty
+alone. The table comes from the same run as above.
+
+| Corner | Worst path | Arrival | Slack |
+|---|---|---|---|
+| tt_025C_1v80 | a[7] to gt | 1.182 ns | 1.318 ns |
+| ss_100C_1v60 | a[7] to gt | 2.293 ns | 0.207 ns |
+
+At both corners the worst path is a wake-up path: a[7] changes eq_bit[7] and e76, so
+ne_hi falls, u_ng_lo wakes through its S_B enable arc, and gt follows through u_q_top,
+u_gt and the output buffer. The script also reports the worst wake-up path through
+every gated cell and fails when one is missing. At ss the closest is u_ng_lo with
+0.207 ns of slack, and the furthest is u_g6 with 0.671 ns. The flow's own report gives
+a worst slack of 1.32 ns at tt.
+
+## Simulation
+
+block/comparator/tb/simulate.tcl runs the testbench block/comparator/tb/comparator_tb.v
+in Icarus Verilog with the kit's functional models and the cvg models. Every one of
+the 65,536 input pairs is applied, and an output that differs from the RTL, or is x or
+z, counts as a mismatch. In the run above, both the hand-written netlist and
+6_final.v gave 0 mismatches, and 63,648 vectors had at least one gated net floating
+or unknown.
+
+## Checks and faults
+
+tests/block.test runs every step above on the built block. It also runs
+scripts/gated_nets.tcl on the routed netlist, which fails where a receiver's side
+input is not on its gated cell's sleep net. A buffer that the flow put on a sleep net
+would split that net, and the test plants one on e76 in a copy of 6_final.v to show
+that both u_ng54 and u_g54 are then refused. The header polarity fault
+(tests/faults/header_polarity.patch) moves S_B of u_ng_lo from ne_hi to e_hi, its
+complement. In the CI run of commit b4e12b9, `signoff`'s faults check found that the
+simulation printed "netlist differs from the RTL". The gating rule check, with the
+list of safe receiver pins, is not written yet, and signoff/pending lists it.
