@@ -99,7 +99,6 @@ sizing:
 # Comparator block: OpenROAD-flow-scripts places and routes the hand-gated netlist.
 # The flow's own make runs one job at a time, because under -j it looks for
 # 2_1_floorplan.sdc before writing it.
-FLOW_HOME ?= /opt/orfs/flow
 BLOCK := block/comparator
 BLOCK_RESULTS := build/block/work/results/sky130hd/comparator/base
 BLOCK_SOURCES := $(BLOCK)/netlist/comparator_gated.v $(addprefix $(BLOCK)/flow/,config.mk constraint.sdc dont_touch.tcl) \
@@ -108,6 +107,7 @@ BLOCK_SOURCES := $(BLOCK)/netlist/comparator_gated.v $(addprefix $(BLOCK)/flow/,
 block: build/block/6_final.odb
 
 build/block/6_final.odb: $(GDS) $(BLOCK_SOURCES)
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME must point at OpenROAD-flow-scripts' flow folder"; exit 1; }
 	@rm -rf build/block/work
 	@mkdir -p build/block build/log
 	@start=$$(date +%s); \

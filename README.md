@@ -283,7 +283,7 @@ You need these on your PATH, with `PDK_ROOT` pointing at the folder that holds s
 - Magic 8.3 (it reads the kit's sky130A tech file), netgen and KLayout
 - ngspice 45
 - OpenSTA (`sta`), Yosys and Icarus Verilog
-- OpenROAD-flow-scripts, for the routed block, in `FLOW_HOME` (default /opt/orfs/flow)
+- OpenROAD-flow-scripts, for the routed block, with `FLOW_HOME` pointing at its flow folder
 - tclsh 8.6 with tcllib
 - `signoff`, the project's sign-off command
 
