@@ -184,5 +184,9 @@ test block-3.8 {parasitics that sta cannot read fail} -body {
     lindex [timing tt_025C_1v80 $routed $path] 0
 } -result 1
 
+test block-3.9 {a netlist without a gated cell fails} -body {
+    timing tt_025C_1v80 [file join $cases block ungated.v] [file join $cases block ungated.spef]
+} -result {1 {{timing: tt_025C_1v80 worst a[0] to eq arrival 0.249 ns slack 2.251 ns} {FAIL timing: tt_025C_1v80 finds no gated cell}}}
+
 file delete -force $scratch
 cleanupTests

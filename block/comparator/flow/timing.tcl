@@ -43,7 +43,12 @@ if {$failed} {
 }
 
 # Each gated cell's wake-up path, from its sleep pin turning it on to an output
-foreach cell [get_cells -filter "ref_name =~ cvg_*"] {
+set gated [get_cells -filter "ref_name =~ cvg_*"]
+if {![llength $gated]} {
+    puts "FAIL timing: $corner finds no gated cell"
+    set failed 1
+}
+foreach cell $gated {
     set name [get_full_name $cell]
     if {[string match *_f_* [get_property $cell ref_name]]} {
         set edge -rise_through
