@@ -38,8 +38,8 @@ Write the gated netlist by hand and give it to OpenROAD-flow-scripts as a netlis
 that synthesis cannot restructure it. The resizer must never buffer a net that a cvg
 cell drives, because that net floats, and never buffer or clone the driver of a sleep
 net, because the gated cell and its receiver's side input would then sit on different
-nets. The comparator block (block/comparator/flow/) uses this recipe, and you can copy
-it into your own config.mk:
+nets. The comparator block (block/comparator/flow/config.mk) uses this recipe, and you
+can copy it into your own config.mk, with ENFOLD set to the root of this repository:
 
 ```make
 export SYNTH_NETLIST_FILES = $(DESIGN_HOME)/src/mydesign/mydesign_gated.v
@@ -49,13 +49,15 @@ export ADDITIONAL_GDS = $(wildcard $(ENFOLD)/build/gds/cvg_*.gds)
 export POST_SYNTH_TCL = $(ENFOLD)/block/comparator/flow/dont_touch.tcl
 export SKIP_PIN_SWAP = 1
 export DONT_USE_CELLS += cvg_*
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 ```
 
 | Setting | Why |
 |---|---|
-| POST_SYNTH_TCL | dont_touch.tcl marks every net that a cvg cell drives and every net on a sleep pin as dont_touch. It marks nets, not cells, because global_connect skips dont-touch instances and would leave their supply pins open. Without it, a trial run buffered 3 of 9 sleep nets. |
+| POST_SYNTH_TCL | dont_touch.tcl marks every net that a cvg cell drives and every net on a sleep pin as dont_touch. It marks nets, not cells, because global_connect skips dont-touch instances and would leave their supply pins open. Without it, a trial 4-bit comparator had 3 of its 9 sleep nets buffered. |
 | SKIP_PIN_SWAP = 1 | repair_timing's pin swap stops with ODB-0372 on a dont-touch net. |
 | DONT_USE_CELLS += cvg_* | The cells carry no footprint, so the resizer would otherwise swap one cvg drive for another. |
+| BUFFER_PORTS_ARGS | Not needed for the gating. The resizer's own pick for port buffers on sky130hd is the delay buffer clkdlybuf4s50_1, which costs 0.5 ns a port at tt. |
 
 The sky130hd PDN needs a core of at least 28.8 um in each direction (PDN-0185 below
 that). Keep the pins clear of the rails' via stacks at the die edge, with a margin of
