@@ -8,10 +8,11 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells cells.tcl]
+source [file join $root char corners.tcl]
 
 namespace eval gated_nets {
     variable kit_liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
-        sky130_fd_sc_hd__tt_025C_1v80.lib]
+        [dict get [corners::get tt_025C_1v80] kit]]
 }
 
 # Read one flat module: its ports and its instances with their pin nets

@@ -10,12 +10,6 @@ set routed [file join $built 6_final.v]
 set spef [file join $built 6_final.spef]
 set finish [file join $built work reports sky130hd comparator base 6_finish.rpt]
 
-# Keep the exit code and what a script printed, without Tcl's note on the exit code
-proc printed {result} {
-    lassign $result code output
-    return [list $code [regsub {\n?child process exited abnormally$} $output ""]]
-}
-
 # Simulate one netlist against the RTL
 proc simulate {netlist name} {
     global scratch
@@ -187,6 +181,10 @@ test block-3.8 {parasitics that sta cannot read fail} -body {
 test block-3.9 {a netlist without a gated cell fails} -body {
     timing tt_025C_1v80 [file join $cases block ungated.v] [file join $cases block ungated.spef]
 } -result {1 {{timing: tt_025C_1v80 worst a[0] to eq arrival 0.249 ns slack 2.251 ns} {FAIL timing: tt_025C_1v80 finds no gated cell}}}
+
+test block-3.10 {a corner that the library does not have fails} -body {
+    timing nokit $routed $spef
+} -result {1 {{FAIL timing: unknown corner nokit (known: tt_025C_1v80 ss_100C_1v60)}}}
 
 file delete -force $scratch
 cleanupTests

@@ -33,6 +33,12 @@ proc run_script {script args} {
     return [list -1 $output]
 }
 
+# Keep the exit code and what a script printed, without Tcl's note on the exit code
+proc printed {result} {
+    lassign $result code output
+    return [list $code [regsub {\n?child process exited abnormally$} $output ""]]
+}
+
 # Keep the exit code and the first line of a script's output
 proc first_line {result} {
     lassign $result code message

@@ -6,12 +6,6 @@ set scratch [scratch_folder gated_nets]
 set netlists [file join $cases gated_nets]
 set script scripts/gated_nets.tcl
 
-# Keep the exit code and what the script printed, without Tcl's note on the exit code
-proc printed {result} {
-    lassign $result code output
-    return [list $code [regsub {\n?child process exited abnormally$} $output ""]]
-}
-
 # Run the sleep-net check on one case
 proc sleep_check {name} {
     global netlists script

@@ -13,7 +13,12 @@ foreach name {CORNER NETLIST SPEF} {
     }
 }
 set corner $::env(CORNER)
-set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__$corner.lib]
+source [file join $root char corners.tcl]
+if {[catch {corners::get $corner} settings]} {
+    puts "FAIL timing: $settings"
+    exit 1
+}
+set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [dict get $settings kit]]
 
 # Read the corner's Liberty, the routed netlist and its parasitics
 read_liberty $kit

@@ -27,8 +27,8 @@ c03312a, which had no block.
 Five unit test files take most of their step: bench_methods.test (88 s, six bench runs,
 OpenSTA and single devices), gmin.test (80 s, ten sleep bench runs), sessions.test (48 s,
 which characterises cvg_inv_f_1 once), arcs_at_load.test (37 s, 28 ngspice sessions
-on `signoff`'s arcs decks) and sizing.test (22 s). block.test takes 10 s for three
-simulations of 65,536 vectors and seven OpenSTA runs.
+on `signoff`'s arcs decks) and sizing.test (22 s). block.test took 10 s for three
+simulations of 65,536 vectors and six OpenSTA runs.
 
 With four more cells to draw, and each of them in the block, the run will near 60
 minutes at this rate, so the characterisation and the fault copies are the first
