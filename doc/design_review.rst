@@ -98,9 +98,11 @@ The first review worked every case in ngspice 45 on schematic netlists.
      - The fault lives in the hand-written gated netlist and is caught by Icarus and
        the gating rule check on that netlist.
      - tests/faults/header_polarity.patch moves S_B of u_ng_lo from ne_hi to its
-       complement e_hi in the hand-written netlist, and its [[fault]] command runs
-       the Icarus testbench on that netlist alone (doc/block.md). The gating rule
-       check is not written yet (rows project:rule:*).
+       complement e_hi in the hand-written netlist. Two [[fault]] entries apply it:
+       header_polarity runs the Icarus testbench on that netlist alone, and
+       header_polarity_rules runs the gating rule check (scripts/gated_nets.tcl
+       rules), which refuses u_ng_lo's receiver u_q_top because no input of it is on
+       e_hi (doc/block.md).
 
 Second review of the plan
 -------------------------
@@ -125,8 +127,8 @@ decks that are not kept in the repository. Every case held.
      - A gated output must not drive A or B of cvg_xor2_f_1. The gating rule check
        must refuse it.
      - Superseded. The revised plan footers the xor's NOR stage too, so its inputs
-       are cut like any other gated load. The rule check follows the same-kind rule
-       of the third review (case 4), row project:rule:same_kind.
+       are cut like any other gated load. The rule check applies the same-kind rule
+       of the third review (case 4) to it once the cell is drawn.
    * - 2
      - A sleeping cvg_inv_f_1 drives A_N of sky130_fd_sc_hd__nand2b_1 with B on the
        sleep net. The floating node settles at 0.43 V and the nand2b's inner inverter
@@ -134,8 +136,11 @@ decks that are not kept in the repository. Every case held.
        draws 0.05 pA.
      - The rule check accepts only receiver pins whose transistors all sit in a stack
        cut by the side input, and refuses pins such as A_N.
-     - Open until the rule check exists (plan step 5), row
-       project:rule:receiver_pins.
+     - tests/gated_nets.test 2.9: the three-input chain ending on A_N of nand2b_1
+       fails on the pin list, with the path from cvg_nand2_f_1, while the Boolean
+       difference alone passes it. Tests 1.5 and 1.6 pass and2_1 and every safe
+       family at other drives, and 2.10 to 2.12 refuse a buffer, a footer cell into
+       nor2_1 and a header cell into nand2_1.
    * - 3
      - Widening the header cell's pull-ups cannot reach the FO4 window within the
        width cap. In a schematic FO4 chain, cvg_nor2_h_1 with single 0.42 um nfets
@@ -226,8 +231,10 @@ cells were outside it.
      - moderate
      - A gated load must be of the same kind on the same net (S with S, S_B with S_B),
        and the check follows a gated load's output to its receivers.
-     - Open until the rule check (plan step 5), row project:rule:same_kind. Its cases:
-       the mixed-kind chain must fail and the three-input chain must pass.
+     - tests/gated_nets.test 2.3 refuses cvg_nand2_f_1 into cvg_nor2_h_1 on one net,
+       and 1.2 passes the three-input chain (cvg_nand2_f_1 into cvg_inv_f_1 into
+       nand2_1). Tests 1.7 and 1.8 pass a footer and a header pair on one net, and
+       2.4 refuses a gated load asleep on another net.
 
 Fourth review of the plan
 -------------------------

@@ -1,18 +1,26 @@
 # Gated nets of a netlist
-#
-#   tclsh scripts/gated_nets.tcl sleep NETLIST        receivers' side inputs on each sleep net
-#   tclsh scripts/gated_nets.tcl probes NETLIST FILE  testbench tasks that count floating outputs
-#
-# NETLIST is flat structural Verilog of kit cells and cvg cells, such as the hand-gated
-# comparator or the flow's 6_final.v.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells cells.tcl]
 source [file join $root char corners.tcl]
+source [file join $root char liberty_read.tcl]
 
 namespace eval gated_nets {
-    variable kit_liberty [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
-        [dict get [corners::get tt_025C_1v80] kit]]
+    # Receiver pins whose every transistor sits in a stack that the side input cuts
+    variable safe_receivers {
+        footer {nand2 {A B} nand3 {A B C} and2 {A B} and3 {A B C}}
+        header {nor2 {A B} nor3 {A B C} or2 {A B} or3 {A B C}}
+    }
+}
+
+# The kit's typical Liberty and the library's own
+proc gated_nets::default_libraries {} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    return [list \
+        [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [dict get [corners::get tt_025C_1v80] kit]] \
+        [file join $::root lib cvg_tt_025C_1v80.lib]]
 }
 
 # Read one flat module: its ports and its instances with their pin nets
@@ -122,55 +130,61 @@ proc gated_nets::normalise {name} {
     return [string map {" " ""} $name]
 }
 
-# Output pins of every kit cell, from the typical Liberty
-proc gated_nets::kit_outputs {} {
-    variable kit_liberty
-    if {![file readable $kit_liberty]} {
-        error "cannot read the kit's Liberty $kit_liberty"
-    }
-    set channel [open $kit_liberty]
-    set text [read $channel]
-    close $channel
-    set outputs {}
-    set cell ""
-    set pin ""
-    foreach {-> cell_name pin_name direction} [regexp -all -inline \
-            {cell \("([^"]+)"\)|pin \("([^"]+)"\)|direction : "(\w+)"} $text] {
-        if {$cell_name ne ""} {
-            set cell $cell_name
-            dict set outputs $cell {}
-        } elseif {$pin_name ne ""} {
-            set pin $pin_name
-        } elseif {$direction eq "output"} {
-            dict lappend outputs $cell $pin
+# Cells of the Liberty files, each pin with its direction, function and three_state
+proc gated_nets::read_libraries {paths} {
+    set cells {}
+    foreach path $paths {
+        set library [liberty_read::read $path]
+        foreach cell [liberty_read::children $library cell] {
+            set name [lindex $cell 1 0]
+            set pins {}
+            foreach pin [liberty_read::children $cell pin] {
+                set attributes [lindex $pin 2]
+                if {![dict exists $attributes direction]} {
+                    error "$path: pin [lindex $pin 1 0] of $name has no direction"
+                }
+                dict set pins [lindex $pin 1 0] [dict filter $attributes key direction function three_state]
+            }
+            foreach pin [liberty_read::children $cell pg_pin] {
+                dict set pins [lindex $pin 1 0] {direction supply}
+            }
+            dict set cells $name $pins
         }
     }
-    return $outputs
+    return $cells
 }
 
-# Each instance's output pins; a cell that neither library knows is an error
-proc gated_nets::output_pins {netlist} {
-    set kit [kit_outputs]
-    set outputs {}
+# Pins of one direction of a Liberty cell
+proc gated_nets::cell_pins {pins direction} {
+    return [dict keys [dict filter $pins script {pin attributes} {
+        expr {[dict get $attributes direction] eq $direction}
+    }]]
+}
+
+# Each instance's Liberty pins; a cell that no Liberty holds is an error
+proc gated_nets::instance_pins {netlist cells} {
+    set result {}
     dict for {instance info} [dict get $netlist instances] {
         set cell [dict get $info cell]
-        if {[dict exists $::cvg_cells $cell]} {
-            dict set outputs $instance [list [dict get $::cvg_cells $cell output]]
-        } elseif {[dict exists $kit $cell]} {
-            dict set outputs $instance [dict get $kit $cell]
-        } else {
-            error "$instance is a $cell, which neither the kit nor cells/cells.tcl holds"
+        if {![dict exists $cells $cell]} {
+            error "$instance is a $cell, which no Liberty read here holds"
         }
+        dict set result $instance [dict get $cells $cell]
     }
-    return $outputs
+    return $result
 }
 
-# Input pins on each net, as a list of instance and pin
-proc gated_nets::loads {netlist outputs} {
+# Input pins on each net, as a list of instance and pin; a pin that the cell's
+# Liberty lacks is an error
+proc gated_nets::loads {netlist pins} {
     set loads {}
     dict for {instance info} [dict get $netlist instances] {
+        set inputs [cell_pins [dict get $pins $instance] input]
         dict for {pin net} [dict get $info pins] {
-            if {$pin ni [dict get $outputs $instance]} {
+            if {![dict exists $pins $instance $pin]} {
+                error "$instance ([dict get $info cell]) has no pin $pin"
+            }
+            if {$pin in $inputs} {
                 dict lappend loads $net [list $instance $pin]
             }
         }
@@ -178,7 +192,7 @@ proc gated_nets::loads {netlist outputs} {
     return $loads
 }
 
-# The gated instances, each with its cell, kind, sleep net and output net
+# The gated instances, each with its cell, kind, sleep pin and net, and output pin and net
 proc gated_nets::gated {netlist} {
     set gated {}
     dict for {instance info} [dict get $netlist instances] {
@@ -194,6 +208,7 @@ proc gated_nets::gated {netlist} {
             }
         }
         dict set gated $instance [dict create cell $cell kind [dict get $definition kind] \
+            sleep_pin [dict get $definition sleep] \
             sleep [dict get $pins [dict get $definition sleep]] \
             output [dict get $definition output] \
             net [dict get $pins [dict get $definition output]]]
@@ -201,56 +216,300 @@ proc gated_nets::gated {netlist} {
     return $gated
 }
 
-# Follow each gated output to its receivers. A receiver must have another input on
-# the gated cell's sleep net, and a gated load must be of the same kind on the same
-# sleep net, whose own output is then followed. Returns findings, one line each.
-proc gated_nets::sleep_findings {netlist} {
-    set outputs [output_pins $netlist]
-    set loads [loads $netlist $outputs]
+# A Liberty function as a Tcl expression over the array bits
+proc gated_nets::expression {function} {
+    variable tokens [regexp -all -inline {[A-Za-z_]\w*|[01]|[!'&*|+^()]|\S} $function]
+    variable position 0
+    set result [parse_or]
+    if {$position < [llength $tokens]} {
+        error "cannot parse the function \"$function\""
+    }
+    return $result
+}
+
+proc gated_nets::token {} {
+    variable tokens
+    variable position
+    return [lindex $tokens $position]
+}
+
+proc gated_nets::parse_or {} {
+    variable position
+    set left [parse_and]
+    while {[token] in {| +}} {
+        incr position
+        set left "($left || [parse_and])"
+    }
+    return $left
+}
+
+# Liberty takes a space between two operands as an AND
+proc gated_nets::parse_and {} {
+    variable position
+    set left [parse_xor]
+    while 1 {
+        if {[token] in {& *}} {
+            incr position
+        } elseif {![regexp {^([A-Za-z_]\w*|[01(!])$} [token]]} {
+            return $left
+        }
+        set left "($left && [parse_xor])"
+    }
+}
+
+proc gated_nets::parse_xor {} {
+    variable position
+    set left [parse_unary]
+    while {[token] eq "^"} {
+        incr position
+        set left "($left ^ [parse_unary])"
+    }
+    return $left
+}
+
+proc gated_nets::parse_unary {} {
+    variable position
+    set token [token]
+    if {$token eq "!"} {
+        incr position
+        return "(!([parse_unary]))"
+    }
+    incr position
+    if {$token in {0 1}} {
+        set operand $token
+    } elseif {[regexp {^[A-Za-z_]\w*$} $token]} {
+        set operand "\$bits($token)"
+    } elseif {$token eq "("} {
+        set operand [parse_or]
+        if {[token] ne ")"} {
+            error "unbalanced parentheses"
+        }
+        incr position
+    } else {
+        error "unexpected \"$token\""
+    }
+    while {[token] eq "'"} {
+        incr position
+        set operand "(!($operand))"
+    }
+    return $operand
+}
+
+# Evaluate a compiled function for one set of pin levels
+proc gated_nets::evaluate {compiled levels} {
+    array set bits $levels
+    return [expr $compiled]
+}
+
+# Every assignment of 0 and 1 to the names, as a list of dicts
+proc gated_nets::assignments {names} {
+    set result [list {}]
+    foreach name $names {
+        set next {}
+        foreach partial $result {
+            lappend next [dict set partial $name 0] [dict set partial $name 1]
+        }
+        set result $next
+    }
+    return $result
+}
+
+# The level of the sleep pin at which a gated cell's output floats, from its
+# three_state in the Liberty; it must agree with the cell's kind in cells.tcl
+proc gated_nets::asleep_level {cell pins} {
+    set definition [dict get $::cvg_cells $cell]
+    set sleep [dict get $definition sleep]
+    set output [dict get $definition output]
+    if {![dict exists $pins $output three_state]} {
+        error "the Liberty gives $cell/$output no three_state"
+    }
+    set three_state [dict get $pins $output three_state]
+    if {[catch {expression $three_state} compiled]} {
+        error "$cell/$output three_state: $compiled"
+    }
+    set others [lsearch -all -inline -exact -not [cell_pins $pins input] $sleep]
+    set levels {}
+    foreach level {0 1} {
+        foreach levels_of_others [assignments $others] {
+            if {[catch {evaluate $compiled [dict set levels_of_others $sleep $level]} floats]} {
+                error "$cell/$output three_state \"$three_state\" names a pin that is not an input"
+            }
+            if {$floats} {
+                lappend levels $level
+                break
+            }
+        }
+    }
+    if {[llength $levels] != 1} {
+        error "$cell/$output three_state \"$three_state\" does not float the output at one level of $sleep"
+    }
+    set expected [dict get {footer 0 header 1} [dict get $definition kind]]
+    if {$levels != $expected} {
+        error "cells.tcl makes $cell a [dict get $definition kind] cell, but its Liberty floats $output at $sleep=$levels"
+    }
+    return $levels
+}
+
+# Outputs of a receiver that still follow the gated net while the sleep net holds
+# its asleep level; a function that cannot be evaluated is an error
+proc gated_nets::following_outputs {pins connections net sleep level} {
+    set gated_pins {}
+    set fixed {}
+    set free {}
+    foreach pin [cell_pins $pins input] {
+        set connected [expr {[dict exists $connections $pin] ? [dict get $connections $pin] : ""}]
+        if {$connected eq $sleep} {
+            dict set fixed $pin $level
+        } elseif {$connected eq $net} {
+            lappend gated_pins $pin
+        } else {
+            lappend free $pin
+        }
+    }
+    set following {}
+    foreach output [cell_pins $pins output] {
+        if {![dict exists $pins $output function]} {
+            error "$output has no function"
+        }
+        set function [dict get $pins $output function]
+        if {[catch {expression $function} compiled]} {
+            error "$output = $function: $compiled"
+        }
+        foreach levels [assignments $free] {
+            set values {}
+            foreach gated_level {0 1} {
+                set all [dict merge $fixed $levels]
+                foreach pin $gated_pins {
+                    dict set all $pin $gated_level
+                }
+                if {[catch {evaluate $compiled $all} value]} {
+                    error "$output = $function names a pin that is not an input"
+                }
+                lappend values [expr {!!$value}]
+            }
+            if {[lindex $values 0] != [lindex $values 1]} {
+                lappend following $output
+                break
+            }
+        }
+    }
+    return $following
+}
+
+# Check one kit cell that a gated net reaches
+proc gated_nets::receiver_findings {netlist pins path gated_info receiver pin} {
+    variable safe_receivers
+    set cell [dict get $netlist instances $receiver cell]
+    set connections [dict get $netlist instances $receiver pins]
+    set kind [dict get $gated_info kind]
+    set sleep [dict get $gated_info sleep]
+    set where "$path -> $receiver/$pin ($cell)"
+    set findings {}
+
+    # Safe pins only
+    set family [expr {[regexp {^sky130_fd_sc_hd__([a-z0-9]+)_\d+$} $cell -> name] ? $name : ""}]
+    set safe [dict get $safe_receivers $kind]
+    if {![dict exists $safe $family] || $pin ni [dict get $safe $family]} {
+        lappend findings "$where: not a safe receiver pin for a $kind cell"
+    }
+
+    # Side input on the sleep net, which must hold the output
+    set side {}
+    foreach input [cell_pins [dict get $pins $receiver] input] {
+        if {[dict exists $connections $input] && [dict get $connections $input] eq $sleep} {
+            lappend side $input
+        }
+    }
+    if {![llength $side]} {
+        lappend findings "$where: no other input is on sleep net $sleep"
+        return $findings
+    }
+    set level [dict get $gated_info level]
+    if {[catch {following_outputs [dict get $pins $receiver] $connections \
+            [dict get $connections $pin] $sleep $level} following]} {
+        lappend findings "$where: the Boolean difference cannot be taken: $following"
+        return $findings
+    }
+    foreach output $following {
+        lappend findings "$where: $output still depends on $pin with $sleep at $level"
+    }
+    return $findings
+}
+
+# Follow each gated output to its receivers, through gated loads of the same kind on
+# the same sleep net, starting from cells that no such load feeds
+proc gated_nets::rule_findings {netlist cells} {
+    set pins [instance_pins $netlist $cells]
+    set loads [loads $netlist $pins]
     set gated [gated $netlist]
     set ports [dict get $netlist ports]
+    dict for {instance info} $gated {
+        dict set gated $instance level [asleep_level [dict get $info cell] [dict get $pins $instance]]
+    }
+
+    # Chain heads first
+    set fed {}
+    dict for {instance info} $gated {
+        if {![dict exists $loads [dict get $info net]]} {
+            continue
+        }
+        foreach load [dict get $loads [dict get $info net]] {
+            lassign $load receiver pin
+            if {[dict exists $gated $receiver] && $pin ne [dict get $gated $receiver sleep_pin]
+                    && [dict get $gated $receiver kind] eq [dict get $info kind]
+                    && [dict get $gated $receiver sleep] eq [dict get $info sleep]} {
+                lappend fed $receiver
+            }
+        }
+    }
+    set everyone [dict keys $gated]
+    set order [concat [lmap instance $everyone {
+        if {$instance in $fed} continue
+        set instance
+    }] $everyone]
+
     set findings {}
     set receivers 0
-    dict for {instance info} $gated {
-        set sleep [dict get $info sleep]
-        set queue [list [list $instance [dict get $info net]]]
-        set seen [list $instance]
+    set visited {}
+    foreach start $order {
+        if {$start in $visited} {
+            continue
+        }
+        lappend visited $start
+        set start_info [dict get $gated $start]
+        set queue [list [list $start "$start/[dict get $start_info output] ([dict get $start_info net])"]]
         while {[llength $queue]} {
             set queue [lassign $queue head]
-            lassign $head driver net
-            set from "$driver/[dict get $gated $driver output] ($net)"
+            lassign $head driver path
+            set info [dict get $gated $driver]
+            set net [dict get $info net]
             if {[dict exists $ports $net]} {
-                lappend findings "$instance: $from reaches port $net"
+                lappend findings "$path reaches port $net"
             }
             if {![dict exists $loads $net]} {
                 if {![dict exists $ports $net]} {
-                    lappend findings "$instance: $from has no load"
+                    lappend findings "$path has no load"
                 }
                 continue
             }
             foreach load [dict get $loads $net] {
                 lassign $load receiver pin
-                if {[dict exists $gated $receiver]} {
-                    set other [dict get $gated $receiver]
-                    if {[dict get $other kind] ne [dict get $info kind]} {
-                        lappend findings "$instance: $from drives $receiver/$pin, a [dict get $other kind] cell under a [dict get $info kind] cell"
-                    } elseif {[dict get $other sleep] ne $sleep} {
-                        lappend findings "$instance: $from drives $receiver/$pin, asleep on [dict get $other sleep] and not on $sleep"
-                    } elseif {$receiver ni $seen} {
-                        lappend seen $receiver
-                        lappend queue [list $receiver [dict get $other net]]
-                    }
+                if {![dict exists $gated $receiver]} {
+                    incr receivers
+                    lappend findings {*}[receiver_findings $netlist $pins $path $info $receiver $pin]
                     continue
                 }
-                incr receivers
-                set side {}
-                dict for {other_pin other_net} [dict get $netlist instances $receiver pins] {
-                    if {$other_net eq $sleep && $other_pin ni [dict get $outputs $receiver]} {
-                        lappend side $other_pin
-                    }
-                }
-                if {![llength $side]} {
-                    lappend findings "$instance: $from drives $receiver/$pin, and no other input of $receiver is on sleep net $sleep"
+                set other [dict get $gated $receiver]
+                set where "$path -> $receiver/$pin ([dict get $other cell])"
+                if {$pin eq [dict get $other sleep_pin]} {
+                    lappend findings "$where: a gated output on a sleep pin"
+                } elseif {[dict get $other kind] ne [dict get $info kind]} {
+                    lappend findings "$where: a [dict get $other kind] cell under a [dict get $info kind] cell"
+                } elseif {[dict get $other sleep] ne [dict get $info sleep]} {
+                    lappend findings "$where: asleep on [dict get $other sleep], not on [dict get $info sleep]"
+                } elseif {$receiver ni $visited} {
+                    lappend visited $receiver
+                    lappend queue [list $receiver "$where -> $receiver/[dict get $other output] ([dict get $other net])"]
                 }
             }
         }
@@ -303,14 +562,18 @@ proc gated_nets::reference {instance} {
 
 proc gated_nets::main {arguments} {
     lassign $arguments command netlist_path output
-    if {$command eq "sleep" && [llength $arguments] == 2} {
+    if {$command eq "rules" && [llength $arguments] >= 2} {
         set netlist [read_netlist $netlist_path]
-        set result [sleep_findings $netlist]
+        set liberty_paths [lrange $arguments 2 end]
+        if {![llength $liberty_paths]} {
+            set liberty_paths [default_libraries]
+        }
+        set result [rule_findings $netlist [read_libraries $liberty_paths]]
         foreach finding [dict get $result findings] {
             puts "FAIL $finding"
         }
         set count [llength [dict get $result findings]]
-        puts "sleep nets: [dict get $result gated] gated cells, [dict get $result receivers] receivers, $count findings in $netlist_path"
+        puts "gating rules: [dict get $result gated] gated cells, [dict get $result receivers] receivers, $count findings in $netlist_path"
         if {![dict get $result gated]} {
             puts "FAIL no gated cell in $netlist_path"
             return 1
@@ -322,7 +585,7 @@ proc gated_nets::main {arguments} {
         puts "probes: $count gated outputs of $netlist_path in $output"
         return 0
     }
-    puts stderr "usage: tclsh scripts/gated_nets.tcl sleep NETLIST | probes NETLIST FILE"
+    puts stderr "usage: tclsh scripts/gated_nets.tcl rules NETLIST ?LIBERTY ...? | probes NETLIST FILE"
     return 2
 }
 

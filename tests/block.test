@@ -1,4 +1,4 @@
-# Comparator block: simulation against the RTL, sleep nets and timing of the routed netlist
+# Comparator block: simulation against the RTL, gating rules and timing of the routed netlist
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
@@ -107,23 +107,20 @@ test block-1.7 {a netlist that Icarus cannot compile fails} -body {
     list $code [regexp -line {^FAIL iverilog: .*nokit_or2_1} $output]
 } -result {1 1}
 
-# Sleep nets of the routed netlist
-test block-2.1 {every sleep net of the routed netlist reaches its receivers whole} -body {
-    printed [run_script scripts/gated_nets.tcl sleep $routed]
-} -match glob -result {0 {sleep nets: 8 gated cells, 8 receivers, 0 findings in *6_final.v}}
+# Gating rules of the routed netlist
+test block-2.1 {the routed netlist keeps every gating rule} -body {
+    printed [run_script scripts/gated_nets.tcl rules $routed]
+} -match glob -result {0 {gating rules: 8 gated cells, 6 receivers, 0 findings in *6_final.v}}
 
-test block-2.2 {a buffer on one sleep net of the routed netlist is seen} -body {
-    set text [read_text $routed]
-    if {![regsub {(u_r_hi \([^;]*)\.B\(e76\)} $text {\1.B(e76_split)} text]} {
-        error "u_r_hi does not take e76 on B in $routed"
-    }
-    regsub {\nendmodule} $text "\n wire e76_split;\n sky130_fd_sc_hd__buf_1 split (.A(e76), .X(e76_split));\nendmodule" text
-    set path [file join $scratch split.v]
-    write_text $path $text
-    printed [run_script scripts/gated_nets.tcl sleep $path]
-} -match glob -result {1 {FAIL u_g54: u_g54/Y (g54_gated) drives u_r_hi/A, and no other input of u_r_hi is on sleep net e76
-FAIL u_ng54: u_g54/Y (g54_gated) drives u_r_hi/A, and no other input of u_r_hi is on sleep net e76
-sleep nets: 8 gated cells, 8 receivers, 2 findings in *split.v}}
+test block-2.2 {a buffer on one sleep net of the routed netlist fails the rule check and passes the simulation} -body {
+    set path [file join $scratch sleep_buffer.v]
+    file copy -force $routed $path
+    exec tclsh [file join $root tests faults sleep_buffer.tcl] $path
+    lassign [simulate $path sleep_buffer] code output
+    list [printed [run_script scripts/gated_nets.tcl rules $path]] $code \
+        [lsearch -inline -regexp [split $output \n] {^comparator: }]
+} -match glob -result {{1 {FAIL u_ng54/Y (ng54_gated) -> u_g54/A (cvg_inv_f_1) -> u_g54/Y (g54_gated) -> u_r_hi/A (sky130_fd_sc_hd__nand2_1): no other input is on sleep net e76
+gating rules: 8 gated cells, 6 receivers, 1 findings in *sleep_buffer.v}} 0 {comparator: 65536 vectors, 0 mismatches, * with a floating (z or x) gated net}}
 
 # Timing of the routed netlist
 foreach {number corner} {1 tt_025C_1v80 2 ss_100C_1v60} {

@@ -80,22 +80,52 @@ cut those paths as well and hide real slack.
 
 ### Checking a gated netlist
 
-Two checks run on the hand-written netlist and again on the routed one (6_final.v):
+Run the gating rule check on your hand-written netlist before the flow, and again on
+the flow's 6_final.v:
 
 ```
-tclsh scripts/gated_nets.tcl sleep NETLIST
+tclsh $ENFOLD/scripts/gated_nets.tcl rules NETLIST
+```
+
+It reads a flat structural Verilog module of kit and cvg cells, the kit's typical
+Liberty (from PDK_ROOT), lib/cvg_tt_025C_1v80.lib and cells/cells.tcl. Name other
+Liberty files after the netlist to read those instead. It follows every gated output
+to its loads, and through a gated load of the same kind on the same sleep net to that
+load's own loads. It prints one line for each broken rule, with the path from the
+gated cell to the load:
+
+```
+FAIL u1/Y (n1) -> u2/A (cvg_inv_f_1) -> u2/Y (n2) -> u3/A_N (sky130_fd_sc_hd__nand2b_1): not a safe receiver pin for a footer cell
+gating rules: 2 gated cells, 1 receivers, 1 findings in nand2b.v
+```
+
+| Finding | Rule |
+|---|---|
+| not a safe receiver pin | A footer cell may drive only A, B or C of nand2, nand3, and2 and and3, a header cell only those of nor2, nor3, or2 and or3, at any drive. Every transistor behind these pins sits in a stack that the side input cuts. A_N of nand2b_1, a buffer or any other cell is refused. |
+| no other input is on sleep net | The receiver has no input on the gated cell's sleep net. A buffer that the flow put on a sleep net shows up here. |
+| still depends on | With the sleep net at its asleep level, the receiver's output still follows the gated net (a Boolean difference of the receiver's Liberty function). A footer cell into a NOR fails here. |
+| cannot be taken | The receiver's function cannot be evaluated, as for a flip-flop. |
+| a header cell under a footer cell, asleep on | A gated load must be of the same kind (S with S, S_B with S_B) and on the same sleep net. |
+| a gated output on a sleep pin | A gated net must not put another cell to sleep. |
+| reaches port, has no load | A gated net must end at its receivers inside the module. |
+
+The asleep level of each cell's sleep pin is taken from the three_state of its
+Liberty and must agree with its kind in cells/cells.tcl. A cell that no Liberty holds,
+a statement the reader does not follow (an `assign`, a second module) or a Liberty it
+cannot parse stops the check. The exit status is 0 only when the netlist holds a gated
+cell and there are no findings, so a Makefile can use it.
+
+The comparator's own testbench runs every input pair against the RTL in Icarus
+Verilog, with the kit's functional models and the cvg models:
+
+```
 tclsh block/comparator/tb/simulate.tcl NETLIST FOLDER
 ```
 
-The first follows every gated output to its receivers and fails, one line a finding,
-where a receiver has no other input on the gated cell's sleep net, where a gated load
-is of the other kind or asleep on another net, or where a gated output reaches a port.
-A buffer that the flow put on a sleep net shows up here. It does not yet check which
-receiver pins are safe; keep to the list above. The second is the comparator's own
-testbench, which runs every input pair against the RTL in Icarus Verilog with the
-kit's functional models and the cvg models, counts an x or z on an output as a
-mismatch, and prints how many vectors had a floating gated net. Write a testbench of
-the same kind for your own design.
+It counts an x or z on an output as a mismatch and prints how many vectors had a
+floating gated net. It sees a wrong sleep net only where the floating level reaches
+an output, and a buffered sleep net not at all, so write a testbench of the same kind
+for your own design and run the rule check as well.
 
 ## Cells
 
@@ -241,9 +271,10 @@ both extracted from layout by `signoff extract`:
 The decks are in benches/, and the Tcl post scripts there compute the figures from
 the raw measurements. benches/sweep.tcl runs as a command of its own. doc/benches.md
 describes the fo4 and sleep benches and lists their figures, and doc/sweep.md the
-sweep. Two planted faults in tests/faults/ check that the checks catch what they
-must: S and A swapped on cvg_nand2_f_1 (caught by logic) and its footer bridged drain
-to source (caught by the row nand2_f_1_sleep_mean).
+sweep. Planted faults in tests/faults/ check that the checks catch what they must:
+S and A swapped on cvg_nand2_f_1 (caught by logic) and its footer bridged drain to
+source (caught by the row nand2_f_1_sleep_mean). The comparator's faults are listed in
+doc/block.md.
 
 ## The comparator block
 
@@ -256,7 +287,7 @@ upper half is unequal. `make block` places and routes it with OpenROAD-flow-scri
 on sky130hd into build/block/, with the recipe above and a 2.5 ns virtual clock.
 `signoff run` checks the routed GDS under [routed] with DRC and LVS, and
 tests/block.test simulates both netlists against the RTL over all 65,536 input pairs,
-runs the sleep-net check on the routed netlist, and times it with OpenSTA at both
+runs the gating rule check on the routed netlist, and times it with OpenSTA at both
 corners. doc/block.md gives the die, the cell counts, the timing and the simulation
 counts.
 
@@ -317,8 +348,8 @@ fault that is not built yet. A release is cut only when the list is empty.
 | char/ | characteriser (ngspice sessions, waveform measurements, arcs) and the Liberty and Verilog writers |
 | block/comparator/ | the comparator's RTL, hand-gated netlist, flow configuration, SDC, timing script and testbench |
 | benches/ | fo4 and sleep decks, their Tcl post scripts, the sweep command, the FO4 chain writer and the vector generator |
-| scripts/ | the cell source check, the sizing study, the arcs check at the external load and the sleep-net check of gated netlists |
+| scripts/ | the cell source check, the sizing study, the arcs check at the external load and the gating rule check of gated netlists |
 | lef/, lib/, verilog/ | committed views, each generated and naming its generator on its first line |
 | signoff/ | the locked specification, the sign-off configuration and the pending list |
 | doc/ | bench figures, sizing study, sleep-width sweep, the comparator block, design review table and CI timings |
-| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin, fingers.test the extracted devices against the CDL finger by finger, arcs_at_load.test the delay and slew tables at the external load on `signoff`'s own decks, opensta_reading.test how OpenSTA reads the gated outputs, pin_access.test whether OpenROAD can route every pin of the drawn cells in a row, gated_nets.test the sleep-net check, block.test the comparator block, sweep.test and sizing.test the sweep and the sizing study |
+| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin, fingers.test the extracted devices against the CDL finger by finger, arcs_at_load.test the delay and slew tables at the external load on `signoff`'s own decks, opensta_reading.test how OpenSTA reads the gated outputs, pin_access.test whether OpenROAD can route every pin of the drawn cells in a row, gated_nets.test the gating rule check, block.test the comparator block, sweep.test and sizing.test the sweep and the sizing study |

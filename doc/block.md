@@ -87,12 +87,21 @@ or unknown.
 
 ## Checks and faults
 
-tests/block.test runs every step above on the built block. It also runs
-scripts/gated_nets.tcl on the routed netlist, which fails where a receiver's side
-input is not on its gated cell's sleep net. A buffer that the flow put on a sleep net
-would split that net, and the test plants one on e76 in a copy of 6_final.v to show
-that both u_ng54 and u_g54 are then refused. The header polarity fault
-(tests/faults/header_polarity.patch) moves S_B of u_ng_lo from ne_hi to e_hi, its
-complement. In the CI run of commit b4e12b9, `signoff`'s faults check found that the
-simulation printed "netlist differs from the RTL". The gating rule check, with the
-list of safe receiver pins, is not written yet, and signoff/pending lists it.
+tests/block.test runs every step above on the built block. It also runs the gating
+rule check (scripts/gated_nets.tcl rules) on the routed netlist, which gives 8 gated
+cells, 6 receivers and no finding, as the hand-written netlist does. Two of the
+receivers are reached through a gated load of the same kind, u_g54 after u_ng54 and
+u_e_lo after u_ne_lo.
+
+Three faults test the block's checks:
+
+| Fault | What it changes | Caught by |
+|---|---|---|
+| header_polarity | S_B of u_ng_lo from ne_hi to its complement e_hi, in the hand-written netlist (tests/faults/header_polarity.patch) | the Icarus testbench ("netlist differs from the RTL") |
+| header_polarity_rules | the same patch | the rule check, which finds no input of u_ng_lo's receiver u_q_top on e_hi |
+| sleep_buffer | a buf_1 on e76 in front of u_r_hi/B, in the copy's 6_final.v (tests/faults/sleep_buffer.tcl) | the rule check alone, which refuses u_r_hi/A on the path from u_ng54 through u_g54 |
+
+The buffer does not change the logic, so the testbench passes that netlist with 0
+mismatches (tests/block.test 2.2). The simulation figures of header_polarity come from
+the CI run of commit b4e12b9. The other two were run with `signoff run --only faults`
+while this change was written, and CI runs all three.
