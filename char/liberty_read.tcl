@@ -14,6 +14,11 @@ proc liberty_read::read {path} {
     set channel [open $path r]
     set text [::read $channel]
     close $channel
+    return [parse_text $text $path]
+}
+
+# Parse the text of one group
+proc liberty_read::parse_text {text path} {
     regsub -all {/\*.*?\*/} $text {} text
     regsub -all {\\\n} $text { } text
 
@@ -22,9 +27,38 @@ proc liberty_read::read {path} {
     variable liberty_path $path
     set group [parse_group]
     if {$liberty_position < [llength $liberty_tokens]} {
-        error "$path has text after its library group"
+        error "$path has text after its [lindex $group 0] group"
     }
     return $group
+}
+
+# Parse only the named cells of a Liberty file, as a list of cell groups
+#
+# Each cell group runs from its own header to the next cell's header, or to the
+# library's closing brace. A large library is read in a fraction of the time that
+# the whole parse takes.
+proc liberty_read::read_cells {path names} {
+    if {![file readable $path]} {
+        error "Liberty file $path not found"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+    if {![regexp {^\s*(?:/\*[^*]*\*+(?:[^/*][^*]*\*+)*/\s*)*library\s*\(} $text]} {
+        error "$path does not begin with a library group"
+    }
+    set starts {}
+    foreach {header name} [regexp -all -indices -inline {\mcell\s*\(\s*"?([^"()\s]+)"?\s*\)} $text] {
+        lappend starts [string range $text {*}$name] [lindex $header 0]
+    }
+    lappend starts "" [string last "\}" $text]
+    set cells {}
+    foreach {name start} [lrange $starts 0 end-2] {next_name next_start} [lrange $starts 2 end] {
+        if {$name in $names} {
+            lappend cells [parse_text [string range $text $start [expr {$next_start - 1}]] $path]
+        }
+    }
+    return $cells
 }
 
 proc liberty_read::next_token {} {

@@ -130,12 +130,12 @@ proc gated_nets::normalise {name} {
     return [string map {" " ""} $name]
 }
 
-# Cells of the Liberty files, each pin with its direction, function and three_state
-proc gated_nets::read_libraries {paths} {
+# The netlist's cells in the Liberty files, each pin with its direction, function and
+# three_state; only those cells are parsed, because the kit's file takes seconds whole
+proc gated_nets::read_libraries {paths names} {
     set cells {}
     foreach path $paths {
-        set library [liberty_read::read $path]
-        foreach cell [liberty_read::children $library cell] {
+        foreach cell [liberty_read::read_cells $path $names] {
             set name [lindex $cell 1 0]
             set pins {}
             foreach pin [liberty_read::children $cell pin] {
@@ -568,7 +568,8 @@ proc gated_nets::main {arguments} {
         if {![llength $liberty_paths]} {
             set liberty_paths [default_libraries]
         }
-        set result [rule_findings $netlist [read_libraries $liberty_paths]]
+        set names [lsort -unique [lmap info [dict values [dict get $netlist instances]] {dict get $info cell}]]
+        set result [rule_findings $netlist [read_libraries $liberty_paths $names]]
         foreach finding [dict get $result findings] {
             puts "FAIL $finding"
         }

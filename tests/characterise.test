@@ -515,6 +515,32 @@ test characterise-6.3 {a missing Liberty file fails} -body {
     liberty_read::read [file join $folder snippet_missing.lib]
 } -returnCodes error -match glob -result {*snippet_missing.lib not found*}
 
+test characterise-6.7 {cells read one by one equal the whole parse of the committed Liberty, in file order} -body {
+    set path [file join $root lib cvg_tt_025C_1v80.lib]
+    set whole [liberty_read::children [liberty_read::read $path] cell]
+    set names [lmap cell $whole {lindex $cell 1 0}]
+    list [llength $whole] [expr {[liberty_read::read_cells $path $names] eq $whole}] \
+        [lmap cell [liberty_read::read_cells $path [lreverse [lrange $names end-1 end]]] {lindex $cell 1 0}]
+} -result {5 1 {cvg_nor2_h_1 cvg_o21ai_h_1}}
+
+test characterise-6.8 {a cell that the Liberty lacks is left out} -body {
+    lmap cell [liberty_read::read_cells $snippet {nokit_nand2_1 cvg_nand2_f_1}] {lindex $cell 1 0}
+} -result cvg_nand2_f_1
+
+test characterise-6.9 {cells of a truncated Liberty file fail} -body {
+    failure {liberty_read::read_cells [file join $folder snippet_truncated.lib] cvg_nand2_f_1}
+} -match glob -result {*snippet_truncated.lib ends inside a group}
+
+test characterise-6.10 {a file that is not a library group fails} -body {
+    set path [file join $output cell_only.lib]
+    write_text $path "/* one cell */\ncell (cvg_inv_f_1) { area : 1; }\n"
+    failure {liberty_read::read_cells $path cvg_inv_f_1}
+} -match glob -result {*cell_only.lib does not begin with a library group}
+
+test characterise-6.11 {a missing Liberty file fails when cells are read} -body {
+    failure {liberty_read::read_cells [file join $folder snippet_missing.lib] cvg_nand2_f_1}
+} -match glob -result {Liberty file *snippet_missing.lib not found}
+
 test characterise-6.4 {specify delays take the fourth row and column of each table} -body {
     set delays [verilog::liberty_delays [liberty_read::read $snippet] cvg_nand2_f_1]
     list [lsort -stride 2 [dict get $delays A]] [lsort -stride 2 [dict get $delays S]]

@@ -94,6 +94,24 @@ test gated_nets-2.8 {a port that inherits its direction in the module header is 
 } -match glob -result {1 {FAIL u1/Y (g) reaches port g
 gating rules: 1 gated cells, 1 receivers, 1 findings in *port_continued.v}}
 
+test gated_nets-2.16 {a gated output on an escaped port second in a body declaration fails} -body {
+    rule_check port_escaped
+} -match glob -result {1 {FAIL u1/Y (g.out) reaches port g.out
+gating rules: 1 gated cells, 1 receivers, 1 findings in *port_escaped.v}}
+
+test gated_nets-2.17 {an unloaded gated load does not stop the walk to the next one} -body {
+    rule_check branch
+} -match glob -result {1 {FAIL u1/Y (g) -> u2/A (cvg_inv_f_1) -> u2/Y (h) has no load
+FAIL u1/Y (g) -> u3/A (cvg_inv_f_1) -> u3/Y (k) -> u4/A (sky130_fd_sc_hd__buf_1): not a safe receiver pin for a footer cell
+FAIL u1/Y (g) -> u3/A (cvg_inv_f_1) -> u3/Y (k) -> u4/A (sky130_fd_sc_hd__buf_1): no other input is on sleep net s
+gating rules: 3 gated cells, 1 receivers, 3 findings in *branch.v}}
+
+test gated_nets-2.18 {a dependence that shows only with a free input at 1 is found} -body {
+    rule_check header_and3
+} -match glob -result {1 {FAIL u1/Y (h) -> u2/A (sky130_fd_sc_hd__and3_1): not a safe receiver pin for a header cell
+FAIL u1/Y (h) -> u2/A (sky130_fd_sc_hd__and3_1): X still depends on A with s_b at 1
+gating rules: 1 gated cells, 1 receivers, 2 findings in *header_and3.v}}
+
 test gated_nets-2.9 {A_N of nand2b_1 at the end of the chain fails on the pin list alone, with the whole path} -body {
     rule_check nand2b
 } -match glob -result {1 {FAIL u1/Y (n1) -> u2/A (cvg_inv_f_1) -> u2/Y (n2) -> u3/A_N (sky130_fd_sc_hd__nand2b_1): not a safe receiver pin for a footer cell
@@ -155,6 +173,11 @@ test gated_nets-3.5 {a netlist without a gated cell fails} -body {
     rule_check ungated
 } -match glob -result {1 {gating rules: 0 gated cells, 0 receivers, 0 findings in *ungated.v
 FAIL no gated cell in *ungated.v}}
+
+test gated_nets-3.23 {a module without instances fails as ungated} -body {
+    rule_check empty
+} -match glob -result {1 {gating rules: 0 gated cells, 0 receivers, 0 findings in *empty.v
+FAIL no gated cell in *empty.v}}
 
 test gated_nets-3.6 {a gated cell with an open sleep pin fails} -body {
     rule_check no_sleep

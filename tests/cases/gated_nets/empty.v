@@ -1,0 +1,3 @@
+// A module without instances
+module empty (input a, output y);
+endmodule

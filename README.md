@@ -87,9 +87,10 @@ the flow's 6_final.v:
 tclsh $ENFOLD/scripts/gated_nets.tcl rules NETLIST
 ```
 
-It reads a flat structural Verilog module of kit and cvg cells, the kit's typical
-Liberty (from PDK_ROOT), lib/cvg_tt_025C_1v80.lib and cells/cells.tcl. Name other
-Liberty files after the netlist to read those instead. It follows every gated output
+It reads a flat structural Verilog module of kit and cvg cells, cells/cells.tcl, and
+the groups of the cells that the netlist uses from the kit's typical Liberty (from
+PDK_ROOT) and lib/cvg_tt_025C_1v80.lib. Name other Liberty files after the netlist to
+read those instead. It follows every gated output
 to its loads, and through a gated load of the same kind on the same sleep net to that
 load's own loads. It prints one line for each broken rule, with the path from the
 gated cell to the load:
@@ -111,8 +112,8 @@ gating rules: 2 gated cells, 1 receivers, 1 findings in nand2b.v
 
 The asleep level of each cell's sleep pin is taken from the three_state of its
 Liberty and must agree with its kind in cells/cells.tcl. A cell that no Liberty holds,
-a statement the reader does not follow (an `assign`, a second module) or a Liberty it
-cannot parse stops the check. The exit status is 0 only when the netlist holds a gated
+a pin that its cell lacks, a statement the reader does not follow (an `assign`, a
+second module) or a cell group it cannot parse stops the check. The exit status is 0 only when the netlist holds a gated
 cell and there are no findings, so a Makefile can use it.
 
 The comparator's own testbench runs every input pair against the RTL in Icarus

@@ -102,6 +102,8 @@ Three faults test the block's checks:
 | sleep_buffer | a buf_1 on e76 in front of u_r_hi/B, in the copy's 6_final.v (tests/faults/sleep_buffer.tcl) | the rule check alone, which refuses u_r_hi/A on the path from u_ng54 through u_g54 |
 
 The buffer does not change the logic, so the testbench passes that netlist with 0
-mismatches (tests/block.test 2.2). The simulation figures of header_polarity come from
-the CI run of commit b4e12b9. The other two were run with `signoff run --only faults`
-while this change was written, and CI runs all three.
+mismatches (tests/block.test 2.2). In the CI run of commit b763e55, `signoff`'s faults
+check passed 5 of 5 faults, these three and the two cell faults. A run of `signoff run
+--only faults -v` on the tree of that commit printed the line that each command gave,
+"netlist differs from the RTL" for header_polarity and the rule check's findings on
+u_q_top/A and u_r_hi/A for the other two.
