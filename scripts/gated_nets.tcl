@@ -406,14 +406,14 @@ proc gated_nets::receiver_findings {netlist pins path gated_info receiver pin} {
     set where "$path -> $receiver/$pin ($cell)"
     set findings {}
 
-    # Safe pins only
+    # Refuse pins off the safe list
     set family [expr {[regexp {^sky130_fd_sc_hd__([a-z0-9]+)_\d+$} $cell -> name] ? $name : ""}]
     set safe [dict get $safe_receivers $kind]
     if {![dict exists $safe $family] || $pin ni [dict get $safe $family]} {
         lappend findings "$where: not a safe receiver pin for a $kind cell"
     }
 
-    # Side input on the sleep net, which must hold the output
+    # Find the side input on the sleep net, which must hold the output
     set side {}
     foreach input [cell_pins [dict get $pins $receiver] input] {
         if {[dict exists $connections $input] && [dict get $connections $input] eq $sleep} {
@@ -447,7 +447,7 @@ proc gated_nets::rule_findings {netlist cells} {
         dict set gated $instance level [asleep_level [dict get $info cell] [dict get $pins $instance]]
     }
 
-    # Chain heads first
+    # Start from chain heads
     set fed {}
     dict for {instance info} $gated {
         if {![dict exists $loads [dict get $info net]]} {
