@@ -90,10 +90,9 @@ tclsh $ENFOLD/scripts/gated_nets.tcl rules NETLIST
 It reads a flat structural Verilog module of kit and cvg cells, cells/cells.tcl, and
 the groups of the cells that the netlist uses from the kit's typical Liberty (from
 PDK_ROOT) and lib/cvg_tt_025C_1v80.lib. Name other Liberty files after the netlist to
-read those instead. It follows every gated output
-to its loads, and through a gated load of the same kind on the same sleep net to that
-load's own loads. It prints one line for each broken rule, with the path from the
-gated cell to the load:
+read those instead. It follows every gated output to its loads, and through a gated
+load of the same kind on the same sleep net to that load's own loads. It prints one
+line for each broken rule, with the path from the gated cell to the load:
 
 ```
 FAIL u1/Y (n1) -> u2/A (cvg_inv_f_1) -> u2/Y (n2) -> u3/A_N (sky130_fd_sc_hd__nand2b_1): not a safe receiver pin for a footer cell
@@ -110,11 +109,12 @@ gating rules: 2 gated cells, 1 receivers, 1 findings in nand2b.v
 | a gated output on a sleep pin | A gated net must not put another cell to sleep. |
 | reaches port, has no load | A gated net must end at its receivers inside the module. |
 
-The asleep level of each cell's sleep pin is taken from the three_state of its
-Liberty and must agree with its kind in cells/cells.tcl. A cell that no Liberty holds,
-a pin that its cell lacks, a statement the reader does not follow (an `assign`, a
-second module) or a cell group it cannot parse stops the check. The exit status is 0 only when the netlist holds a gated
-cell and there are no findings, so a Makefile can use it.
+The asleep level of each cell's sleep pin is taken from the three_state of its Liberty
+and must agree with its kind in cells/cells.tcl. A cell that no Liberty holds, a pin
+that its cell lacks, a statement the reader does not follow (an `assign`, a second
+module) or a cell group it cannot parse stops the check. The exit status is 0 only
+when the netlist holds a gated cell and there are no findings, so a Makefile can use
+it.
 
 The comparator's own testbench runs every input pair against the RTL in Icarus
 Verilog, with the kit's functional models and the cvg models:
