@@ -23,6 +23,15 @@ proc corners::get {name} {
     return [dict get $table $name]
 }
 
+# The kit's Liberty file of a corner
+proc corners::kit_liberty {name} {
+    set settings [get $name]
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    return [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [dict get $settings kit]]
+}
+
 # Model lines of a corner from the kit's combined library
 proc corners::model_lines {name} {
     if {![info exists ::env(PDK_ROOT)]} {

@@ -26,14 +26,9 @@ proc liberty::load_cells {} {
 
 # Find a corner's kit Liberty file
 proc liberty::kit_file {corner} {
-    if {[catch {corners::get $corner} settings]} {
-        error "liberty.tcl: $settings"
+    if {[catch {corners::kit_liberty $corner} path]} {
+        error "liberty.tcl: $path"
     }
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "liberty.tcl: PDK_ROOT is not set"
-    }
-    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
-        [dict get $settings kit]]
     if {![file readable $path]} {
         error "liberty.tcl: kit Liberty file $path not found"
     }

@@ -8,13 +8,18 @@ namespace eval liberty_read {}
 # simple and complex attributes (values keep their quotes stripped). Comments and
 # line continuations are removed first.
 proc liberty_read::read {path} {
+    return [parse_text [file_text $path] $path]
+}
+
+# Whole text of a Liberty file
+proc liberty_read::file_text {path} {
     if {![file readable $path]} {
         error "Liberty file $path not found"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
-    return [parse_text $text $path]
+    return $text
 }
 
 # Parse the text of one group
@@ -38,12 +43,7 @@ proc liberty_read::parse_text {text path} {
 # library's closing brace. A large library is read in a fraction of the time that
 # the whole parse takes.
 proc liberty_read::read_cells {path names} {
-    if {![file readable $path]} {
-        error "Liberty file $path not found"
-    }
-    set channel [open $path r]
-    set text [::read $channel]
-    close $channel
+    set text [file_text $path]
     if {![regexp {^\s*(?:/\*[^*]*\*+(?:[^/*][^*]*\*+)*/\s*)*library\s*\(} $text]} {
         error "$path does not begin with a library group"
     }

@@ -15,12 +15,7 @@ namespace eval gated_nets {
 
 # The kit's typical Liberty and the library's own
 proc gated_nets::default_libraries {} {
-    if {![info exists ::env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    return [list \
-        [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [dict get [corners::get tt_025C_1v80] kit]] \
-        [file join $::root lib cvg_tt_025C_1v80.lib]]
+    return [list [corners::kit_liberty tt_025C_1v80] [file join $::root lib cvg_tt_025C_1v80.lib]]
 }
 
 # Read one flat module: its ports and its instances with their pin nets
@@ -436,6 +431,20 @@ proc gated_nets::receiver_findings {netlist pins path gated_info receiver pin} {
     return $findings
 }
 
+# Why a gated cell may not load another on this pin, or nothing where it may
+proc gated_nets::gated_load_fault {load driver pin} {
+    if {$pin eq [dict get $load sleep_pin]} {
+        return "a gated output on a sleep pin"
+    }
+    if {[dict get $load kind] ne [dict get $driver kind]} {
+        return "a [dict get $load kind] cell under a [dict get $driver kind] cell"
+    }
+    if {[dict get $load sleep] ne [dict get $driver sleep]} {
+        return "asleep on [dict get $load sleep], not on [dict get $driver sleep]"
+    }
+    return ""
+}
+
 # Follow each gated output to its receivers, through gated loads of the same kind on
 # the same sleep net, starting from cells that no such load feeds
 proc gated_nets::rule_findings {netlist cells} {
@@ -455,9 +464,8 @@ proc gated_nets::rule_findings {netlist cells} {
         }
         foreach load [dict get $loads [dict get $info net]] {
             lassign $load receiver pin
-            if {[dict exists $gated $receiver] && $pin ne [dict get $gated $receiver sleep_pin]
-                    && [dict get $gated $receiver kind] eq [dict get $info kind]
-                    && [dict get $gated $receiver sleep] eq [dict get $info sleep]} {
+            if {[dict exists $gated $receiver]
+                    && [gated_load_fault [dict get $gated $receiver] $info $pin] eq ""} {
                 lappend fed $receiver
             }
         }
@@ -501,12 +509,9 @@ proc gated_nets::rule_findings {netlist cells} {
                 }
                 set other [dict get $gated $receiver]
                 set where "$path -> $receiver/$pin ([dict get $other cell])"
-                if {$pin eq [dict get $other sleep_pin]} {
-                    lappend findings "$where: a gated output on a sleep pin"
-                } elseif {[dict get $other kind] ne [dict get $info kind]} {
-                    lappend findings "$where: a [dict get $other kind] cell under a [dict get $info kind] cell"
-                } elseif {[dict get $other sleep] ne [dict get $info sleep]} {
-                    lappend findings "$where: asleep on [dict get $other sleep], not on [dict get $info sleep]"
+                set fault [gated_load_fault $other $info $pin]
+                if {$fault ne ""} {
+                    lappend findings "$where: $fault"
                 } elseif {$receiver ni $visited} {
                     lappend visited $receiver
                     lappend queue [list $receiver "$where -> $receiver/[dict get $other output] ([dict get $other net])"]

@@ -113,14 +113,17 @@ test block-2.1 {the routed netlist keeps every gating rule} -body {
 } -match glob -result {0 {gating rules: 8 gated cells, 6 receivers, 0 findings in *6_final.v}}
 
 test block-2.2 {a buffer on one sleep net of the routed netlist fails the rule check and passes the simulation} -body {
-    set path [file join $scratch sleep_buffer.v]
+    require_tool patch
+    set copy [file join $scratch sleep_buffer]
+    file mkdir [file join $copy build block]
+    set path [file join $copy build block 6_final.v]
     file copy -force $routed $path
-    exec tclsh [file join $root tests faults sleep_buffer.tcl] $path
-    lassign [simulate $path sleep_buffer] code output
+    exec patch -p1 -s -d $copy < [file join $root tests faults sleep_buffer.patch]
+    lassign [simulate $path sleep_buffer_simulation] code output
     list [printed [run_script scripts/gated_nets.tcl rules $path]] $code \
         [lsearch -inline -regexp [split $output \n] {^comparator: }]
 } -match glob -result {{1 {FAIL u_ng54/Y (ng54_gated) -> u_g54/A (cvg_inv_f_1) -> u_g54/Y (g54_gated) -> u_r_hi/A (sky130_fd_sc_hd__nand2_1): no other input is on sleep net e76
-gating rules: 8 gated cells, 6 receivers, 1 findings in *sleep_buffer.v}} 0 {comparator: 65536 vectors, 0 mismatches, * with a floating (z or x) gated net}}
+gating rules: 8 gated cells, 6 receivers, 1 findings in *sleep_buffer/build/block/6_final.v}} 0 {comparator: 65536 vectors, 0 mismatches, * with a floating (z or x) gated net}}
 
 # Timing of the routed netlist
 foreach {number corner} {1 tt_025C_1v80 2 ss_100C_1v60} {

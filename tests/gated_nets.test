@@ -117,6 +117,11 @@ test gated_nets-2.9 {A_N of nand2b_1 at the end of the chain fails on the pin li
 } -match glob -result {1 {FAIL u1/Y (n1) -> u2/A (cvg_inv_f_1) -> u2/Y (n2) -> u3/A_N (sky130_fd_sc_hd__nand2b_1): not a safe receiver pin for a footer cell
 gating rules: 2 gated cells, 1 receivers, 1 findings in *nand2b.v}}
 
+test gated_nets-2.19 {the path starts at the chain head where the head is written last} -body {
+    rule_check reversed
+} -match glob -result {1 {FAIL u1/Y (n1) -> u2/A (cvg_inv_f_1) -> u2/Y (n2) -> u3/A_N (sky130_fd_sc_hd__nand2b_1): not a safe receiver pin for a footer cell
+gating rules: 2 gated cells, 1 receivers, 1 findings in *reversed.v}}
+
 test gated_nets-2.10 {a buffer on a gated net fails as an unsafe pin without a side input} -body {
     rule_check buffer
 } -match glob -result {1 {FAIL u1/Y (g) -> u2/A (sky130_fd_sc_hd__buf_1): not a safe receiver pin for a footer cell

@@ -898,8 +898,7 @@ proc hand_energy {cell vdd} {
 
     # Add the leakage over the run
     set span [expr {$vectors::count * $vectors::period_ns * 1e-9}]
-    set kit_lib [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib \
-        [dict get [corners::get $hand_corner] kit]]
+    set kit_lib [corners::kit_liberty $hand_corner]
     set leakage [expr {[liberty_leakage $kit_lib $driver] + [liberty_leakage $kit_lib $receiver]
         + [liberty_leakage [file join $root lib cvg_$hand_corner.lib] $cell]}]
     foreach input $driven_inputs {

@@ -14,11 +14,10 @@ foreach name {CORNER NETLIST SPEF} {
 }
 set corner $::env(CORNER)
 source [file join $root char corners.tcl]
-if {[catch {corners::get $corner} settings]} {
-    puts "FAIL timing: $settings"
+if {[catch {corners::kit_liberty $corner} kit]} {
+    puts "FAIL timing: $kit"
     exit 1
 }
-set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib [dict get $settings kit]]
 
 # Read the corner's Liberty, the routed netlist and its parasitics
 read_liberty $kit

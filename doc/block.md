@@ -99,11 +99,13 @@ Three faults test the block's checks:
 |---|---|---|
 | header_polarity | S_B of u_ng_lo from ne_hi to its complement e_hi, in the hand-written netlist (tests/faults/header_polarity.patch) | the Icarus testbench ("netlist differs from the RTL") |
 | header_polarity_rules | the same patch | the rule check, which finds no input of u_ng_lo's receiver u_q_top on e_hi |
-| sleep_buffer | a buf_1 on e76 in front of u_r_hi/B, in the copy's 6_final.v (tests/faults/sleep_buffer.tcl) | the rule check alone, which refuses u_r_hi/A on the path from u_ng54 through u_g54 |
+| sleep_buffer | a buf_1 on e76 in front of u_r_hi/B, in the copy's 6_final.v (tests/faults/sleep_buffer.patch) | the rule check alone, which refuses u_r_hi/A on the path from u_ng54 through u_g54 |
 
 The buffer does not change the logic, so the testbench passes that netlist with 0
-mismatches (tests/block.test 2.2). In the CI run of commit b763e55, `signoff`'s faults
-check passed 5 of 5 faults, these three and the two cell faults. A run of `signoff run
---only faults -v` on the tree of that commit printed the line that each command gave,
-"netlist differs from the RTL" for header_polarity and the rule check's findings on
-u_q_top/A and u_r_hi/A for the other two.
+mismatches (tests/block.test 2.2). The sleep_buffer patch applies to the flow's
+6_final.v, so it must be made again whenever the routed netlist changes, and
+tests/block.test 2.2 applies it to a copy so that a stale patch fails there first. A
+`signoff run --only faults -v` on the tree of the commit that made sleep_buffer a patch
+passed 5 of 5 faults, these three and the two cell faults, and printed the line that
+each command gave: "netlist differs from the RTL" for header_polarity and the rule
+check's findings on u_q_top/A and u_r_hi/A for the other two.
