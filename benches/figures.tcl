@@ -133,6 +133,30 @@ proc figures::parse_devices {lines where} {
     return $devices
 }
 
+# Run one ngspice session in a run folder and check its log for errors
+proc figures::ngspice {folder deck log} {
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH"
+    }
+    set ::env(OMP_NUM_THREADS) 1
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    set log [file join $folder $log]
+    if {$failed} {
+        error "ngspice failed on $deck ($message); see $log"
+    }
+    set text [text $log]
+    foreach pattern {{(?i)\merror\M[^\n]*} {(?i)[^\n]*\mfailed\M[^\n]*}
+            {(?i)timestep too small[^\n]*} {(?i)singular matrix[^\n]*}
+            {(?i)no such vector[^\n]*}} {
+        if {[regexp $pattern $text found]} {
+            error "ngspice reported \"[string trim $found]\"; see $log"
+        }
+    }
+}
+
 # Read a whole file
 proc figures::text {path} {
     set channel [open $path r]

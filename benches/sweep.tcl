@@ -377,26 +377,7 @@ proc sweep::chain_deck {setup widths} {
 
 # Run one ngspice session in the run folder and check its log
 proc sweep::run {folder deck} {
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH"
-    }
-    set ::env(OMP_NUM_THREADS) 1
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck >& sweep.log} message]
-    cd $here
-    set log [file join $folder sweep.log]
-    if {$failed} {
-        error "ngspice failed on $deck ($message); see $log"
-    }
-    set text [figures::text $log]
-    foreach pattern {{(?i)\merror\M[^\n]*} {(?i)[^\n]*\mfailed\M[^\n]*}
-            {(?i)timestep too small[^\n]*} {(?i)singular matrix[^\n]*}
-            {(?i)no such vector[^\n]*}} {
-        if {[regexp $pattern $text found]} {
-            error "ngspice reported \"[string trim $found]\"; see $log"
-        }
-    }
+    figures::ngspice $folder $deck sweep.log
 }
 
 # Read what the session wrote, checking it against the vectors and the grid

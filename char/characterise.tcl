@@ -8,12 +8,7 @@ namespace eval characterise {
     variable loads {0.0005 0.00116575 0.00271794 0.00633687 0.0147743 0.0344461 0.08}
 
     # Stimulus timing in seconds
-    #
-    # An enable arc's output is held at the other rail for almost 5 ns first, so the
-    # stack nodes behind it charge as far as they would in a long sleep and the
-    # delay is the slowest one.
     variable edge_start 0.1e-9
-    variable enable_start 5.5e-9
     variable settle 1.0e-9
     variable settle_per_farad 1.0e5
 
@@ -22,11 +17,27 @@ namespace eval characterise {
     # only a pfet discharges is still near the pfet's threshold then, and from there
     # the output edge can be slower than from DC (6.4% in slew for cvg_a21oi_f_1's A2
     # falling at ss_100C_1v60).
-    variable histories {settled recent}
     variable recent_ramp 0.0885548e-9
     variable recent_gap 2.4e-9
 
-    # Precharge conductance of an enable arc, and the pull of a disable arc
+    # An enable arc starts asleep with its output at the other rail, and each entry
+    # takes the slower of two starts. Settled: a pull holds the output at that rail
+    # through the operating point and lets go just before the edge, so the stack and
+    # virtual-rail nodes behind it stand where a long sleep leaves them. A pull that
+    # starts inside the transient leaves them short of that level and the wake-up
+    # too fast. Toggled, on the sleep pin's arcs: the data pins step from the floating
+    # state to the nearest driven state and back twice, and each return leaves the
+    # output floating beyond its rail, from where the wake-up is slower still. The
+    # driven state lasts long enough for the load to reach its rail.
+    variable release_start 0.05e-9
+    variable release_ramp 0.03e-9
+    variable toggle_first 0.3e-9
+    variable toggle_driven 0.5e-9
+    variable toggle_floating 0.5e-9
+    variable toggle_ramp 50e-12
+    variable toggle_wait 1.3e-9
+
+    # Hold conductance of an enable arc, and the pull of a disable arc
     variable precharge_siemens 1e-3
     variable disable_pull_amperes 5e-6
 
@@ -132,11 +143,13 @@ proc characterise::plan {cell corner} {
                     set load_index -1
                     foreach load $load_list {
                         incr load_index
-                        foreach history [histories $type] {
+                        foreach start [starts $cell $type $pin $side] {
+                            lassign $start history toggled
                             lappend runs [arc_run $cell $vdd [dict create arc $arc_number \
                                 type $type pin $pin edge $edge output $output side $side \
-                                side_number $side_number history $history slew $slew \
-                                slew_index $slew_index load $load load_index $load_index]]
+                                side_number $side_number history $history toggled $toggled \
+                                slew $slew slew_index $slew_index load $load \
+                                load_index $load_index]]
                         }
                     }
                 }
@@ -186,24 +199,51 @@ proc characterise::plan {cell corner} {
 # Plan one timing run of an arc at one grid point, side state and history
 proc characterise::arc_run {cell vdd point} {
     variable edge_start
-    variable enable_start
     variable settle
     variable settle_per_farad
     variable precharge_siemens
     variable disable_pull_amperes
     variable recent_ramp
     variable recent_gap
+    variable release_start
+    variable release_ramp
+    variable toggle_first
+    variable toggle_driven
+    variable toggle_floating
+    variable toggle_ramp
+    variable toggle_wait
     dict with point {}
 
     # Stretch the ramp so that its 20% to 80% time is the slew
     set ramp [expr {$slew * 1e-9 / 0.6}]
-    set start [expr {$type eq "three_state_enable" ? $enable_start : $edge_start}]
+    set start $edge_start
     set from [expr {$edge eq "rise" ? 0 : $vdd}]
     set to [expr {$edge eq "rise" ? $vdd : 0}]
     set sources [held $side $vdd]
     set after ""
     set save_from 0
-    if {$history eq "recent"} {
+    if {$history eq "toggled"} {
+        # Step the data pins to the driven state and back twice, then wake the cell
+        set driven [expr {$toggle_driven + $settle_per_farad * $load * 1e-12}]
+        set times [list $toggle_first]
+        foreach span [list $driven $toggle_floating $driven] {
+            lappend times [expr {[lindex $times end] + $span}]
+        }
+        foreach data $toggled {
+            set level [expr {[dict get $side $data] * $vdd}]
+            set other [expr {$vdd - $level}]
+            set edges {}
+            foreach time $times {
+                lappend edges [list $time $other $toggle_ramp]
+                lassign [list $other $level] level other
+            }
+            dict set sources $data [pwl [expr {[dict get $side $data] * $vdd}] $edges]
+        }
+        set start [expr {[lindex $times end] + $toggle_wait}]
+        dict set sources $pin [pwl $from [list [list $start $to $ramp]]]
+        set save_from [expr {$start - $edge_start}]
+        set after ", after $toggled toggled while asleep"
+    } elseif {$history eq "recent"} {
         # Step the pin the other way first, then time the edge; keep only the
         # waveform from just before the timed edge, as nothing before it is measured
         set edges [list [list $start $from $recent_ramp]]
@@ -219,11 +259,9 @@ proc characterise::arc_run {cell vdd point} {
     set pull0 [pwl 0 {}]
     set pull1 [pwl 0 {}]
     set current [pwl 0 {}]
-    if {$type eq "three_state_enable"} {
-        # Start the floating output at the other rail
-        set precharge [pwl 0 [list \
-            [list 0.05e-9 $precharge_siemens 0.03e-9] \
-            [list 4.9e-9 0 0.03e-9]]]
+    if {$type eq "three_state_enable" && $history eq "settled"} {
+        # Hold the floating output at the other rail from the operating point on
+        set precharge [pwl $precharge_siemens [list [list $release_start 0 $release_ramp]]]
         if {$output eq "rise"} {
             set pull0 $precharge
         } else {
@@ -249,10 +287,50 @@ proc characterise::arc_run {cell vdd point} {
         save_from $save_from]
 }
 
-# Histories that an arc type is timed after
-proc characterise::histories {type} {
-    variable histories
-    return [expr {$type eq "combinational" ? $histories : [lrange $histories 0 0]}]
+# Starts that an arc is timed from in one side state, each {history toggled}
+#
+# toggled lists the data pins that a toggled start steps, one start for each
+# nearest driven state.
+proc characterise::starts {cell type pin side} {
+    set result [list {settled {}}]
+    if {$type eq "combinational"} {
+        lappend result {recent {}}
+    } elseif {$type eq "three_state_enable" && $pin eq [cvg_cell $cell sleep]} {
+        foreach pins [nearest_driven $cell $side] {
+            lappend result [list toggled $pins]
+        }
+    }
+    return $result
+}
+
+# Data pins to step from a floating state to each nearest driven state, asleep
+proc characterise::nearest_driven {cell side} {
+    set inputs [cvg_cell $cell inputs]
+    set asleep [dict create [cvg_cell $cell sleep] [arcs::asleep_level $cell]]
+    set found {}
+    set least ""
+    foreach state [arcs::states $inputs] {
+        if {[arcs::output_level $cell [dict merge $state $asleep]] eq "Z"} {
+            continue
+        }
+        set pins {}
+        foreach input $inputs {
+            if {[dict get $state $input] != [dict get $side $input]} {
+                lappend pins $input
+            }
+        }
+        if {$least eq "" || [llength $pins] < $least} {
+            set least [llength $pins]
+            set found {}
+        }
+        if {[llength $pins] == $least} {
+            lappend found $pins
+        }
+    }
+    if {[llength $found] == 0} {
+        error "characterise.tcl: $cell has no driven state asleep"
+    }
+    return $found
 }
 
 # Steady sources of some pins at their logic levels
@@ -536,9 +614,9 @@ proc characterise::collect {cell corner runs folder} {
 
 # Reduce the runs to Liberty figures
 #
-# Each table entry takes the slowest of the side states and histories that its arc
+# Each table entry takes the slowest of the side states and starts that its arc
 # allows, for the delay and the slew alike; energy is the mean over the side states
-# from DC.
+# from the settled start.
 proc characterise::summarise {cell corner measured} {
     set arcs [arcs::find $cell]
     set loads [load_index $cell]
@@ -587,13 +665,19 @@ proc characterise::summarise {cell corner measured} {
             set figures_wanted {delay_s slew_s}
         }
         foreach output [lsort -unique $outputs] {
-            set side_count 0
+            # Count the runs that each history owes a grid point
+            set expected [dict create]
             foreach transition [dict get $arc transitions] {
-                if {[lindex $transition 1] eq $output} {
-                    incr side_count [llength [lindex $transition 2]]
+                if {[lindex $transition 1] ne $output} {
+                    continue
+                }
+                foreach side [lindex $transition 2] {
+                    foreach start [starts $cell [dict get $arc type] [dict get $arc pin] $side] {
+                        dict incr expected [lindex $start 0]
+                    }
                 }
             }
-            set history_count [llength [histories [dict get $arc type]]]
+            set run_count [tcl::mathop::+ {*}[dict values $expected]]
             foreach figure $figures_wanted {
                 set rows {}
                 for {set slew 0} {$slew < 7} {incr slew} {
@@ -606,23 +690,23 @@ proc characterise::summarise {cell corner measured} {
                             error "characterise.tcl: $cell $corner has no result for $place"
                         }
 
-                        # Every side state and history must be there, or the slowest
+                        # Every side state and start must be there, or the slowest
                         # could be missing
                         set runs [dict get $tables $key]
-                        foreach history [histories [dict get $arc type]] {
+                        dict for {history wanted} $expected {
                             set count [llength [lsearch -all -exact -index 0 $runs $history]]
-                            if {$count != $side_count} {
+                            if {$count != $wanted} {
                                 error "characterise.tcl: $cell $corner has $count of\
-                                    $side_count side states for $place, $history"
+                                    $wanted $history runs for $place"
                             }
                         }
-                        if {[llength $runs] != $side_count * $history_count} {
+                        if {[llength $runs] != $run_count} {
                             error "characterise.tcl: $cell $corner has [llength $runs] runs,\
-                                not [expr {$side_count * $history_count}], for $place"
+                                not $run_count, for $place"
                         }
 
-                        # Energy is taken from DC starts only, so that the other
-                        # history's settling is not counted
+                        # Energy is taken from settled starts only, so that the other
+                        # starts' history is not counted
                         set values {}
                         foreach pair $runs {
                             lassign $pair history figures

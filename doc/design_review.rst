@@ -1,7 +1,8 @@
 Design review
 =============
 
-Five reviews of the plan found the cases on this page. Each finding is kept here with
+Five reviews of the plan found the cases on this page, and the last table holds a case
+found in the built library. Each finding is kept here with
 the test or run that covers it. Where the covering part is not built yet, the plan
 step that builds it is named, and the item stands in signoff/pending until then.
 
@@ -368,3 +369,22 @@ ngspice comparison, ss corner or 8-bit flow.
        README states the double count, which holds for the kit's einvp_1 too.
      - README, Timing and power views; tests/characterise.test 5.10 checks the
        power index.
+
+Found in the built library
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - Enable tables started from a pull inside the transient: settled, or after
+       data toggled asleep, wake-ups ran up to 21% and 52% slower.
+     - serious
+     - Each entry takes the slower start.
+     - Rows CELL_wakeup_late and CELL_wakeup_early.

@@ -13,6 +13,7 @@ namespace eval arcs_at_load {
 
 source [file join $arcs_at_load::root char liberty_read.tcl]
 source [file join $arcs_at_load::root char waveform.tcl]
+source [file join $arcs_at_load::root benches wakeup.tcl]
 
 # Read a SPICE number with its scale suffix
 proc arcs_at_load::spice_number {text} {
@@ -211,6 +212,7 @@ proc arcs_at_load::arc_table {item folder} {
     set name [expr {[dict get $item kind] eq "delay" ? "cell_[dict get $item edge]"
         : "[dict get $item edge]_transition"}]
     set tables {}
+    set types {}
     foreach timing [liberty_read::children [lindex $pins 0] timing] {
         set timing_attributes [lindex $timing 2]
         set when ""
@@ -227,6 +229,8 @@ proc arcs_at_load::arc_table {item folder} {
         foreach table [liberty_read::children $timing $name] {
             if {[dict exists [lindex $table 2] index_2]} {
                 lappend tables $table
+                lappend types [expr {[dict exists $timing_attributes timing_type]
+                    ? [dict get $timing_attributes timing_type] : "combinational"}]
             }
         }
     }
@@ -257,6 +261,7 @@ proc arcs_at_load::arc_table {item folder} {
         error "$name from $arc in $path has [llength $rows] rows for [llength $slews] slews"
     }
     dict set result table $name
+    dict set result type [lindex $types 0]
     dict set result slews $slews
     dict set result loads $loads
     dict set result rows $rows
@@ -767,7 +772,7 @@ proc arcs_at_load::judge {table ngspice} {
 }
 
 # Line printed for a judged item
-proc arcs_at_load::verdict_line {item ngspice from} {
+proc arcs_at_load::verdict_line {item ngspice from {start ""}} {
     set verdict [judge [dict get $item table_value] $ngspice]
     set percent [expr {$ngspice == 0 ? 0.0 : 100.0 * [dict get $verdict gap] / abs($ngspice)}]
     set levels {}
@@ -779,7 +784,83 @@ proc arcs_at_load::verdict_line {item ngspice from} {
         [expr {[dict get $item table_value] / 1e-12}] [expr {[dict get $item slew] / 1e-12}] \
         [expr {[dict get $item load] / 1e-15}] [expr {[dict get $item external] / 1e-15}] \
         [expr {[dict get $item pin_capacitance] / 1e-15}] [expr {$ngspice / 1e-12}] \
-        $percent [expr {[dict get $verdict allowed] / 1e-12}] [join $levels " "]]
+        $percent [expr {[dict get $verdict allowed] / 1e-12}] \
+        [join [concat $levels [expr {$start eq "" ? {} : [list "($start)"]}]] " "]]
+}
+
+# Simulate the enable items of one cell at one corner from the table's own starts
+#
+# signoff's deck pulls the floating output to the other rail inside its transient,
+# which leaves the stack and virtual-rail nodes short of where a sleeping cell holds
+# them, so these items run the wakeup bench's settled and toggled starts at their grid
+# points, with the models and netlist of signoff's deck. Returns a dict from item index
+# to its outcome, as cell_corner does.
+proc arcs_at_load::enable_outcomes {deck folder cell indexed} {
+    set result [dict create]
+    if {[catch {
+        # Take the deck's lines above its netlist as the header
+        set lines [split [fileutil::cat $deck] \n]
+        set found [lsearch -regexp $lines "^\\.include\\s+\"?\[^\"\]*netlists/$cell\\.spice\"?\\s*\$"]
+        if {$found < 0} {
+            error "[file tail $deck] includes no netlist of $cell"
+        }
+        regexp {^\.include\s+"?([^"]*)"?\s*$} [lindex $lines $found] -> netlist
+        if {![regexp -line {^\.param\s+vdd\s*=\s*(\S+)$} [join $lines \n] -> vdd]} {
+            error "[file tail $deck] has no .param vdd"
+        }
+        file delete -force $folder
+        file mkdir $folder
+        set header [file join $folder header.spice]
+        fileutil::writeFile $header [join [lrange $lines 1 [expr {$found - 1}]] \n]\n
+
+        # Find each item's arc and grid point
+        set path [dict get [lindex [dict values $indexed] 0] path]
+        set group [lindex [liberty_read::read_cells $path [list $cell]] 0]
+        set arcs [lindex [wakeup::enable_arcs $group $cell] 1]
+        set points [dict create]
+        set places [dict create]
+        dict for {index item} $indexed {
+            set matching {}
+            for {set number 0} {$number < [llength $arcs]} {incr number} {
+                set arc [lindex $arcs $number]
+                if {[dict get $arc pin] eq [dict get $item pin] && [dict get $arc when] eq [dict get $item when]
+                        && [dict get $arc output] eq [dict get $item edge]} {
+                    lappend matching $number
+                }
+            }
+            if {[llength $matching] != 1} {
+                error "[llength $matching] enable arcs of $cell in $path match [dict get $item name]"
+            }
+            set number [lindex $matching 0]
+            set point [list [dict get $item row] [dict get $item column]]
+            if {![dict exists $points $number] || $point ni [dict get $points $number]} {
+                dict lappend points $number $point
+            }
+            dict set places $index [list $number [dict get $item kind] {*}$point]
+        }
+
+        puts "simulating $cell/[dict get [lindex [dict values $indexed] 0] corner] enable items from the settled and toggled starts"
+        flush stdout
+        lassign [wakeup::session $cell $group $header $netlist $vdd $folder $points] arcs items
+        set measured [dict create]
+        foreach item $items {
+            dict set measured [list [dict get $item arc] [dict get $item figure] [dict get $item index] \
+                [dict get $item column]] $item
+        }
+        dict for {index place} $places {
+            set item [dict get $measured $place]
+            set arc [lindex $arcs [lindex $place 0]]
+            set from [dict replace [dict get $item side] [dict get $arc pin] \
+                [expr {[dict get $arc edge] eq "rise" ? 0 : 1}]]
+            dict set result $index [list figure [dict get $item ngspice] from $from \
+                start [dict get $item start] claims {}]
+        }
+    } message]} {
+        dict for {index item} $indexed {
+            dict set result $index [list error $message]
+        }
+    }
+    return $result
 }
 
 # Simulate and measure the items of one cell at one corner
@@ -798,11 +879,18 @@ proc arcs_at_load::cell_corner {out run_folder cell corner indexed} {
         return $result
     }
 
+    # Set the enable items apart for the wakeup bench's starts
+    set every $indexed
+    set enable [dict filter $indexed script {index item} {
+        expr {[dict get $item type] eq "three_state_enable"}}]
+    set indexed [dict filter $indexed script {index item} {
+        expr {[dict get $item type] ne "three_state_enable"}}]
+
     # Match runs to items
     set parsed [dict create]
     foreach path $decks {
         if {[catch {read_deck $path} deck]} {
-            dict for {index item} $indexed {
+            dict for {index item} $every {
                 dict set result $index [list error $deck]
             }
             return $result
@@ -887,6 +975,10 @@ proc arcs_at_load::cell_corner {out run_folder cell corner indexed} {
             continue
         }
         dict set result $index [list figure $best from $from claims $claims]
+    }
+    if {[dict size $enable] > 0} {
+        set result [dict merge $result \
+            [enable_outcomes [lindex $decks 0] [file join $folder wakeup] $cell $enable]]
     }
     return $result
 }
@@ -974,7 +1066,8 @@ proc arcs_at_load::check {out lib run_folder} {
             puts "fail [dict get $item name]: [dict get $outcome error]"
         } else {
             set ngspice [dict get $outcome figure]
-            set line [verdict_line $item $ngspice [dict get $outcome from]]
+            set start [expr {[dict exists $outcome start] ? [dict get $outcome start] : ""}]
+            set line [verdict_line $item $ngspice [dict get $outcome from] $start]
             puts $line
             set verdict [judge [dict get $item table_value] $ngspice]
             if {[dict get $verdict pass]} {

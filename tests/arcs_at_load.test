@@ -374,6 +374,75 @@ test arcs_at_load-2.4 {tables just past and just inside the bar are judged as pr
     lappend result [lsearch -inline -glob [split $output \n] "worst at *"] [count_line $output]
 } -result {1 {delay/A-Y@S/rise 10 fF fail +5.0% 4.16} {delay/A-Y@S/fall 10 fF pass +5.0% 4.16} {slew/A-Y@S/rise 10 fF fail -5.0% 8.32} {slew/A-Y@S/fall 10 fF pass -5.0% 8.32} {delay/A-Y@S/rise 5 fF fail +14.3% 2} {delay/A-Y@S/fall 5 fF pass -14.2% 2} {slew/A-Y@S/rise 5 fF fail -7.2% 2} {slew/A-Y@S/fall 5 fF pass +7.2% 2} {worst at tt_025C_1v80: cvg_inv_f_1/tt_025C_1v80/slew/A-Y@S/rise, gap 2.01 ps of 2 ps allowed} {arcs at external load: 4 of 8 items within 5% or 2 ps}}
 
+# Enable items: the wakeup stand-in of tests/cases/wakeup, whose hand delay from S
+# after A toggled is 19.7 ps and slew 34.7 ps at 0.5 fF external (tests/wakeup.test)
+set slews_ns "0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5"
+set loads_pf "0.0025, 0.00316575, 0.00471794, 0.00833687, 0.0167743, 0.0364461, 0.082"
+
+# Write a case whose Liberty has the stand-in's S enable arc with a first delay and
+# slew entry, and whose report names both at the first grid point
+proc enable_case {name delay slew {include 1}} {
+    global scratch cases slews_ns loads_pf
+    set folder [file join $scratch $name]
+    file delete -force $folder
+    set models [file join $folder signoff models cvg_inv_f_1 tt_025C_1v80]
+    file mkdir $models [file join $folder signoff netlists] [file join $folder lib]
+    set netlist [file join $folder signoff netlists cvg_inv_f_1.spice]
+    file copy [file join $cases wakeup fake_inv.spice] $netlist
+    set lines [list "* arcs1-0 at tt, 1.8 V, 25 C" ".option seed=1 gmin=1e-15" ".temp 25" ".param vdd=1.8"]
+    if {$include} {
+        lappend lines ".include \"$netlist\""
+    }
+    lappend lines "vvgnd vgnd 0 0" ".control" "quit" ".endc" ".end"
+    write_text [file join $models arcs1-0.sp] [join $lines \n]\n
+
+    set text [read_text [liberty_path $::canned]]
+    set tables {}
+    foreach {table value} [list cell_fall $delay fall_transition $slew] {
+        set rows [list "\"[join [concat [expr {$value / 1e-9}] [lrepeat 6 0.1]] {, }]\""]
+        lappend rows {*}[lrepeat 6 "\"[join [lrepeat 7 0.1] {, }]\""]
+        lappend tables "$table (\"delay_7x7\") { index_1 (\"$slews_ns\"); index_2 (\"$loads_pf\");\
+            values ([join $rows {, }]); }"
+    }
+    set arc "timing () { related_pin : \"S\"; timing_type : \"three_state_enable\";\
+        timing_sense : \"positive_unate\"; when : \"A\"; [join $tables] }"
+    set text [string map [list "capacitance : 0.004;" "capacitance : 0.002; $arc"] $text]
+    write_text [liberty_path $folder] $text
+
+    set pairs {}
+    foreach {kind value} [list delay $delay slew $slew] {
+        lappend pairs cvg_inv_f_1/tt_025C_1v80/$kind/S-Y@A/fall [format "the table gives %.4g ps at\
+            slew 10 ps (a straight ramp), load 2.5 fF, Y starting at 1.8 V; ngspice 30 ps (-10%%,\
+            allowed 2 ps) from A=1 S=0" [expr {$value / 1e-12}]]
+    }
+    write_report $folder $pairs
+    return $folder
+}
+
+test arcs_at_load-5.1 {an enable item runs the wakeup starts at its grid point and gives the hand figures} -body {
+    lassign [check_case [enable_case enable 19.7e-12 34.7e-12]] code output
+    set found [list $code]
+    foreach {kind hand} {delay 19.7 slew 34.7} {
+        set line [item_line $output cvg_inv_f_1/tt_025C_1v80/$kind/S-Y@A/fall 2.5]
+        regexp {ngspice (\S+) ps.* from (.*)$} $line -> ngspice from
+        lappend found [string range $line 0 3] [expr {abs($ngspice - $hand) < 1.0}]
+        if {$kind eq "delay"} {
+            lappend found $from
+        }
+    }
+    lappend found [count_line $output]
+} -result {0 pass 1 {A=1 S=0 (after A toggled)} pass 1 {arcs at external load: 2 of 2 items within 5% or 2 ps}}
+
+test arcs_at_load-5.2 {an enable table that is faster or slower than the wakeup starts fails both ways} -body {
+    lassign [check_case [enable_case enable_off 17.3e-12 39.0e-12]] code output
+    list $code [lmap line [lines_of $output fail] {lindex [split $line :] 0}] [count_line $output]
+} -result {1 {{fail cvg_inv_f_1/tt_025C_1v80/delay/S-Y@A/fall} {fail cvg_inv_f_1/tt_025C_1v80/slew/S-Y@A/fall}} {arcs at external load: 0 of 2 items within 5% or 2 ps}}
+
+test arcs_at_load-5.3 {a deck without the cell's netlist fails its enable items} -body {
+    lassign [check_case [enable_case enable_no_netlist 19.7e-12 34.7e-12 0]] code output
+    list $code [lindex [lines_of $output fail] 0]
+} -result {1 {fail cvg_inv_f_1/tt_025C_1v80/delay/S-Y@A/fall: arcs1-0.sp includes no netlist of cvg_inv_f_1}}
+
 # Missing and garbled figures
 
 test arcs_at_load-3.1 {garbled item texts fail their items and leave the others} -setup {

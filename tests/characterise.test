@@ -34,9 +34,11 @@ proc fake_measured {cell {changes {}}} {
         foreach transition [dict get $arc transitions] {
             lassign $transition edge direction sides
             for {set side 1} {$side <= [llength $sides]} {incr side} {
+                set starts [characterise::starts $cell $type [dict get $arc pin] \
+                    [lindex $sides [expr {$side - 1}]]]
                 for {set slew 0} {$slew < 7} {incr slew} {
                     for {set load 0} {$load < $columns} {incr load} {
-                        foreach history [characterise::histories $type] {
+                        foreach history [lmap start $starts {lindex $start 0}] {
                             set run [dict create kind $type arc $number pin [dict get $arc pin] \
                                 edge $edge output $direction side $side history $history \
                                 slew_index $slew load_index $load]
@@ -195,7 +197,7 @@ test characterise-2.12 {energy leaves out the runs after an edge the other way} 
 test characterise-2.13 {a missing run after an edge the other way fails and names it} -body {
     set measured [drop [fake_measured $a21oi] $b1 fall 5 6 2 recent]
     characterise::summarise $a21oi $corner $measured
-} -returnCodes error -match glob -result {*cvg_a21oi_f_1*2 of 3 side states*combinational B1 fall, slew 5, load 6, recent}
+} -returnCodes error -match glob -result {*cvg_a21oi_f_1*2 of 3 recent runs for arc combinational B1 fall, slew 5, load 6}
 
 test characterise-2.14 {a run too many fails} -body {
     set measured [fake_measured $a21oi]
@@ -220,6 +222,57 @@ test characterise-2.10 {a grid point without energy fails and names it} -body {
     }
     characterise::summarise $a21oi $corner $measured
 } -returnCodes error -match glob -result {*cvg_a21oi_f_1*combinational B1*slew 5*load 6*}
+
+set nand2 cvg_nand2_f_1
+set nand2_sleep [arc_number $nand2 three_state_enable S]
+set nand2_data [arc_number $nand2 three_state_enable A]
+
+test characterise-2.15 {a sleep pin's enable arc starts settled and after each nearest toggle, a data pin's settled only} -body {
+    list [characterise::starts $nand2 three_state_enable S {A 1 B 1}] \
+        [characterise::starts $nand2 three_state_enable A {B 1 S 0}] \
+        [characterise::starts $nand2 combinational A {B 1 S 1}] \
+        [characterise::starts $nand2 three_state_disable S {A 1 B 1}]
+} -result {{{settled {}} {toggled A} {toggled B}} {{settled {}}} {{settled {}} {recent {}}} {{settled {}}}}
+
+test characterise-2.16 {the nearest driven states of floating states, one pin or two away} -body {
+    list [characterise::nearest_driven $a21oi {A1 1 A2 1 B1 1}] \
+        [characterise::nearest_driven $a21oi {A1 0 A2 1 B1 1}] \
+        [characterise::nearest_driven cvg_o21ai_h_1 {A1 0 A2 0 B1 0}] \
+        [characterise::nearest_driven cvg_nor2_h_1 {A 0 B 0}]
+} -result {{{A1 B1} {A2 B1}} B1 {{A2 B1} {A1 B1}} {B A}}
+
+test characterise-2.17 {an enable delay takes the slower of the settled and toggled starts, in both orders} -body {
+    set found {}
+    foreach {settled toggled} {3e-10 2e-10 2e-10 3e-10} {
+        set changes {}
+        dict set changes [list $nand2_sleep fall 1 6 0 settled] [dict create delay_s $settled slew_s 4e-11]
+        dict set changes [list $nand2_sleep fall 1 6 0 toggled] [dict create delay_s $toggled slew_s 6e-11]
+        set result [characterise::summarise $nand2 $corner [fake_measured $nand2 $changes]]
+        lappend found {*}[rounded [list [lindex [table $result $nand2_sleep fall delay_s] 6 0] \
+            [lindex [table $result $nand2_sleep fall slew_s] 6 0]]]
+    }
+    set found
+} -result {3e-10 6e-11 3e-10 6e-11}
+
+test characterise-2.18 {enable energy leaves out the toggled starts} -body {
+    set changes [dict create [list $nand2_sleep fall 1 2 3 toggled] {energy_j 9e-14}]
+    set result [characterise::summarise $nand2 $corner [fake_measured $nand2 $changes]]
+    rounded [lindex [table $result $nand2_sleep fall energy_j] 2 3]
+} -result 1e-14
+
+test characterise-2.19 {a missing toggled run fails and names it} -body {
+    set measured {}
+    set dropped 0
+    foreach {run figures} [fake_measured $nand2] {
+        if {!$dropped && [dict get $run kind] eq "three_state_enable" && [dict get $run history] eq "toggled"
+                && [dict get $run slew_index] == 4 && [dict get $run load_index] == 2} {
+            set dropped 1
+            continue
+        }
+        lappend measured $run $figures
+    }
+    characterise::summarise $nand2 $corner $measured
+} -returnCodes error -match glob -result {*cvg_nand2_f_1*1 of 2 toggled runs for arc three_state_enable S fall, slew 4, load 2}
 
 # Runs of cvg_inv_f_1 and hand-made run files
 set inverter cvg_inv_f_1
@@ -276,9 +329,9 @@ test characterise-3.1 {the inverter plan covers every arc and grid point} -body 
         dict incr count $key
     }
     list [dict get $count {combinational settled}] [dict get $count {combinational recent}] \
-        [dict get $count {three_state_enable settled}] [dict get $count {three_state_disable settled}] \
-        [dict get $count leakage] [dict size $count]
-} -result {98 98 98 14 4 7}
+        [dict get $count {three_state_enable settled}] [dict get $count {three_state_enable toggled}] \
+        [dict get $count {three_state_disable settled}] [dict get $count leakage] [dict size $count]
+} -result {98 98 98 49 14 4 8}
 
 test characterise-3.5 {a run after an edge the other way steps the pin first, 2.4 ns and the settling of its load earlier} -body {
     foreach run $plan {
@@ -308,6 +361,36 @@ test characterise-3.6 {the deck keeps a run's waveform from its save time} -body
         $runs $output]
     regexp -all -inline -line {^tran .*$} $text
 } -result {{tran 4e-12 2.78155e-09 0 4e-12} {tran 1.06667e-12 3.70522e-09 2.53855e-09 1.06667e-12}}
+
+# Find a planned enable run of a pin and start at one grid point
+proc planned_enable {pin history slew load} {
+    global plan
+    foreach run $plan {
+        if {[dict get $run kind] eq "three_state_enable" && [dict get $run pin] eq $pin \
+                && [dict get $run history] eq $history && [dict get $run slew_index] == $slew \
+                && [dict get $run load_index] == $load} {
+            return $run
+        }
+    }
+    error "no planned $history enable run of $pin at slew $slew, load $load"
+}
+
+test characterise-3.7 {a settled enable run holds Y at the other rail from the operating point until 80 ps} -body {
+    set run [planned_enable S settled 0 0]
+    list [dict get $run pull1] [dict get $run pull0] [dict get $run start] [dict get $run save_from]
+} -result {{0 1e-3 5e-11 1e-3 8e-11 0 1 0} {0 0 1 0} 0.1e-9 0}
+
+test characterise-3.8 {a toggled enable run steps A twice while asleep and wakes 1.3 ns after the last return} -body {
+    set run [planned_enable S toggled 0 0]
+    list [dict get $run sources A] [dict get $run sources S] [dict get $run pull1] \
+        [format %.6g [dict get $run save_from]] [string match "*, after A toggled while asleep" [dict get $run label]]
+} -result {{0 1.8 3e-10 1.8 3.5e-10 0.0 8.5e-10 0.0 9e-10 1.8 1.35e-09 1.8 1.4e-09 0.0 1.9e-09 0.0 1.95e-09 1.8 1 1.8} {0 0 3.2e-09 0 3.21667e-09 1.8 1 1.8} {0 0 1 0} 3.1e-09 1}
+
+test characterise-3.9 {the driven state of a toggled run lasts as long as its load needs to settle} -body {
+    set light [planned_enable S toggled 0 0]
+    set heavy [planned_enable S toggled 0 6]
+    format %.6g [expr {[dict get $heavy start] - [dict get $light start]}]
+} -result 1.59e-08
 
 test characterise-3.2 {a delay run gives its delay, slew and energy} -body {
     set figures [characterise::measure $inverter $corner $fast $good_run]

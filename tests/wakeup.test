@@ -1,0 +1,274 @@
+# Wake-up bench
+
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $root benches wakeup.tcl]
+
+set scratch [scratch_folder wakeup]
+set fake [file join $cases wakeup fake_inv.spice]
+set header [file join $cases wakeup header.spice]
+set slew_index "0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5"
+set load_index "0.0025, 0.00316575, 0.00471794, 0.00833687, 0.0167743, 0.0364461, 0.082"
+
+# Write a 7 by 7 table whose first and last rows start with the given values
+proc fake_table {name first last} {
+    global slew_index load_index
+    set rows {}
+    for {set row 0} {$row < 7} {incr row} {
+        set value [expr {$row == 0 ? $first : ($row == 6 ? $last : 0.1)}]
+        lappend rows "\"[join [concat $value [lrepeat 6 0.1]] {, }]\""
+    }
+    return "$name (\"delay_7x7\") { index_1 (\"$slew_index\"); index_2 (\"$load_index\");\
+        values ([join $rows {, }]); }"
+}
+
+# Write a library of the stand-in inverter with one S enable arc
+#
+# The stand-in's Y sees 1.5 fF to ground and 0.5 fF to A, so its pin is 2 fF and the
+# first load point leaves 0.5 fF external.
+proc fake_library {name {tables ""} {arc_extra ""} {capacitance 0.002}} {
+    global scratch
+    if {$tables eq ""} {
+        set tables "[fake_table cell_fall 0.015 0.0197] [fake_table fall_transition 0.0347 0.0347]"
+    }
+    set path [file join $scratch $name.lib]
+    write_text $path "library (\"fake\") { time_unit : \"1ns\"; cell (\"cvg_inv_f_1\") {\
+        pin (\"Y\") { direction : \"output\"; capacitance : $capacitance; three_state : \"A&!S\";\
+        timing () { related_pin : \"S\"; timing_type : \"three_state_enable\";\
+        timing_sense : \"positive_unate\"; when : \"A\"; $arc_extra $tables } } } }\n"
+    return $path
+}
+
+# Run the bench on the stand-in in a fresh folder and return its exit code and output
+proc run_fake {library {netlist ""}} {
+    global scratch fake header env
+    if {$netlist eq ""} {
+        set netlist $fake
+    }
+    set folder [file join $scratch run_[file rootname [file tail $library]]]
+    file delete -force $folder
+    file mkdir $folder
+    set settings [dict create SIGNOFF_DIR $folder SIGNOFF_HEADER $header SIGNOFF_NETLIST $netlist \
+        SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt_025C_1v80]
+    dict for {name value} $settings {
+        set env($name) $value
+    }
+    set result [printed [run_script benches/wakeup.tcl cvg_inv_f_1 $library]]
+    foreach name [dict keys $settings] {
+        unset env($name)
+    }
+    return $result
+}
+
+# Read one printed figure
+proc printed_figure {output name} {
+    if {![regexp -line "^$name = (\\S+)$" $output -> value]} {
+        error "no figure $name in: $output"
+    }
+    return $value
+}
+
+# Lateness
+
+test wakeup-1.1 {an entry just within its 5% is not late, one just past it is} -body {
+    list [expr {[wakeup::lateness 100e-12 105.2e-12] <= 1}] [expr {[wakeup::lateness 100e-12 105.3e-12] <= 1}]
+} -result {1 0}
+
+test wakeup-1.2 {below 40 ps the 2 ps floor sets the allowance} -body {
+    list [expr {[wakeup::lateness 10e-12 11.99e-12] <= 1}] [expr {[wakeup::lateness 10e-12 12.01e-12] <= 1}]
+} -result {1 0}
+
+test wakeup-1.3 {a table slower than ngspice is early, and negative delays compare by magnitude} -body {
+    list [format %.3f [wakeup::lateness 110e-12 100e-12]] [format %.3f [wakeup::lateness -85.67e-12 -59.25e-12]]
+} -result {-2.000 8.918}
+
+# Slowest run
+
+# Two runs of one arc, figure and slew point with the given delays
+proc two_runs {first second} {
+    set runs {}
+    set figures {}
+    foreach delay [list $first $second] label {settled toggled} {
+        lappend runs [dict create arc 0 index 0 column 0 side {A 1} history $label start $label \
+            label $label]
+        lappend figures [dict create delay $delay slew 30e-12 begin 1.8]
+    }
+    return [list $runs $figures]
+}
+
+set one_arc [list [dict create delay {rows {{0.020}}} slew {rows {{0.030}}}]]
+
+test wakeup-2.1 {the slower of two starts is compared, in both orders} -body {
+    set found {}
+    foreach pair {{25e-12 20e-12} {20e-12 25e-12}} {
+        lassign [two_runs {*}$pair] runs figures
+        foreach item [wakeup::compare $one_arc $runs $figures] {
+            if {[dict get $item figure] eq "delay"} {
+                lappend found [format %.3g [dict get $item ngspice]] [dict get $item label]
+            }
+        }
+    }
+    set found
+} -result {2.5e-11 settled 2.5e-11 toggled}
+
+test wakeup-2.2 {each figure and grid point is its own item} -body {
+    set runs {}
+    foreach index {0 6 6} column {0 0 2} label {a b c} {
+        lappend runs [dict create arc 0 index $index column $column side {} history settled \
+            start settled label $label]
+    }
+    set figures [list [dict create delay 1e-11 slew 2e-11 begin 1.8] \
+        [dict create delay 3e-11 slew 4e-11 begin 1.8] [dict create delay 5e-11 slew 6e-11 begin 1.8]]
+    set arcs [list [dict create delay {rows {{0.01} {} {} {} {} {} {0.03 0 0.05}}} \
+        slew {rows {{0.02} {} {} {} {} {} {0.04 0 0.06}}}]]
+    lmap item [wakeup::compare $arcs $runs $figures] {
+        list [dict get $item figure] [dict get $item index] [dict get $item column] \
+            [format %.3g [dict get $item table]] [dict get $item label]
+    }
+} -result {{delay 0 0 1e-11 a} {slew 0 0 2e-11 a} {delay 6 0 3e-11 b} {slew 6 0 4e-11 b} {delay 6 2 5e-11 c} {slew 6 2 6e-11 c}}
+
+# Measurement files
+
+set measured_path [file join $scratch wakeup_raw.txt]
+
+test wakeup-3.1 {a measurement file reads run by run} -body {
+    write_text $measured_path "run 0 1e-10 1.2e-10 1.1e-10 1.3e-10 1.8 0\nrun 1 2e-10 2.5e-10 2.4e-10 2.6e-10 2.1 0\n"
+    wakeup::measurements $measured_path 2
+} -result {{1e-10 1.2e-10 1.1e-10 1.3e-10 1.8 0.0} {2e-10 2.5e-10 2.4e-10 2.6e-10 2.1 0.0}}
+
+foreach {number label text pattern} {
+    2 {a missing run} "run 0 1e-10 1.2e-10 1.1e-10 1.3e-10 1.8 0\n" {*holds 1 runs, expected 2}
+    3 {a failed measure} "run 0 \$&t_in 1.2e-10 1.1e-10 1.3e-10 1.8 0\nrun 1 2e-10 2.5e-10 2.4e-10 2.6e-10 2.1 0\n" {*not a number}
+    4 {a short line} "run 0 1e-10 1.2e-10 1.1e-10 1.3e-10 1.8\nrun 1 2e-10 2.5e-10 2.4e-10 2.6e-10 2.1 0\n" {*line 1 is not a run's measurement*}
+    5 {runs out of order} "run 1 1e-10 1.2e-10 1.1e-10 1.3e-10 1.8 0\nrun 0 2e-10 2.5e-10 2.4e-10 2.6e-10 2.1 0\n" {*line 1 is run 1, expected run 0}
+    6 {a NaN} "run 0 1e-10 nan 1.1e-10 1.3e-10 1.8 0\nrun 1 2e-10 2.5e-10 2.4e-10 2.6e-10 2.1 0\n" {*not a number}
+} {
+    test wakeup-3.$number "$label fails" -body {
+        write_text $measured_path $text
+        failure {wakeup::measurements $measured_path 2}
+    } -match glob -result $pattern
+}
+
+test wakeup-3.7 {a missing measurement file fails} -body {
+    failure {wakeup::measurements [file join $scratch none.txt] 1}
+} -match glob -result {no measurement file *none.txt}
+
+test wakeup-3.8 {an output just inside 2% of the supply from its rail has settled, one just past has not} -body {
+    set run [dict create rail 1.8 label test]
+    list [format %.3g [dict get [wakeup::measure $run {1e-10 1.5e-10 1.4e-10 1.6e-10 1.8 0.035} 1.8] delay]] \
+        [catch {wakeup::measure $run {1e-10 1.5e-10 1.4e-10 1.6e-10 1.8 0.037} 1.8}]
+} -result {5e-11 1}
+
+# Arcs, side states and toggles
+
+source [file join $root cells cells.tcl]
+
+test wakeup-4.1 {the nearest driven states of each floating state} -body {
+    list [wakeup::nearest cvg_nand2_f_1 {A 1 B 1}] [wakeup::nearest cvg_a21oi_f_1 {A1 1 A2 1 B1 1}] \
+        [wakeup::nearest cvg_a21oi_f_1 {A1 0 A2 0 B1 1}] [wakeup::nearest cvg_o21ai_h_1 {A1 0 A2 0 B1 0}] \
+        [wakeup::nearest cvg_o21ai_h_1 {A1 1 A2 1 B1 0}]
+} -result {{A B} {{A1 B1} {A2 B1}} B1 {{A1 B1} {A2 B1}} B1}
+
+test wakeup-4.2 {the side states of an arc are those its when allows} -body {
+    list [wakeup::sides cvg_a21oi_f_1 {pin S edge rise output fall when "(A1&A2)|B1"}] \
+        [wakeup::sides cvg_nand2_f_1 {pin A edge fall output rise when "B&!S"}]
+} -result {{{A1 0 A2 0 B1 1} {A1 0 A2 1 B1 1} {A1 1 A2 0 B1 1} {A1 1 A2 1 B1 0} {A1 1 A2 1 B1 1}} {{B 1 S 0}}}
+
+test wakeup-4.3 {a when that lets the output be driven before the edge fails} -body {
+    failure {wakeup::sides cvg_nand2_f_1 {pin A edge fall output rise when "B"}}
+} -match glob -result {*B=1 S=1: the output goes from 0 to 1, not from Z to 1}
+
+test wakeup-4.4 {a when that no state meets fails} -body {
+    failure {wakeup::sides cvg_inv_f_1 {pin S edge rise output fall when "A&!A"}}
+} -match glob -result {no state of the other pins of cvg_inv_f_1 meets*}
+
+set no_when [fake_library no_when]
+write_text $no_when [string map {{when : "A";} {}} [read_text $no_when]]
+
+foreach {number label library pattern} [list \
+    1 {two delay tables} [fake_library two_tables "[fake_table cell_fall 0.01 0.01] [fake_table cell_rise 0.01 0.01] [fake_table fall_transition 0.01 0.01]"] \
+        {*has 2 delay tables, expected 1} \
+    2 {a missing transition table} [fake_library no_transition [fake_table cell_fall 0.01 0.01]] \
+        {*has 0 fall_transition tables} \
+    3 {a short row} [fake_library short_row "[fake_table cell_fall 0.01 0.01] [string map {{"0.0347, 0.1, 0.1, 0.1, 0.1, 0.1, 0.1"} {"0.0347, 0.1"}} [fake_table fall_transition 0.0347 0.01]]"] \
+        {*a row of 2 values for 7 loads} \
+    4 {a garbled entry} [fake_library garbled "[fake_table cell_fall 0.01x 0.01] [fake_table fall_transition 0.01 0.01]"] \
+        {*"0.01x" is not a number} \
+    5 {a load index no larger than the pin} [fake_library heavy_pin "" "" 0.0025] \
+        {*load index 0.0025 pF is no larger than the output's own 0.0025 pF} \
+    6 {no when} $no_when {*an enable arc of cvg_inv_f_1 has no when} \
+] {
+    test wakeup-5.$number "a library with $label fails the bench" -body {
+        lassign [run_fake $library] code output
+        list $code [string match $pattern $output]
+    } -result {1 1}
+}
+
+test wakeup-5.7 {a library without the cell fails the bench} -body {
+    set path [file join $scratch other_cell.lib]
+    write_text $path [string map {cvg_inv_f_1 cvg_nand2_f_1} [read_text [fake_library other]]]
+    run_fake $path
+} -match glob -result {1 {*has no cell cvg_inv_f_1}}
+
+test wakeup-5.8 {a missing library fails the bench} -body {
+    run_fake [file join $scratch none.lib]
+} -match glob -result {1 {*none.lib not found}}
+
+test wakeup-5.9 {a missing netlist fails the bench} -body {
+    run_fake [fake_library good] [file join $scratch none.spice]
+} -match glob -result {1 {*no netlist *none.spice}}
+
+test wakeup-5.10 {a bench run outside signoff fails} -body {
+    printed [run_script benches/wakeup.tcl cvg_inv_f_1 [fake_library good]]
+} -match glob -result {1 {*SIGNOFF_DIR does not name the run folder}}
+
+# The stand-in by hand: R C = 10 kohm x 2.5 fF = 25 ps. Settled, Y falls from 1.8 V
+# through 0.9 V after 25 ps ln 2 = 17.3 ps. After A toggles, A rises from 0.9 V to
+# 1.8 V with Y floating and lifts Y by 0.9 V x 0.5 / 2.5 = 0.18 V, so the delay is
+# 25 ps ln(1.98 / 0.9) = 19.7 ps. The slew is 25 ps ln 4 = 34.7 ps from either start.
+test wakeup-6.1 {the stand-in's wake-up delay and slew match the hand figures, and the toggled start is the slower} -body {
+    lassign [run_fake [fake_library good]] code output
+    set found [list $code]
+    foreach {figure slew} {delay 0.01 delay 1.5 slew 0.01} {
+        if {![regexp -line "^wakeup: S to Y fall $figure at slew $slew ns: ngspice (\\S+) ps \\((\[^)\]*), Y from (\\S+) V\\)" \
+                $output -> value label begin]} {
+            error "no $figure item at $slew ns in: $output"
+        }
+        lappend found [expr {abs($value - ($figure eq "delay" ? 19.7 : 34.7)) < 1.0}] $label \
+            [expr {abs($begin - 1.98) < 0.05}]
+    }
+    lappend found [expr {abs([printed_figure $output late_ratio] - (19.7 - 15) / 2.0) < 0.3}] \
+        [expr {abs([printed_figure $output early_ratio] - (34.7 - 34.7) / 2.0) < 0.3}]
+} -result {0 1 {A=1, after A toggled} 1 1 {A=1, after A toggled} 1 1 {A=1, after A toggled} 1 1 1}
+
+# Settled by hand at a slew of 0.01 ns and the third load point, 4.718 fF: 2.718 fF
+# external, 4.718 fF in all, R C = 47.18 ps and the delay R C ln 2 = 32.7 ps; after the
+# toggle A lifts Y by 0.9 V x 0.5 / 4.718 = 0.095 V, and the delay is
+# 47.18 ps ln(1.895 / 0.9) = 35.1 ps
+test wakeup-6.3 {a session at a chosen grid point simulates that load} -body {
+    set folder [file join $scratch session]
+    file mkdir $folder
+    set group [lindex [liberty_read::read_cells [fake_library session] cvg_inv_f_1] 0]
+    lassign [wakeup::session cvg_inv_f_1 $group $header $fake 1.8 $folder {0 {{0 2}}}] arcs items
+    lmap item $items {
+        set history [expr {[dict get $item figure] eq "delay" ? [dict get $item history] : "either"}]
+        list [dict get $item figure] [dict get $item index] [dict get $item column] $history \
+            [expr {abs([dict get $item ngspice] - \
+            ([dict get $item figure] eq "delay" ? 35.1e-12 : 47.18e-12 * log(4))) < 1e-12}]
+    }
+} -result {{delay 0 2 toggled 1} {slew 0 2 either 1}}
+
+test wakeup-6.4 {a grid point past the table fails} -body {
+    set folder [file join $scratch session]
+    set group [lindex [liberty_read::read_cells [fake_library session] cvg_inv_f_1] 0]
+    failure {wakeup::session cvg_inv_f_1 $group $header $fake 1.8 $folder {0 {{7 0}}}}
+} -result {cvg_inv_f_1 from S has no grid point 7, 0}
+
+test wakeup-6.2 {the settled start holds Y at its rail until just before the edge} -body {
+    lassign [run_fake [fake_library good]] code output
+    set deck [read_text [file join $scratch run_good wakeup.sp]]
+    list $code [regexp -all -line {^alter @vcontrol\[pwl\] = \[ 0 1 1.5e-10 1 1.6e-10 0 1 0 \]$} $deck] \
+        [regexp -all -line {^alter vrail = 1.8$} $deck]
+} -result {0 2 4}
+
+file delete -force $scratch
+cleanupTests

@@ -217,20 +217,33 @@ in which A2 had risen 2.5 ns earlier, 6.4% over the table. The table now holds
 | Arc | Cell state | What is measured |
 |---|---|---|
 | combinational | awake | delay and slew of both output edges, internal energy |
-| three_state_enable | asleep, output floating at the other rail | delay and slew to the driven level, internal energy |
+| three_state_enable | asleep, output floating at the other rail, from the slower of two starts | delay and slew to the driven level, internal energy |
 | three_state_disable | asleep after the edge | delay to a move of 10% of the supply |
 
-An enable arc starts with the floating output held at the opposite rail, released
-before the edge. A floating output is never driven by anything else in a gated
-design, so a disable arc is measured under a weak pull: a current of 5 uA times the
-drive that pulls the output toward the rail it leaves. The disable delay runs from the
-input's 50% point until the output has moved 10% of the supply, at the smallest load,
-for each input slew, and the table repeats that value across the load index. The
-kit's disable tables are flat in both directions (einvp_1's TE disable is 95.7 to
-95.9 ps over its whole table at tt), while ours follow the input slew. A footer cell's
-sleep pin disables from 0 (cell_rise) and its data pins from 1 (cell_fall). A header
-cell is the mirror image. Each enable or disable arc carries only the tables of the
-direction it was measured in.
+An enable arc starts with the cell asleep and its floating output at the opposite
+rail, and each delay and slew entry takes the slower of two starts. In the settled
+start, a pull holds the output at that rail through the operating point and lets go
+20 ps before the edge, so the stack and virtual-rail nodes behind it stand where a long
+sleep leaves them. A pull that starts inside the transient leaves them short of that
+level, and the wake-up faster than in use. The sleep pin's arcs add a toggled start,
+because in use the floating output reaches the opposite rail through the cell's own
+data. The data pins step from the floating state to each nearest driven state and back
+twice, and the sleep pin's edge follows 1.3 ns after the last return. The driven state
+lasts 0.5 ns plus 0.1 ns for each femtofarad of load, so that the load reaches its
+rail. Each return couples the output past its rail, and from there the wake-up is
+slower than from the rail. The energy comes from the settled start. The wakeup bench
+(see Benches) re-simulates both starts against the tables.
+
+A floating output is never driven by anything else in a gated design, so a disable arc
+is measured under a weak pull: a current of 5 uA times the drive that pulls the output
+toward the rail it leaves. The disable delay runs from the input's 50% point until the
+output has moved 10% of the supply, at the smallest load, for each input slew, and the
+table repeats that value across the load index. The kit's disable tables are flat in
+both directions (einvp_1's TE disable is 95.7 to 95.9 ps over its whole table at tt),
+while ours follow the input slew. A footer cell's sleep pin disables from 0
+(cell_rise) and its data pins from 1 (cell_fall). A header cell is the mirror image.
+Each enable or disable arc carries only the tables of the direction it was measured
+in.
 
 A disable arc's transition is written as a scalar 0, as the kit writes it. The 20% to
 80% time under the weak pull is 0.28 to 0.90 ns over the drawn cells and both
@@ -240,14 +253,18 @@ slew of the arcs that drive it. An enable arc drives Y from the other rail and c
 a little slower than the combinational arc, and then sets the pin's slew (0.8% at the
 fourth slew and load of cvg_inv_f_1 at ss, in tests/opensta_reading.test).
 
-`signoff`'s arcs check simulates a table's load index as an external load, so it
-loads Y once more with its own capacitance and finds 140 of the 152 delay and slew
-items too fast by 5.6% to 61%. Those items stand in signoff/pending as 'tool:' rows.
-scripts/arcs_at_load.tcl stands in for them. It reruns `signoff`'s own saved arcs
-decks with only the load of each item's runs lowered by Y's capacitance, measures the
-delay and slew at the library's thresholds, and holds every delay and slew item, listed
-or not, to the same 5% or 2 ps. tests/arcs_at_load.test runs it after `signoff run`,
-and in the run of commit 2435946 all 152 items passed, the closest at 78% of its
+`signoff`'s arcs check simulates a table's load index as an external load, so it loads
+Y once more with its own capacitance and finds 140 of the 152 delay and slew items too
+fast by 5.6% to 61%. Its enable runs also pull Y to the other rail inside the
+transient, so they start short of the settled and toggled states that the tables take.
+Those items stand in signoff/pending as 'tool:' rows, and scripts/arcs_at_load.tcl
+stands in for them. For a combinational item it reruns `signoff`'s own saved arcs deck
+with only the load of the item's runs lowered by Y's capacitance. For an enable item
+it runs the wakeup bench's deck at the item's grid point, from the settled and toggled
+starts, with the models and netlist of `signoff`'s deck. It measures the delay and
+slew at the library's thresholds and holds every delay and slew item, listed or not,
+to the same 5% or 2 ps either way. tests/arcs_at_load.test runs it after
+`signoff run`, and in the run of commit 2435946 all 152 items passed, the closest at 78% of its
 allowance (cvg_a21oi_f_1's enable delay from A2 at tt, 3.58 ps off against 4.61 ps
 allowed).
 
@@ -260,7 +277,7 @@ fourth load.
 
 ## Benches
 
-Three benches judge each drawn cell, and the first two compare it with its kit twin,
+Four benches judge each drawn cell, and the first two compare it with its kit twin,
 both extracted from layout by `signoff extract`:
 
 | Bench | What it runs | Rows |
@@ -268,14 +285,16 @@ both extracted from layout by `signoff extract`:
 | fo4_CELL | a FO4 chain of the cell beside one of its twin, timed from every data input | ratio in 0.80 to 1.25 at tt; kit_ratio at most 1.15 (goal) |
 | sleep_CELL | the cell asleep beside its twin, each into a kit receiver held at its controlling value, over 200 committed vectors | wrong at 0; mean_ratio and rail_ratio at most 0.5; static_ratio at most 0.98; mean_ratio at most 0.2 (goal) |
 | sweep_CELL | the cell's sleep device stepped from 0.42 um to four times the logic device, with the energy of cell, receiver and sleep-net driver over 200 vectors and the FO4 delay at each width | width_ratio in 0.5 to 2 at tt (goal) |
+| wakeup_CELL | each enable arc of the committed Liberty at the first and last slew and the lightest load, from the settled start and, on the sleep pin, each toggled start, in every side state that its `when` allows | late_ratio at most 1 and early_ratio at least -1: the slowest start's delay and slew lie within 5% or 2 ps of the table entry |
 
-The decks are in benches/, and the Tcl post scripts there compute the figures from
-the raw measurements. benches/sweep.tcl runs as a command of its own. doc/benches.md
-describes the fo4 and sleep benches and lists their figures, and doc/sweep.md the
-sweep. Planted faults in tests/faults/ check that the checks catch what they must:
-S and A swapped on cvg_nand2_f_1 (caught by logic) and its footer bridged drain to
-source (caught by the row nand2_f_1_sleep_mean). The comparator's faults are listed in
-doc/block.md.
+The decks are in benches/, and the Tcl post scripts there compute the figures from the
+raw measurements. benches/sweep.tcl and benches/wakeup.tcl run as commands of their
+own, and the wakeup bench writes its own deck, apart from the characteriser's, with a
+switch in place of the characteriser's pull. doc/benches.md describes the fo4 and
+sleep benches and lists their figures, and doc/sweep.md the sweep. Planted faults in
+tests/faults/ check that the checks catch what they must: S and A swapped on
+cvg_nand2_f_1 (caught by logic) and its footer bridged drain to source (caught by the
+row nand2_f_1_sleep_mean). The comparator's faults are listed in doc/block.md.
 
 ## The comparator block
 
@@ -353,4 +372,4 @@ fault that is not built yet. A release is cut only when the list is empty.
 | lef/, lib/, verilog/ | committed views, each generated and naming its generator on its first line |
 | signoff/ | the locked specification, the sign-off configuration and the pending list |
 | doc/ | bench figures, sizing study, sleep-width sweep, the comparator block, design review table and CI timings |
-| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin, fingers.test the extracted devices against the CDL finger by finger, arcs_at_load.test the delay and slew tables at the external load on `signoff`'s own decks, opensta_reading.test how OpenSTA reads the gated outputs, pin_access.test whether OpenROAD can route every pin of the drawn cells in a row, gated_nets.test the gating rule check, block.test the comparator block, sweep.test and sizing.test the sweep and the sizing study |
+| tests/ | unit tests (tcltest), with the project's own inputs in cases/ (vector sets in cases/vectors/) and the planted faults in faults/; second_method.test checks the output capacitance and the disable arcs against separate simulations, bench_methods.test the FO4 delays against OpenSTA and the sleep currents against single devices, gmin.test the sleep figures against a tenfold smaller gmin, wakeup.test the wakeup bench against a behavioural stand-in worked by hand, fingers.test the extracted devices against the CDL finger by finger, arcs_at_load.test the delay and slew tables at the external load on `signoff`'s own decks, opensta_reading.test how OpenSTA reads the gated outputs, pin_access.test whether OpenROAD can route every pin of the drawn cells in a row, gated_nets.test the gating rule check, block.test the comparator block, sweep.test and sizing.test the sweep and the sizing study |
