@@ -203,6 +203,22 @@ foreach {number label library pattern} [list \
     } -result {1 1}
 }
 
+test wakeup-5.11 {enable arcs are read past other timing groups, with the input edge from their sense} -body {
+    set combinational "timing () { related_pin : \"A\"; timing_type : \"combinational\";\
+        timing_sense : \"negative_unate\"; when : \"S\"; [fake_table cell_fall 0.01 0.01]\
+        [fake_table fall_transition 0.01 0.01] }"
+    set data_enable "timing () { related_pin : \"A\"; timing_type : \"three_state_enable\";\
+        timing_sense : \"negative_unate\"; when : \"!S\"; [fake_table cell_rise 0.02 0.02]\
+        [fake_table rise_transition 0.02 0.02] }"
+    set path [fake_library mixed]
+    write_text $path [string map [list "timing () \{ related_pin : \"S\"" \
+        "$combinational $data_enable timing () \{ related_pin : \"S\""] [read_text $path]]
+    lassign [wakeup::enable_arcs [lindex [liberty_read::read_cells $path cvg_inv_f_1] 0] cvg_inv_f_1] \
+        capacitance arcs
+    list $capacitance [lmap arc $arcs {list [dict get $arc pin] [dict get $arc edge] [dict get $arc output] \
+        [dict get $arc when] [lindex [dict get $arc delay rows] 0 0]}]
+} -result {0.002 {{A fall rise !S 0.02} {S rise fall A 0.015}}}
+
 test wakeup-5.7 {a library without the cell fails the bench} -body {
     set path [file join $scratch other_cell.lib]
     write_text $path [string map {cvg_inv_f_1 cvg_nand2_f_1} [read_text [fake_library other]]]
@@ -269,6 +285,14 @@ test wakeup-6.2 {the settled start holds Y at its rail until just before the edg
     list $code [regexp -all -line {^alter @vcontrol\[pwl\] = \[ 0 1 1.5e-10 1 1.6e-10 0 1 0 \]$} $deck] \
         [regexp -all -line {^alter vrail = 1.8$} $deck]
 } -result {0 2 4}
+
+test wakeup-6.5 {a toggled run steps A to 0 and back twice, 0.55 ns driven and 0.5 ns floating, and wakes 1.3 ns later} -body {
+    set arc [dict create pin S edge rise output fall]
+    set run [wakeup::run cvg_inv_f_1 $arc 0 {A 1} toggled A 0 0 1e-11 0.5e-15 1.8]
+    list [lmap value [dict get $run sources A] {format %.4g $value}] \
+        [lmap value [dict get $run sources S] {format %.4g $value}] [dict get $run hold] \
+        [format %.4g [dict get $run begin]] [dict get $run rail]
+} -result {{0 1.8 3e-10 1.8 3.5e-10 0 8.5e-10 0 9e-10 1.8 1.35e-09 1.8 1.4e-09 0 1.9e-09 0 1.95e-09 1.8} {0 0 3.2e-09 0 3.217e-09 1.8} {0 0} 3.2e-09 1.8}
 
 file delete -force $scratch
 cleanupTests
