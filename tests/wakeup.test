@@ -294,5 +294,11 @@ test wakeup-6.5 {a toggled run steps A to 0 and back twice, 0.55 ns driven and 0
         [format %.4g [dict get $run begin]] [dict get $run rail]
 } -result {{0 1.8 3e-10 1.8 3.5e-10 0 8.5e-10 0 9e-10 1.8 1.35e-09 1.8 1.4e-09 0 1.9e-09 0 1.95e-09 1.8} {0 0 3.2e-09 0 3.217e-09 1.8} {0 0} 3.2e-09 1.8}
 
+test wakeup-6.6 {the deck runs ngspice on one thread} -body {
+    lassign [run_fake [fake_library good]] code output
+    set deck [read_text [file join $scratch run_good wakeup.sp]]
+    list $code [regexp -all -line {^set num_threads=1$} $deck]
+} -result {0 1}
+
 file delete -force $scratch
 cleanupTests
