@@ -381,7 +381,7 @@ set loads_pf "0.0025, 0.00316575, 0.00471794, 0.00833687, 0.0167743, 0.0364461, 
 
 # Write a case whose Liberty has the stand-in's S enable arc with a first delay and
 # slew entry, and whose report names both at the first grid point
-proc enable_case {name delay slew {include 1}} {
+proc enable_case {name delay slew {include 1} {kinds {delay slew}} {extra ""}} {
     global scratch cases slews_ns loads_pf
     set folder [file join $scratch $name]
     file delete -force $folder
@@ -406,11 +406,14 @@ proc enable_case {name delay slew {include 1}} {
     }
     set arc "timing () { related_pin : \"S\"; timing_type : \"three_state_enable\";\
         timing_sense : \"positive_unate\"; when : \"A\"; [join $tables] }"
-    set text [string map [list "capacitance : 0.004;" "capacitance : 0.002; $arc"] $text]
+    set text [string map [list "capacitance : 0.004;" "capacitance : 0.002; $arc $extra"] $text]
     write_text [liberty_path $folder] $text
 
     set pairs {}
     foreach {kind value} [list delay $delay slew $slew] {
+        if {$kind ni $kinds} {
+            continue
+        }
         lappend pairs cvg_inv_f_1/tt_025C_1v80/$kind/S-Y@A/fall [format "the table gives %.4g ps at\
             slew 10 ps (a straight ramp), load 2.5 fF, Y starting at 1.8 V; ngspice 30 ps (-10%%,\
             allowed 2 ps) from A=1 S=0" [expr {$value / 1e-12}]]
@@ -442,6 +445,28 @@ test arcs_at_load-5.3 {a deck without the cell's netlist fails its enable items}
     lassign [check_case [enable_case enable_no_netlist 19.7e-12 34.7e-12 0]] code output
     list $code [lindex [lines_of $output fail] 0]
 } -result {1 {fail cvg_inv_f_1/tt_025C_1v80/delay/S-Y@A/fall: arcs1-0.sp includes no netlist of cvg_inv_f_1}}
+
+test arcs_at_load-5.4 {a lone enable item is simulated} -body {
+    lassign [check_case [enable_case enable_lone 19.7e-12 34.7e-12 1 delay]] code output
+    list $code [string range [item_line $output cvg_inv_f_1/tt_025C_1v80/delay/S-Y@A/fall 2.5] 0 3] \
+        [count_line $output]
+} -result {0 pass {arcs at external load: 1 of 1 items within 5% or 2 ps}}
+
+test arcs_at_load-5.5 {an enable item takes the arc of its own pin and when, beside arcs that share one of them} -body {
+    set tables {}
+    foreach table {cell_fall fall_transition} {
+        lappend tables "$table (\"delay_7x7\") { index_1 (\"$slews_ns\"); index_2 (\"$loads_pf\");\
+            values ([join [lrepeat 7 "\"[join [lrepeat 7 0.1] {, }]\""] {, }]); }"
+    }
+    set extra {}
+    foreach {pin when} {S !A B A} {
+        lappend extra "timing () { related_pin : \"$pin\"; timing_type : \"three_state_enable\";\
+            timing_sense : \"positive_unate\"; when : \"$when\"; [join $tables] }"
+    }
+    lassign [check_case [enable_case enable_shared 19.7e-12 34.7e-12 1 {delay slew} [join $extra]]] \
+        code output
+    list $code [count_line $output]
+} -result {0 {arcs at external load: 2 of 2 items within 5% or 2 ps}}
 
 # Missing and garbled figures
 
