@@ -250,8 +250,9 @@ A disable arc's transition is written as a scalar 0, as the kit writes it. The 2
 corners, and OpenSTA gives a pin the worst slew of all its arcs, so a written value
 would time every receiver of a gated net with it. With the scalar 0, the pin takes the
 slew of the arcs that drive it. An enable arc drives Y from the other rail and can be
-a little slower than the combinational arc, and then sets the pin's slew (0.8% at the
-fourth slew and load of cvg_inv_f_1 at ss, in tests/opensta_reading.test).
+a little slower than the combinational arc, and then sets the pin's slew (0.6% at the
+fourth slew and load of cvg_inv_f_1 at ss, 104.31 ps against 103.72 ps, in
+tests/opensta_reading.test in the CI run of commit e832563).
 
 `signoff`'s arcs check simulates a table's load index as an external load, so it loads
 Y once more with its own capacitance and finds 140 of the 152 delay and slew items too
@@ -264,8 +265,8 @@ it runs the wakeup bench's deck at the item's grid point, from the settled and t
 starts, with the models and netlist of `signoff`'s deck. It measures the delay and
 slew at the library's thresholds and holds every delay and slew item, listed or not,
 to the same 5% or 2 ps either way. tests/arcs_at_load.test runs it after
-`signoff run`, and in the run of commit 2435946 all 152 items passed, the closest at 78% of its
-allowance (cvg_a21oi_f_1's enable delay from A2 at tt, 3.58 ps off against 4.61 ps
+`signoff run`, and in the CI run of commit e832563 all 152 items passed, the closest at
+17% of its allowance (cvg_nor2_h_1's B to Y fall slew at tt, 2.35 ps off against 14 ps
 allowed).
 
 Internal energy is the supply energy of a transition less leakage and, on a rising
@@ -290,11 +291,11 @@ both extracted from layout by `signoff extract`:
 The decks are in benches/, and the Tcl post scripts there compute the figures from the
 raw measurements. benches/sweep.tcl and benches/wakeup.tcl run as commands of their
 own, and the wakeup bench writes its own deck, apart from the characteriser's, with a
-switch in place of the characteriser's pull. doc/benches.md describes the fo4 and
-sleep benches and lists their figures, and doc/sweep.md the sweep. Planted faults in
-tests/faults/ check that the checks catch what they must: S and A swapped on
-cvg_nand2_f_1 (caught by logic) and its footer bridged drain to source (caught by the
-row nand2_f_1_sleep_mean). The comparator's faults are listed in doc/block.md.
+switch in place of the characteriser's pull. doc/benches.md describes the fo4, sleep
+and wakeup benches and lists their figures, and doc/sweep.md the sweep. Planted
+faults in tests/faults/ check that the checks catch what they must: S and A swapped
+on cvg_nand2_f_1 (caught by logic) and its footer bridged drain to source (caught by
+the row nand2_f_1_sleep_mean). The comparator's faults are listed in doc/block.md.
 
 ## The comparator block
 

@@ -2,7 +2,8 @@
 
 Two benches tell you whether a gated cell is worth using in place of its kit twin. The
 FO4 bench compares speed and edge balance, and the sleep bench compares the supply
-current while the cell sleeps. `signoff run signoff/cvg.toml` runs both on the
+current while the cell sleeps. A third, the wakeup bench, holds the enable tables to
+the cells. `signoff run signoff/cvg.toml` runs all three on the
 netlists that `signoff extract` writes from the layouts, and it extracts each kit twin
 from the kit's own layout the same way, so both sides carry wiring capacitance and
 junction areas. The sleep-width sweep has its own page, doc/sweep.md. You can run one
@@ -56,6 +57,48 @@ sleeping cell takes seconds to settle its leakage. The transient uses backward E
 so that the current summed over the time steps is exactly the charge drawn. With
 trapezoidal steps the sum was off by up to 0.4 nA from the input edges, which is as
 much as a sleeping cell draws.
+
+## Wake-up bench
+
+The wakeup bench (benches/wakeup.tcl) holds each enable table of the committed Liberty
+to the cell it describes. It runs every enable arc at the first and last slew of the
+table (0.01 ns and 1.5 ns) and the lightest load, in every side state that the arc's
+`when` allows, from the settled start and, on the sleep pin, from each toggled start
+that the README's section on the enable arcs describes. It writes its own deck, with a
+switch on Y in place of the characteriser's pull, and takes the slowest start at each
+point, as the table does.
+
+| Figure | Meaning |
+|---|---|
+| lateness of an entry | ngspice less the table, over the allowance (5% of ngspice or 2 ps, whichever is more) |
+| late_ratio | greatest lateness over the delay and slew entries, at most 1 |
+| early_ratio | least lateness over the same entries, at least -1 |
+
+These figures come from `signoff run signoff/cvg.toml` in the CI run of commit e832563.
+The last column is the sleep pin's delay at 1.5 ns, with the start that set it and the
+level Y stood at when the edge began.
+
+| Cell | Corner | late_ratio | early_ratio | Sleep pin delay at 1.5 ns, ngspice and table (ps) | Slowest start |
+|---|---|---|---|---|---|
+| cvg_inv_f_1 | tt_025C_1v80 | 0.022 | -0.012 | -59.25, -59.21 | after A toggled, Y from 2.183 V |
+| cvg_inv_f_1 | ss_100C_1v60 | 0.018 | -0.015 | 106.6, 106.7 | after A toggled, Y from 1.928 V |
+| cvg_nand2_f_1 | tt_025C_1v80 | 0.014 | -0.020 | 116.4, 116.5 | after B toggled, Y from 2.076 V |
+| cvg_nand2_f_1 | ss_100C_1v60 | 0.085 | -0.006 | 361.2, 361.4 | after B toggled, Y from 1.852 V |
+| cvg_a21oi_f_1 | tt_025C_1v80 | 0.008 | -0.006 | 159.0, 159.0 | after A1 toggled, Y from 1.977 V |
+| cvg_a21oi_f_1 | ss_100C_1v60 | 0.005 | -0.004 | 437.9, 438.0 | after A1 toggled, Y from 1.772 V |
+| cvg_nor2_h_1 | tt_025C_1v80 | 0.011 | -0.009 | 364.3, 364.4 | after B toggled, Y from -0.359 V |
+| cvg_nor2_h_1 | ss_100C_1v60 | 0.090 | -0.012 | 498.4, 496.6 | after B toggled, Y from -0.341 V |
+| cvg_o21ai_h_1 | tt_025C_1v80 | 0.004 | -0.007 | 395.5, 395.6 | after A2 toggled, Y from -0.192 V |
+| cvg_o21ai_h_1 | ss_100C_1v60 | 0.096 | -0.011 | 538.6, 536.5 | after A2 toggled, Y from -0.175 V |
+
+Every entry lies within a tenth of its allowance. On the sleep pin a toggled start
+sets the delay at every point of this run, because each return of the data couples Y
+0.17 V to 0.38 V past its rail. The data pins' enable arcs have only the settled
+start, since no data toggle leaves Y at the other rail while the sleep pin holds the
+cell asleep. The bench's deck differs from the characteriser's in its code alone: the
+starts, thresholds and allowance are the same, so the bench does not test those
+choices. tests/wakeup.test checks the bench on a behavioural stand-in whose delays are
+worked by hand.
 
 ## Figures of the drawn cells
 
