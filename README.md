@@ -162,8 +162,10 @@ At tt, both sides extracted, the gated cells take 1.20 times (cvg_inv_f_1), 1.33
 (cvg_o21ai_h_1) the FO4 delay of their kit twins. The header cells are the slowest,
 because a header cell has three PMOS in series and balances its edges with a longer
 pull-down channel. Asleep, the cells draw 0.6% to 3.2% of their twin's mean supply
-current over a toggling vector set, and the footer cells at most 0.89 times the twin's
-VDD current in any input state. A header cell whose output is driven low ties its
+current over a toggling vector set, and, at tt_025C_1v80 and ss_100C_1v60, the footer
+cells at most 0.89 times the twin's VDD current in any input state. At 100 C with
+typical or fast transistors, a footer cell can draw more VDD current asleep than its
+twin in its worst input state. A header cell whose output is driven low ties its
 twin, because its output pfet is the twin's under the same bias, so cvg_nor2_h_1 draws
 1.03 times the twin's at ss_100C_1v60. cvg_o21ai_h_1 draws 2.99 times the twin's at tt
 and 1.32 times at ss, where its output floats low while the twin's is driven high.
