@@ -95,10 +95,10 @@ Every entry lies within a tenth of its allowance. On the sleep pin a toggled sta
 sets the delay at every point of this run, because each return of the data couples Y
 0.17 V to 0.38 V past its rail. The data pins' enable arcs have only the settled
 start, since no data toggle leaves Y at the other rail while the sleep pin holds the
-cell asleep. The bench's deck differs from the characteriser's in its code alone: the
-starts, thresholds and allowance are the same, so the bench does not test those
-choices. tests/wakeup.test checks the bench on a behavioural stand-in whose delays are
-worked by hand.
+cell asleep. The bench's deck and code are its own, but it takes the characteriser's
+two starts, so it shows that the tables follow those starts and not that no other
+history wakes the cell later. tests/wakeup.test checks the bench on a behavioural
+stand-in whose delays are worked by hand.
 
 ## Figures of the drawn cells
 
