@@ -2,9 +2,9 @@ Design review
 =============
 
 Five reviews of the plan found the cases on this page, and the last table holds a case
-found in the built library. Each finding is kept here with
-the test or run that covers it. Where the covering part is not built yet, the plan
-step that builds it is named, and the item stands in signoff/pending until then.
+found in the built library. Each finding is kept here with the test or run that covers
+it. Where the covering part is not built yet, the plan step that builds it is named,
+and the item stands in signoff/pending until then.
 
 First review of the plan
 ------------------------
