@@ -43,41 +43,13 @@ proc wakeup::liberty_number {text where} {
     return [figures::number [string trim $text] $where]
 }
 
-# Read a table's axis or values into numbers
-proc wakeup::numbers {text where} {
-    set result {}
-    foreach word [regexp -all -inline {[^,\s]+} $text] {
-        lappend result [liberty_number $word $where]
-    }
-    return $result
-}
-
-# Read one 2-D table of a timing group: slews, loads and rows, in library units
+# Read one 2-D table of a timing group
 proc wakeup::table {timing name where} {
     set found [liberty_read::children $timing $name]
     if {[llength $found] != 1} {
         error "$where has [llength $found] $name tables"
     }
-    set attributes [lindex $found 0 2]
-    foreach key {index_1 index_2 values} {
-        if {![dict exists $attributes $key]} {
-            error "$name of $where has no $key"
-        }
-    }
-    set slews [numbers [join [dict get $attributes index_1] ,] "index_1 of $name, $where"]
-    set loads [numbers [join [dict get $attributes index_2] ,] "index_2 of $name, $where"]
-    set rows {}
-    foreach row [dict get $attributes values] {
-        set values [numbers $row "values of $name, $where"]
-        if {[llength $values] != [llength $loads]} {
-            error "$name of $where has a row of [llength $values] values for [llength $loads] loads"
-        }
-        lappend rows $values
-    }
-    if {[llength $rows] != [llength $slews]} {
-        error "$name of $where has [llength $rows] rows for [llength $slews] slews"
-    }
-    return [dict create slews $slews loads $loads rows $rows]
+    return [liberty_read::table [lindex $found 0] "$name of $where"]
 }
 
 # Read the enable arcs of a cell from its Liberty group
@@ -173,41 +145,6 @@ proc wakeup::state_text {state} {
     return [join $words " "]
 }
 
-# Data pins that take an asleep floating state to its nearest driven states
-#
-# Flips of one pin are tried first, then of two, and so on; every driven state at the
-# first size that gives one is returned.
-proc wakeup::nearest {cell side} {
-    set inputs [cvg_cell $cell inputs]
-    set asleep [expr {[cvg_cell $cell kind] eq "footer" ? 0 : 1}]
-    set state [dict replace $side [cvg_cell $cell sleep] $asleep]
-    set subsets [list {}]
-    foreach input $inputs {
-        foreach subset $subsets {
-            lappend subsets [concat $subset $input]
-        }
-    }
-    for {set size 1} {$size <= [llength $inputs]} {incr size} {
-        set found {}
-        foreach subset [lsort -dictionary $subsets] {
-            if {[llength $subset] != $size} {
-                continue
-            }
-            set flipped $state
-            foreach input $subset {
-                dict set flipped $input [expr {![dict get $state $input]}]
-            }
-            if {[arcs::output_level $cell $flipped] ne "Z"} {
-                lappend found $subset
-            }
-        }
-        if {[llength $found] > 0} {
-            return $found
-        }
-    }
-    error "$cell asleep in [state_text $side] reaches no driven state"
-}
-
 # Plan every run: each arc's grid points and side states from the settled start, and
 # from each toggled start where the sleep pin wakes the cell
 #
@@ -220,7 +157,7 @@ proc wakeup::plan {cell arcs capacitance vdd points} {
         foreach side [sides $cell $arc] {
             lappend starts [list $side settled {}]
             if {[dict get $arc pin] eq [cvg_cell $cell sleep]} {
-                foreach pins [nearest $cell $side] {
+                foreach pins [arcs::nearest_driven $cell $side] {
                     lappend starts [list $side toggled $pins]
                 }
             }

@@ -58,6 +58,36 @@ proc arcs::asleep_level {cell} {
     return [expr {[cvg_cell $cell kind] eq "footer" ? 0 : 1}]
 }
 
+# Data pins to step from a floating state to each nearest driven state, asleep
+proc arcs::nearest_driven {cell side} {
+    set inputs [cvg_cell $cell inputs]
+    set asleep [dict create [cvg_cell $cell sleep] [asleep_level $cell]]
+    set found {}
+    set least ""
+    foreach state [states $inputs] {
+        if {[output_level $cell [dict merge $state $asleep]] eq "Z"} {
+            continue
+        }
+        set pins {}
+        foreach input $inputs {
+            if {[dict get $state $input] != [dict get $side $input]} {
+                lappend pins $input
+            }
+        }
+        if {$least eq "" || [llength $pins] < $least} {
+            set least [llength $pins]
+            set found {}
+        }
+        if {[llength $pins] == $least} {
+            lappend found $pins
+        }
+    }
+    if {[llength $found] == 0} {
+        error "$cell has no driven state asleep"
+    }
+    return $found
+}
+
 # Find the cell's arcs
 #
 # Each arc is a dict: type (combinational, three_state_enable, three_state_disable),

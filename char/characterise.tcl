@@ -296,41 +296,11 @@ proc characterise::starts {cell type pin side} {
     if {$type eq "combinational"} {
         lappend result {recent {}}
     } elseif {$type eq "three_state_enable" && $pin eq [cvg_cell $cell sleep]} {
-        foreach pins [nearest_driven $cell $side] {
+        foreach pins [arcs::nearest_driven $cell $side] {
             lappend result [list toggled $pins]
         }
     }
     return $result
-}
-
-# Data pins to step from a floating state to each nearest driven state, asleep
-proc characterise::nearest_driven {cell side} {
-    set inputs [cvg_cell $cell inputs]
-    set asleep [dict create [cvg_cell $cell sleep] [arcs::asleep_level $cell]]
-    set found {}
-    set least ""
-    foreach state [arcs::states $inputs] {
-        if {[arcs::output_level $cell [dict merge $state $asleep]] eq "Z"} {
-            continue
-        }
-        set pins {}
-        foreach input $inputs {
-            if {[dict get $state $input] != [dict get $side $input]} {
-                lappend pins $input
-            }
-        }
-        if {$least eq "" || [llength $pins] < $least} {
-            set least [llength $pins]
-            set found {}
-        }
-        if {[llength $pins] == $least} {
-            lappend found $pins
-        }
-    }
-    if {[llength $found] == 0} {
-        error "characterise.tcl: $cell has no driven state asleep"
-    }
-    return $found
 }
 
 # Steady sources of some pins at their logic levels

@@ -144,3 +144,39 @@ proc liberty_read::children {group name {argument *}} {
     }
     return $result
 }
+
+# Numbers of a table's axis or values, refusing anything but a finite value
+proc liberty_read::numbers {strings where} {
+    set result {}
+    foreach word [regexp -all -inline {[^,\s]+} [join $strings ,]] {
+        if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+            error "$where: \"$word\" is not a number"
+        }
+        lappend result [expr {double($word)}]
+    }
+    return $result
+}
+
+# Slews, loads and rows of one 2-D table group, in library units
+proc liberty_read::table {group where} {
+    set attributes [lindex $group 2]
+    foreach key {index_1 index_2 values} {
+        if {![dict exists $attributes $key]} {
+            error "$where has no $key"
+        }
+    }
+    set slews [numbers [dict get $attributes index_1] "index_1 of $where"]
+    set loads [numbers [dict get $attributes index_2] "index_2 of $where"]
+    set rows {}
+    foreach row [dict get $attributes values] {
+        set values [numbers [list $row] "values of $where"]
+        if {[llength $values] != [llength $loads]} {
+            error "$where has a row of [llength $values] values for [llength $loads] loads"
+        }
+        lappend rows $values
+    }
+    if {[llength $rows] != [llength $slews]} {
+        error "$where has [llength $rows] rows for [llength $slews] slews"
+    }
+    return [dict create slews $slews loads $loads rows $rows]
+}

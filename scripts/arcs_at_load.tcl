@@ -157,15 +157,6 @@ proc arcs_at_load::header {group path} {
     return $result
 }
 
-# Split a Liberty list of numbers
-proc arcs_at_load::numbers {strings what} {
-    set result {}
-    foreach value [regexp -all -inline {[^,\s]+} [join $strings ,]] {
-        lappend result [figure $value $what]
-    }
-    return $result
-}
-
 # Find an item's table, output pin and thresholds in its Liberty file
 #
 # Disable arcs are left out, because signoff does not simulate them and their
@@ -241,30 +232,10 @@ proc arcs_at_load::arc_table {item folder} {
     if {[llength $tables] > 1} {
         error "$cell in $path has [llength $tables] $name tables from $arc"
     }
-    set table [lindex $tables 0 2]
-    foreach key {index_1 index_2 values} {
-        if {![dict exists $table $key]} {
-            error "$name from $arc in $path has no $key"
-        }
-    }
-    set slews [numbers [dict get $table index_1] index_1]
-    set loads [numbers [dict get $table index_2] index_2]
-    set rows {}
-    foreach row [dict get $table values] {
-        set values [numbers [list $row] values]
-        if {[llength $values] != [llength $loads]} {
-            error "$name from $arc in $path has a row of [llength $values] values for [llength $loads] loads"
-        }
-        lappend rows $values
-    }
-    if {[llength $rows] != [llength $slews]} {
-        error "$name from $arc in $path has [llength $rows] rows for [llength $slews] slews"
-    }
+    set table [liberty_read::table [lindex $tables 0] "$name from $arc in $path"]
     dict set result table $name
     dict set result type [lindex $types 0]
-    dict set result slews $slews
-    dict set result loads $loads
-    dict set result rows $rows
+    set result [dict merge $result $table]
     return $result
 }
 

@@ -189,4 +189,14 @@ test arcs-4.3 {an unknown cell fails} -body {
     arcs::find cvg_nand9_f_1
 } -returnCodes error -match glob -result {*unknown cell cvg_nand9_f_1*}
 
+test arcs-5.1 {the nearest driven states of floating states asleep, one pin or two away} -body {
+    list [arcs::nearest_driven cvg_nand2_f_1 {A 1 B 1}] \
+        [arcs::nearest_driven cvg_a21oi_f_1 {A1 1 A2 1 B1 1}] \
+        [arcs::nearest_driven cvg_a21oi_f_1 {A1 0 A2 1 B1 1}] \
+        [arcs::nearest_driven cvg_a21oi_f_1 {A1 0 A2 0 B1 1}] \
+        [arcs::nearest_driven cvg_o21ai_h_1 {A1 0 A2 0 B1 0}] \
+        [arcs::nearest_driven cvg_o21ai_h_1 {A1 1 A2 1 B1 0}] \
+        [arcs::nearest_driven cvg_nor2_h_1 {A 0 B 0}]
+} -result {{A B} {{A1 B1} {A2 B1}} B1 B1 {{A2 B1} {A1 B1}} B1 {B A}}
+
 cleanupTests

@@ -234,13 +234,6 @@ test characterise-2.15 {a sleep pin's enable arc starts settled and after each n
         [characterise::starts $nand2 three_state_disable S {A 1 B 1}]
 } -result {{{settled {}} {toggled A} {toggled B}} {{settled {}}} {{settled {}} {recent {}}} {{settled {}}}}
 
-test characterise-2.16 {the nearest driven states of floating states, one pin or two away} -body {
-    list [characterise::nearest_driven $a21oi {A1 1 A2 1 B1 1}] \
-        [characterise::nearest_driven $a21oi {A1 0 A2 1 B1 1}] \
-        [characterise::nearest_driven cvg_o21ai_h_1 {A1 0 A2 0 B1 0}] \
-        [characterise::nearest_driven cvg_nor2_h_1 {A 0 B 0}]
-} -result {{{A1 B1} {A2 B1}} B1 {{A2 B1} {A1 B1}} {B A}}
-
 test characterise-2.17 {an enable delay takes the slower of the settled and toggled starts, in both orders} -body {
     set found {}
     foreach {settled toggled} {3e-10 2e-10 2e-10 3e-10} {

@@ -162,12 +162,6 @@ test wakeup-3.8 {an output just inside 2% of the supply from its rail has settle
 
 source [file join $root cells cells.tcl]
 
-test wakeup-4.1 {the nearest driven states of each floating state} -body {
-    list [wakeup::nearest cvg_nand2_f_1 {A 1 B 1}] [wakeup::nearest cvg_a21oi_f_1 {A1 1 A2 1 B1 1}] \
-        [wakeup::nearest cvg_a21oi_f_1 {A1 0 A2 0 B1 1}] [wakeup::nearest cvg_o21ai_h_1 {A1 0 A2 0 B1 0}] \
-        [wakeup::nearest cvg_o21ai_h_1 {A1 1 A2 1 B1 0}]
-} -result {{A B} {{A1 B1} {A2 B1}} B1 {{A1 B1} {A2 B1}} B1}
-
 test wakeup-4.2 {the side states of an arc are those its when allows} -body {
     list [wakeup::sides cvg_a21oi_f_1 {pin S edge rise output fall when "(A1&A2)|B1"}] \
         [wakeup::sides cvg_nand2_f_1 {pin A edge fall output rise when "B&!S"}]
