@@ -7,9 +7,9 @@ source [file join $root char arcs.tcl]
 source [file join $root char liberty_read.tcl]
 
 namespace eval wakeup {
-    # Grid points of the bench, slew and load index: the first and last slews at the
-    # lightest load
-    variable bench_points {{0 0} {6 0}}
+    # Grid points of the bench, slew and load index: the first, fifth and last slews
+    # at the lightest load, and the third slew at the third and fifth loads
+    variable bench_points {{0 0} {4 0} {6 0} {2 2} {2 4}}
 
     # Allowance of a table entry over ngspice
     variable share 0.05
@@ -435,9 +435,10 @@ proc wakeup::main {cell {liberty ""}} {
     foreach item $items {
         set arc [lindex $arcs [dict get $item arc]]
         set slew [lindex [dict get $arc delay slews] [dict get $item index]]
-        puts [format "wakeup: %s to %s %s %s at slew %s ns: ngspice %.4g ps (%s, %s from %.3f V), table %.4g ps, %.2f of the allowance late" \
+        set load [lindex [dict get $arc delay loads] [dict get $item column]]
+        puts [format "wakeup: %s to %s %s %s at slew %s ns, load index %s pF: ngspice %.4g ps (%s, %s from %.3f V), table %.4g ps, %.2f of the allowance late" \
             [dict get $arc pin] [cvg_cell $cell output] [dict get $arc output] [dict get $item figure] \
-            $slew [expr {[dict get $item ngspice] * 1e12}] [dict get $item label] \
+            $slew $load [expr {[dict get $item ngspice] * 1e12}] [dict get $item label] \
             [cvg_cell $cell output] [dict get $item begin] \
             [expr {[dict get $item table] * 1e12}] [dict get $item lateness]]
         if {$latest eq "" || [dict get $item lateness] > $latest} {

@@ -10,16 +10,27 @@ set slew_index "0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5"
 set load_index "0.0025, 0.00316575, 0.00471794, 0.00833687, 0.0167743, 0.0364461, 0.082"
 
 # Write a 7 by 7 table whose first and last rows start with the given values
-proc fake_table {name first last} {
+#
+# others maps further {row column} points to their values; every other entry is 0.1.
+proc fake_table {name first last {others {}}} {
     global slew_index load_index
+    set values [dict merge [dict create {0 0} $first {6 0} $last] $others]
     set rows {}
     for {set row 0} {$row < 7} {incr row} {
-        set value [expr {$row == 0 ? $first : ($row == 6 ? $last : 0.1)}]
-        lappend rows "\"[join [concat $value [lrepeat 6 0.1]] {, }]\""
+        set entries {}
+        for {set column 0} {$column < 7} {incr column} {
+            lappend entries [expr {[dict exists $values [list $row $column]]
+                ? [dict get $values [list $row $column]] : 0.1}]
+        }
+        lappend rows "\"[join $entries {, }]\""
     }
     return "$name (\"delay_7x7\") { index_1 (\"$slew_index\"); index_2 (\"$load_index\");\
         values ([join $rows {, }]); }"
 }
+
+# Hand figures of the stand-in at the bench's other grid points, in ns (see wakeup-6.7)
+set good_delays {{4 0} 0.0197 {2 2} 0.0351 {2 4} 0.1188}
+set good_slews {{4 0} 0.0347 {2 2} 0.0654 {2 4} 0.2325}
 
 # Write a library of the stand-in inverter with one S enable arc
 #
@@ -28,7 +39,8 @@ proc fake_table {name first last} {
 proc fake_library {name {tables ""} {arc_extra ""} {capacitance 0.002}} {
     global scratch
     if {$tables eq ""} {
-        set tables "[fake_table cell_fall 0.015 0.0197] [fake_table fall_transition 0.0347 0.0347]"
+        set tables "[fake_table cell_fall 0.015 0.0197 $::good_delays]\
+            [fake_table fall_transition 0.0347 0.0347 $::good_slews]"
     }
     set path [file join $scratch $name.lib]
     write_text $path "library (\"fake\") { time_unit : \"1ns\"; cell (\"cvg_inv_f_1\") {\
@@ -239,7 +251,7 @@ test wakeup-6.1 {the stand-in's wake-up delay and slew match the hand figures, a
     lassign [run_fake [fake_library good]] code output
     set found [list $code]
     foreach {figure slew} {delay 0.01 delay 1.5 slew 0.01} {
-        if {![regexp -line "^wakeup: S to Y fall $figure at slew $slew ns: ngspice (\\S+) ps \\((\[^)\]*), Y from (\\S+) V\\)" \
+        if {![regexp -line "^wakeup: S to Y fall $figure at slew $slew ns, load index 0.0025 pF: ngspice (\\S+) ps \\((\[^)\]*), Y from (\\S+) V\\)" \
                 $output -> value label begin]} {
             error "no $figure item at $slew ns in: $output"
         }
@@ -278,7 +290,7 @@ test wakeup-6.2 {the settled start holds Y at its rail until just before the edg
     set deck [read_text [file join $scratch run_good wakeup.sp]]
     list $code [regexp -all -line {^alter @vcontrol\[pwl\] = \[ 0 1 1.5e-10 1 1.6e-10 0 1 0 \]$} $deck] \
         [regexp -all -line {^alter vrail = 1.8$} $deck]
-} -result {0 2 4}
+} -result {0 5 10}
 
 test wakeup-6.5 {a toggled run steps A to 0 and back twice, 0.55 ns driven and 0.5 ns floating, and wakes 1.3 ns later} -body {
     set arc [dict create pin S edge rise output fall]
@@ -287,6 +299,30 @@ test wakeup-6.5 {a toggled run steps A to 0 and back twice, 0.55 ns driven and 0
         [lmap value [dict get $run sources S] {format %.4g $value}] [dict get $run hold] \
         [format %.4g [dict get $run begin]] [dict get $run rail]
 } -result {{0 1.8 3e-10 1.8 3.5e-10 0 8.5e-10 0 9e-10 1.8 1.35e-09 1.8 1.4e-09 0 1.9e-09 0 1.95e-09 1.8} {0 0 3.2e-09 0 3.217e-09 1.8} {0 0} 3.2e-09 1.8}
+
+# By hand at the third slew, as in wakeup-6.1 and 6.3. At the third load point, 4.718 fF
+# in all, the toggled delay is 47.18 ps ln(1.895 / 0.9) = 35.1 ps and the slew
+# 47.18 ps ln 4 = 65.4 ps. At the fifth, 16.774 fF in all, R C = 167.74 ps, A lifts Y
+# by 0.9 V x 0.5 / 16.774 = 0.027 V, the delay is 167.74 ps ln(1.827 / 0.9) = 118.8 ps
+# and the slew 167.74 ps ln 4 = 232.5 ps. At the fifth slew and first load the delay is
+# 19.7 ps, as at the first slew, because the stand-in switches at the input's 50%. Its
+# switch closes at the first time step past that point, so on a slow input its delay
+# can lie up to one 2 ps step over the hand figure (20.8 ps at the fifth slew).
+test wakeup-6.7 {the bench's other grid points match the hand figures} -body {
+    lassign [run_fake [fake_library good]] code output
+    set found [list $code]
+    foreach {figure slew load hand} {delay 0.282311 0.0025 19.7 delay 0.0531329 0.00471794 35.1
+            slew 0.0531329 0.00471794 65.4 delay 0.0531329 0.0167743 118.8
+            slew 0.0531329 0.0167743 232.5} {
+        set pattern "^wakeup: S to Y fall $figure at slew $slew ns, load index $load pF: ngspice (\\S+) ps"
+        set values [regexp -all -inline -line $pattern $output]
+        if {[llength $values] == 0} {
+            error "no $figure item at $slew ns, load $load in: $output"
+        }
+        lappend found [expr {abs([lindex $values 1] - $hand) < 0.01 * $hand + 1.5}]
+    }
+    set found
+} -result {0 1 1 1 1 1}
 
 test wakeup-6.6 {the deck runs ngspice on one thread} -body {
     lassign [run_fake [fake_library good]] code output

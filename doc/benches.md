@@ -61,12 +61,14 @@ much as a sleeping cell draws.
 ## Wake-up bench
 
 The wakeup bench (benches/wakeup.tcl) holds each enable table of the committed Liberty
-to the cell it describes. It runs every enable arc at the first and last slew of the
-table (0.01 ns and 1.5 ns) and the lightest load, in every side state that the arc's
-`when` allows, from the settled start and, on the sleep pin, from each toggled start
-that the README's section on the enable arcs describes. It writes its own deck, with a
-switch on Y in place of the characteriser's pull, and takes the slowest start at each
-point, as the table does.
+to the cell it describes. It runs every enable arc at five grid points of its table:
+the slews of 0.01 ns, 0.28 ns and 1.5 ns at the lightest load (0.5 fF outside the
+cell), and 0.053 ns at the third and fifth loads (2.72 fF and 14.8 fF outside the
+cell). It runs each point in every side state that the arc's `when` allows, from the
+settled start and, on the sleep pin, from each toggled start that the README's section
+on the enable arcs describes. It writes its own deck, with a switch on Y in place of
+the characteriser's pull, and takes the slowest start at each point, as the table
+does.
 
 | Figure | Meaning |
 |---|---|
