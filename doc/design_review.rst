@@ -387,4 +387,4 @@ Found in the built library
        data toggled asleep, wake-ups ran up to 21% and 52% slower.
      - serious
      - Each entry takes the slower start.
-     - Rows CELL_wakeup_late and CELL_wakeup_early.
+     - Rows CELL_wakeup_late and CELL_wakeup_early; fault fast_wakeup_table.

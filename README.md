@@ -296,8 +296,9 @@ own, and the wakeup bench writes its own deck, apart from the characteriser's, w
 switch in place of the characteriser's pull. doc/benches.md describes the fo4, sleep
 and wakeup benches and lists their figures, and doc/sweep.md the sweep. Planted
 faults in tests/faults/ check that the checks catch what they must: S and A swapped
-on cvg_nand2_f_1 (caught by logic) and its footer bridged drain to source (caught by
-the row nand2_f_1_sleep_mean). The comparator's faults are listed in doc/block.md.
+on cvg_nand2_f_1 (caught by logic), its footer bridged drain to source (caught by the
+row nand2_f_1_sleep_mean) and its S to Y wake-up table at tt made 13% fast (caught by
+the row nand2_f_1_wakeup_late). The comparator's faults are listed in doc/block.md.
 
 ## The comparator block
 
