@@ -76,31 +76,31 @@ does.
 | late_ratio | greatest lateness over the delay and slew entries, at most 1 |
 | early_ratio | least lateness over the same entries, at least -1 |
 
-These figures come from `signoff run signoff/cvg.toml` in the CI run of commit e832563.
+These figures come from `signoff run signoff/cvg.toml` in the CI run of commit 6f16b4e.
 The last column is the sleep pin's delay at 1.5 ns, with the start that set it and the
 level Y stood at when the edge began.
 
 | Cell | Corner | late_ratio | early_ratio | Sleep pin delay at 1.5 ns, ngspice and table (ps) | Slowest start |
 |---|---|---|---|---|---|
-| cvg_inv_f_1 | tt_025C_1v80 | 0.022 | -0.012 | -59.25, -59.21 | after A toggled, Y from 2.183 V |
-| cvg_inv_f_1 | ss_100C_1v60 | 0.018 | -0.015 | 106.6, 106.7 | after A toggled, Y from 1.928 V |
-| cvg_nand2_f_1 | tt_025C_1v80 | 0.014 | -0.020 | 116.4, 116.5 | after B toggled, Y from 2.076 V |
-| cvg_nand2_f_1 | ss_100C_1v60 | 0.085 | -0.006 | 361.2, 361.4 | after B toggled, Y from 1.852 V |
-| cvg_a21oi_f_1 | tt_025C_1v80 | 0.008 | -0.006 | 159.0, 159.0 | after A1 toggled, Y from 1.977 V |
-| cvg_a21oi_f_1 | ss_100C_1v60 | 0.005 | -0.004 | 437.9, 438.0 | after A1 toggled, Y from 1.772 V |
-| cvg_nor2_h_1 | tt_025C_1v80 | 0.011 | -0.009 | 364.3, 364.4 | after B toggled, Y from -0.359 V |
-| cvg_nor2_h_1 | ss_100C_1v60 | 0.090 | -0.012 | 498.4, 496.6 | after B toggled, Y from -0.341 V |
-| cvg_o21ai_h_1 | tt_025C_1v80 | 0.004 | -0.007 | 395.5, 395.6 | after A2 toggled, Y from -0.192 V |
-| cvg_o21ai_h_1 | ss_100C_1v60 | 0.096 | -0.011 | 538.6, 536.5 | after A2 toggled, Y from -0.175 V |
+| cvg_inv_f_1 | tt_025C_1v80 | 0.026 | -0.091 | -59.25, -59.21 | after A toggled, Y from 2.183 V |
+| cvg_inv_f_1 | ss_100C_1v60 | 0.018 | -0.141 | 106.6, 106.7 | after A toggled, Y from 1.928 V |
+| cvg_nand2_f_1 | tt_025C_1v80 | 0.014 | -0.069 | 116.4, 116.5 | after B toggled, Y from 2.076 V |
+| cvg_nand2_f_1 | ss_100C_1v60 | 0.085 | -0.055 | 361.2, 361.4 | after B toggled, Y from 1.852 V |
+| cvg_a21oi_f_1 | tt_025C_1v80 | 0.009 | -0.072 | 159.0, 159.0 | after A1 toggled, Y from 1.977 V |
+| cvg_a21oi_f_1 | ss_100C_1v60 | 0.005 | -0.044 | 437.9, 438.0 | after A1 toggled, Y from 1.772 V |
+| cvg_nor2_h_1 | tt_025C_1v80 | 0.011 | -0.078 | 364.3, 364.4 | after B toggled, Y from -0.359 V |
+| cvg_nor2_h_1 | ss_100C_1v60 | 0.094 | -0.041 | 498.4, 496.6 | after B toggled, Y from -0.341 V |
+| cvg_o21ai_h_1 | tt_025C_1v80 | 0.006 | -0.034 | 395.5, 395.6 | after A2 toggled, Y from -0.192 V |
+| cvg_o21ai_h_1 | ss_100C_1v60 | 0.096 | -0.017 | 538.6, 536.5 | after A2 toggled, Y from -0.175 V |
 
-Every entry lies within a tenth of its allowance. On the sleep pin a toggled start
-sets the delay at every point of this run, because each return of the data couples Y
-0.17 V to 0.38 V past its rail. The data pins' enable arcs have only the settled
-start, since no data toggle leaves Y at the other rail while the sleep pin holds the
-cell asleep. The bench's deck and code are its own, but it takes the characteriser's
-two starts, so it shows that the tables follow those starts and not that no other
-history wakes the cell later. tests/wakeup.test checks the bench on a behavioural
-stand-in whose delays are worked by hand.
+Every entry lies within 0.15 of its allowance. On the sleep pin a toggled start sets
+the delay at every point of this run, because each return of the data couples Y past
+its rail, by 0.05 V to 0.38 V, least at the fifth load. The data pins' enable arcs
+have only the settled start, since no data toggle leaves Y at the other rail while the
+sleep pin holds the cell asleep. The bench's deck and code are its own, but it takes
+the characteriser's two starts, so it shows that the tables follow those starts and
+not that no other history wakes the cell later. tests/wakeup.test checks the bench on
+a behavioural stand-in whose delays are worked by hand.
 
 ## Figures of the drawn cells
 
