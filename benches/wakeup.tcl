@@ -31,6 +31,17 @@ namespace eval wakeup {
     variable toggle_ramp 50e-12
     variable toggle_wait 1.3e-9
 
+    # Starts after activity, on the sleep pin's arcs at their own grid points: from the
+    # operating point of the floating state, with no hold, the data pins step to the
+    # nearest driven state and back eight times, floating 2 ns between returns, and the
+    # sleep pin's edge starts 0.3 ns after the last return starts; once with 50 ps ramps
+    # and once with ramps at the table's first slew
+    variable activity_points {{0 0} {4 0} {6 0} {6 2}}
+    variable activity_returns 8
+    variable activity_floating 2e-9
+    variable activity_wait 0.3e-9
+    variable activity_ramp 50e-12
+
     # Time after the input ramp for the output to settle, and the share of the supply
     # within which it must end at its rail
     variable settle 1.5e-9
@@ -145,39 +156,61 @@ proc wakeup::state_text {state} {
     return [join $words " "]
 }
 
-# Plan every run: each arc's grid points and side states from the settled start, and
-# from each toggled start where the sleep pin wakes the cell
+# Plan every run: each arc's grid points and side states from the settled start and,
+# where the sleep pin wakes the cell, from each toggled start; then the sleep pin's
+# starts after activity
 #
-# points maps an arc's place in arcs to its grid points, each {slew load} by index.
-proc wakeup::plan {cell arcs capacitance vdd points} {
+# points maps an arc's place in arcs to its grid points, each {slew load} by index, and
+# activity maps a sleep pin's arc to the grid points of its starts after activity. A
+# run's group is "table" for the first and "activity" for the second.
+proc wakeup::plan {cell arcs capacitance vdd points {activity {}}} {
+    variable toggle_ramp
+    variable activity_ramp
     set runs {}
-    dict for {number grid} $points {
-        set arc [lindex $arcs $number]
-        set starts {}
-        foreach side [sides $cell $arc] {
-            lappend starts [list $side settled {}]
-            if {[dict get $arc pin] eq [cvg_cell $cell sleep]} {
-                foreach pins [arcs::nearest_driven $cell $side] {
-                    lappend starts [list $side toggled $pins]
-                }
+    foreach {group grid_points} [list table $points activity $activity] {
+        dict for {number grid} $grid_points {
+            set arc [lindex $arcs $number]
+            set sleep [expr {[dict get $arc pin] eq [cvg_cell $cell sleep]}]
+            if {$group eq "activity" && !$sleep} {
+                error "$cell from [dict get $arc pin]: only the sleep pin's arcs start after activity"
             }
-        }
-        foreach point $grid {
-            lassign $point index column
             set slews [dict get $arc delay slews]
             set loads [dict get $arc delay loads]
-            if {$index >= [llength $slews] || $column >= [llength $loads]} {
-                error "$cell from [dict get $arc pin] has no grid point $index, $column"
+            set fastest [expr {[lindex $slews 0] * 1e-9 / 0.6}]
+            set starts {}
+            foreach side [sides $cell $arc] {
+                if {$group eq "table"} {
+                    lappend starts [list $side settled {} 0]
+                }
+                if {!$sleep} {
+                    continue
+                }
+                foreach pins [arcs::nearest_driven $cell $side] {
+                    if {$group eq "table"} {
+                        lappend starts [list $side toggled $pins $toggle_ramp]
+                    } else {
+                        foreach ramp [list $activity_ramp $fastest] {
+                            lappend starts [list $side activity $pins $ramp]
+                        }
+                    }
+                }
             }
-            set external [expr {[lindex $loads $column] - $capacitance}]
-            if {$external <= 0} {
-                error "$cell from [dict get $arc pin]: the load index [lindex $loads $column] pF\
-                    is no larger than the output's own [format %.6g $capacitance] pF"
-            }
-            foreach start $starts {
-                lassign $start side history toggled
-                lappend runs [run $cell $arc $number $side $history $toggled $index $column \
-                    [expr {[lindex $slews $index] * 1e-9}] [expr {$external * 1e-12}] $vdd]
+            foreach point $grid {
+                lassign $point index column
+                if {$index >= [llength $slews] || $column >= [llength $loads]} {
+                    error "$cell from [dict get $arc pin] has no grid point $index, $column"
+                }
+                set external [expr {[lindex $loads $column] - $capacitance}]
+                if {$external <= 0} {
+                    error "$cell from [dict get $arc pin]: the load index [lindex $loads $column] pF\
+                        is no larger than the output's own [format %.6g $capacitance] pF"
+                }
+                foreach start $starts {
+                    lassign $start side history toggled ramp
+                    lappend runs [dict replace [run $cell $arc $number $side $history $toggled \
+                        $index $column [expr {[lindex $slews $index] * 1e-9}] \
+                        [expr {$external * 1e-12}] $vdd $ramp] group $group]
+                }
             }
         }
     }
@@ -185,7 +218,9 @@ proc wakeup::plan {cell arcs capacitance vdd points} {
 }
 
 # Sources, hold and timing of one run
-proc wakeup::run {cell arc number side history toggled index column slew external vdd} {
+#
+# history is settled, toggled or activity, and ramp the data pins' ramp in seconds.
+proc wakeup::run {cell arc number side history toggled index column slew external vdd ramp} {
     variable settled_edge
     variable release_lead
     variable release_ramp
@@ -193,13 +228,15 @@ proc wakeup::run {cell arc number side history toggled index column slew externa
     variable toggle_driven
     variable toggle_driven_per_farad
     variable toggle_floating
-    variable toggle_ramp
     variable toggle_wait
+    variable activity_returns
+    variable activity_floating
+    variable activity_wait
     variable settle
     variable settle_per_farad
 
     set pin [dict get $arc pin]
-    set ramp [expr {$slew / 0.6}]
+    set input_ramp [expr {$slew / 0.6}]
     set sources [dict create]
     dict for {name level} $side {
         dict set sources $name [list 0 [expr {$level * $vdd}]]
@@ -209,12 +246,25 @@ proc wakeup::run {cell arc number side history toggled index column slew externa
         set begin $settled_edge
         set off [expr {$begin - $release_lead}]
         set hold [list 0 1 $off 1 [expr {$off + $release_ramp}] 0]
-    } else {
-        # Step the data pins to the driven state and back, twice
+        set start settled
+    } elseif {$history in {toggled activity}} {
+        # Step the data pins to the driven state and back: twice for the toggled start,
+        # and for the start after activity as many times as it returns
         set driven [expr {$toggle_driven + $toggle_driven_per_farad * $external}]
+        if {$history eq "toggled"} {
+            set spans [list $driven $toggle_floating $driven $toggle_wait]
+            set start "after $toggled toggled"
+        } else {
+            set spans {}
+            for {set count 1} {$count <= $activity_returns} {incr count} {
+                lappend spans $driven [expr {$count < $activity_returns ? $activity_floating : $activity_wait}]
+            }
+            set start [format "after %d returns of %s, %.3g ps ramps" $activity_returns $toggled \
+                [expr {$ramp * 1e12}]]
+        }
         set time $toggle_first
         set edges {}
-        foreach span [list $driven $toggle_floating $driven $toggle_wait] {
+        foreach span $spans {
             lappend edges $time
             set time [expr {$time + $span}]
         }
@@ -225,20 +275,21 @@ proc wakeup::run {cell arc number side history toggled index column slew externa
             foreach edge $edges {
                 lappend points $edge $level
                 set level [expr {$vdd - $level}]
-                lappend points [expr {$edge + $toggle_ramp}] $level
+                lappend points [expr {$edge + $ramp}] $level
             }
             dict set sources $name $points
         }
+    } else {
+        error "no start $history"
     }
     set from [expr {[dict get $arc edge] eq "rise" ? 0 : $vdd}]
-    dict set sources $pin [list 0 $from $begin $from [expr {$begin + $ramp}] [expr {$vdd - $from}]]
+    dict set sources $pin [list 0 $from $begin $from [expr {$begin + $input_ramp}] [expr {$vdd - $from}]]
     set rail [expr {[dict get $arc output] eq "rise" ? 0 : $vdd}]
 
-    set start [expr {$history eq "settled" ? "settled" : "after $toggled toggled"}]
     return [dict create arc $number index $index column $column side $side history $history \
         start $start label "[state_text $side], $start" sources $sources hold $hold rail $rail \
         load $external begin $begin \
-        stop [expr {$begin + $ramp + $settle + $settle_per_farad * $external}] step 2e-12]
+        stop [expr {$begin + $input_ramp + $settle + $settle_per_farad * $external}] step 2e-12]
 }
 
 # Write the session: the cell, a switch that holds its output, and every run
@@ -284,7 +335,11 @@ proc wakeup::deck {cell header netlist ports runs vdd arcs} {
         lappend lines "meas tran t_second when v($output)=[expr {$second * $vdd}] $direction=1 td=$begin"
         lappend lines "meas tran v_begin find v($output) at=$begin"
         lappend lines "meas tran v_end find v($output) at=[format %.6g [expr {[dict get $run stop] - [dict get $run step]}]]"
-        lappend lines "echo \"run $number \$&t_in \$&t_out \$&t_first \$&t_second \$&v_begin \$&v_end\"\
+        # Times from the edge's start keep their digits after a long start
+        foreach name {in out first second} {
+            lappend lines "let r_$name = t_$name - $begin"
+        }
+        lappend lines "echo \"run $number \$&r_in \$&r_out \$&r_first \$&r_second \$&v_begin \$&v_end\"\
             >> wakeup_raw.txt"
         lappend lines "destroy all"
         incr number
@@ -337,16 +392,17 @@ proc wakeup::lateness {table ngspice} {
     return [expr {($ngspice - $table) / $allowed}]
 }
 
-# Compare the slowest run of each arc, figure and grid point with its table entry
+# Compare the slowest run of each group, arc, figure and grid point with its table entry
 #
-# Returns the items, each a dict of arc, figure, index, column, table, ngspice, the
-# slowest run's side, history, start and label, the output's level at its edge, and
+# Returns the items, each a dict of group, arc, figure, index, column, table, ngspice,
+# the slowest run's side, history, start and label, the output's level at its edge, and
 # lateness, in plan order.
 proc wakeup::compare {arcs runs figures} {
     set slowest [dict create]
     foreach run $runs measured $figures {
         foreach figure {delay slew} {
-            set key [list [dict get $run arc] $figure [dict get $run index] [dict get $run column]]
+            set key [list [dict get $run group] [dict get $run arc] $figure [dict get $run index] \
+                [dict get $run column]]
             set value [dict get $measured $figure]
             if {![dict exists $slowest $key] || $value > [lindex [dict get $slowest $key] 0]} {
                 dict set slowest $key [list $value $run [dict get $measured begin]]
@@ -355,10 +411,10 @@ proc wakeup::compare {arcs runs figures} {
     }
     set items {}
     dict for {key entry} $slowest {
-        lassign $key arc figure index column
+        lassign $key group arc figure index column
         lassign $entry ngspice run begin
         set table [expr {[lindex [dict get [lindex $arcs $arc] $figure rows] $index $column] * 1e-9}]
-        lappend items [dict create arc $arc figure $figure index $index column $column \
+        lappend items [dict create group $group arc $arc figure $figure index $index column $column \
             table $table ngspice $ngspice side [dict get $run side] history [dict get $run history] \
             start [dict get $run start] label [dict get $run label] begin $begin \
             lateness [lateness $table $ngspice]]
@@ -369,16 +425,24 @@ proc wakeup::compare {arcs runs figures} {
 # Simulate a cell's enable arcs at some grid points in one ngspice session
 #
 # group is the cell's Liberty group, and points maps an arc's place in the Liberty's
-# enable arcs to its grid points, or is "all" for the bench's own points on every arc.
+# enable arcs to its grid points, or is "all" for the bench's own points on every arc
+# and the starts after activity on the sleep pin's arcs.
 # Returns the arcs and the compared items.
 proc wakeup::session {cell group header netlist vdd folder points} {
     lassign [enable_arcs $group $cell] capacitance arcs
+    set activity [dict create]
     if {$points eq "all"} {
         variable bench_points
-        set grid $bench_points
+        variable activity_points
         set points [dict create]
         for {set number 0} {$number < [llength $arcs]} {incr number} {
-            dict set points $number $grid
+            dict set points $number $bench_points
+            if {[dict get [lindex $arcs $number] pin] eq [cvg_cell $cell sleep]} {
+                dict set activity $number $activity_points
+            }
+        }
+        if {[dict size $activity] == 0} {
+            error "$cell has no enable arc from its sleep pin [cvg_cell $cell sleep]"
         }
     }
 
@@ -392,8 +456,9 @@ proc wakeup::session {cell group header netlist vdd folder points} {
         error "$cell in $netlist has ports $ports, not [cvg_ports $cell]"
     }
 
-    set runs [plan $cell $arcs $capacitance $vdd $points]
-    puts "wakeup: $cell, [dict size $points] enable arcs, [llength $runs] runs in one session"
+    set runs [plan $cell $arcs $capacitance $vdd $points $activity]
+    puts "wakeup: $cell, [llength [lsort -unique [concat [dict keys $points] [dict keys $activity]]]] enable arcs,\
+        [llength $runs] runs in one session"
     flush stdout
     set channel [open [file join $folder wakeup.sp] w]
     puts -nonewline $channel [deck $cell $header $netlist $ports $runs $vdd $arcs]
@@ -429,9 +494,9 @@ proc wakeup::main {cell {liberty ""}} {
     lassign [session $cell [lindex $groups 0] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $vdd \
         $folder all] arcs items
 
-    # Print each item, the latest and the earliest
-    set latest ""
-    set earliest ""
+    # Print each item, the latest and the earliest of the tables' starts, and the latest
+    # after activity
+    set extremes [dict create]
     foreach item $items {
         set arc [lindex $arcs [dict get $item arc]]
         set slew [lindex [dict get $arc delay slews] [dict get $item index]]
@@ -441,15 +506,17 @@ proc wakeup::main {cell {liberty ""}} {
             $slew $load [expr {[dict get $item ngspice] * 1e12}] [dict get $item label] \
             [cvg_cell $cell output] [dict get $item begin] \
             [expr {[dict get $item table] * 1e12}] [dict get $item lateness]]
-        if {$latest eq "" || [dict get $item lateness] > $latest} {
-            set latest [dict get $item lateness]
+        set lateness [dict get $item lateness]
+        set group [dict get $item group]
+        if {![dict exists $extremes $group]} {
+            dict set extremes $group [list $lateness $lateness]
         }
-        if {$earliest eq "" || [dict get $item lateness] < $earliest} {
-            set earliest [dict get $item lateness]
-        }
+        lassign [dict get $extremes $group] latest earliest
+        dict set extremes $group [list [expr {max($latest, $lateness)}] [expr {min($earliest, $lateness)}]]
     }
-    figures::print late_ratio $latest
-    figures::print early_ratio $earliest
+    figures::print late_ratio [lindex [dict get $extremes table] 0]
+    figures::print early_ratio [lindex [dict get $extremes table] 1]
+    figures::print activity_ratio [lindex [dict get $extremes activity] 0]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

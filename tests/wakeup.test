@@ -95,13 +95,13 @@ test wakeup-1.3 {a table slower than ngspice is early, and negative delays compa
 
 # Slowest run
 
-# Two runs of one arc, figure and slew point with the given delays
-proc two_runs {first second} {
+# Two runs of one arc, figure and slew point with the given delays, in one group
+proc two_runs {first second {group table}} {
     set runs {}
     set figures {}
     foreach delay [list $first $second] label {settled toggled} {
-        lappend runs [dict create arc 0 index 0 column 0 side {A 1} history $label start $label \
-            label $label]
+        lappend runs [dict create group $group arc 0 index 0 column 0 side {A 1} history $label \
+            start $label label $label]
         lappend figures [dict create delay $delay slew 30e-12 begin 1.8]
     }
     return [list $runs $figures]
@@ -125,8 +125,8 @@ test wakeup-2.1 {the slower of two starts is compared, in both orders} -body {
 test wakeup-2.2 {each figure and grid point is its own item} -body {
     set runs {}
     foreach index {0 6 6} column {0 0 2} label {a b c} {
-        lappend runs [dict create arc 0 index $index column $column side {} history settled \
-            start settled label $label]
+        lappend runs [dict create group table arc 0 index $index column $column side {} \
+            history settled start settled label $label]
     }
     set figures [list [dict create delay 1e-11 slew 2e-11 begin 1.8] \
         [dict create delay 3e-11 slew 4e-11 begin 1.8] [dict create delay 5e-11 slew 6e-11 begin 1.8]]
@@ -137,6 +137,20 @@ test wakeup-2.2 {each figure and grid point is its own item} -body {
             [format %.3g [dict get $item table]] [dict get $item label]
     }
 } -result {{delay 0 0 1e-11 a} {slew 0 0 2e-11 a} {delay 6 0 3e-11 b} {slew 6 0 4e-11 b} {delay 6 2 5e-11 c} {slew 6 2 6e-11 c}}
+
+test wakeup-2.3 {a start after activity is compared apart from the tables' starts, in both orders} -body {
+    set found {}
+    foreach pair {{25e-12 20e-12} {20e-12 25e-12}} {
+        lassign [two_runs {*}$pair] runs figures
+        lassign [two_runs {*}[lreverse $pair] activity] more more_figures
+        foreach item [wakeup::compare $one_arc [concat $runs $more] [concat $figures $more_figures]] {
+            if {[dict get $item figure] eq "delay"} {
+                lappend found [dict get $item group] [dict get $item label]
+            }
+        }
+    }
+    set found
+} -result {table settled activity toggled table toggled activity settled}
 
 # Measurement files
 
@@ -285,16 +299,17 @@ test wakeup-6.4 {a grid point past the table fails} -body {
     failure {wakeup::session cvg_inv_f_1 $group $header $fake 1.8 $folder {0 {{7 0}}}}
 } -result {cvg_inv_f_1 from S has no grid point 7, 0}
 
+# Each of the 18 runs sets the rail: 5 settled, 5 toggled and 8 after activity
 test wakeup-6.2 {the settled start holds Y at its rail until just before the edge} -body {
     lassign [run_fake [fake_library good]] code output
     set deck [read_text [file join $scratch run_good wakeup.sp]]
     list $code [regexp -all -line {^alter @vcontrol\[pwl\] = \[ 0 1 1.5e-10 1 1.6e-10 0 1 0 \]$} $deck] \
         [regexp -all -line {^alter vrail = 1.8$} $deck]
-} -result {0 5 10}
+} -result {0 5 18}
 
 test wakeup-6.5 {a toggled run steps A to 0 and back twice, 0.55 ns driven and 0.5 ns floating, and wakes 1.3 ns later} -body {
     set arc [dict create pin S edge rise output fall]
-    set run [wakeup::run cvg_inv_f_1 $arc 0 {A 1} toggled A 0 0 1e-11 0.5e-15 1.8]
+    set run [wakeup::run cvg_inv_f_1 $arc 0 {A 1} toggled A 0 0 1e-11 0.5e-15 1.8 50e-12]
     list [lmap value [dict get $run sources A] {format %.4g $value}] \
         [lmap value [dict get $run sources S] {format %.4g $value}] [dict get $run hold] \
         [format %.4g [dict get $run begin]] [dict get $run rail]
@@ -323,6 +338,59 @@ test wakeup-6.7 {the bench's other grid points match the hand figures} -body {
     }
     set found
 } -result {0 1 1 1 1 1}
+
+# Eight returns: A falls at 0.3 ns and every 2.55 ns after, each time rising 0.55 ns
+# later; the last rise starts at 0.3 + 7 x 2.55 + 0.55 = 18.7 ns and S 0.3 ns after it
+test wakeup-6.8 {a run after activity steps A to 0 and back eight times, 2 ns floating, and wakes 0.3 ns after the last return} -body {
+    set arc [dict create pin S edge rise output fall]
+    set run [wakeup::run cvg_inv_f_1 $arc 0 {A 1} activity A 0 0 1e-11 0.5e-15 1.8 20e-12]
+    set points [dict get $run sources A]
+    list [llength $points] [lmap value [lrange $points 0 9] {format %.4g $value}] \
+        [lmap value [lrange $points end-3 end] {format %.4g $value}] \
+        [lmap value [dict get $run sources S] {format %.4g $value}] [dict get $run hold] \
+        [dict get $run history] [dict get $run label]
+} -result {66 {0 1.8 3e-10 1.8 3.2e-10 0 8.5e-10 0 8.7e-10 1.8} {1.87e-08 0 1.872e-08 1.8} {0 0 1.9e-08 0 1.902e-08 1.8} {0 0} activity {A=1, after 8 returns of A, 20 ps ramps}}
+
+test wakeup-6.9 {the bench runs each sleep-pin start after activity with 50 ps ramps and with ramps at the first slew, at its four grid points} -body {
+    lassign [run_fake [fake_library good]] code output
+    set deck [read_text [file join $scratch run_good wakeup.sp]]
+    set labels {}
+    foreach {line ramp} [regexp -all -inline -line {^\* run \d+: S rise, A=1, after 8 returns of A, (\S+) ps ramps$} $deck] {
+        lappend labels $ramp
+    }
+    set found {}
+    foreach {line slew load} [regexp -all -inline -line {^wakeup: S to Y fall delay at slew (\S+) ns, load index (\S+) pF: ngspice \S+ ps \(A=1, after 8 returns} $output] {
+        lappend found $slew $load
+    }
+    list $code [lsort -unique $labels] [llength $labels] $found
+} -result {0 {16.7 50} 8 {0.01 0.0025 0.282311 0.0025 1.5 0.0025 1.5 0.00471794}}
+
+# After activity the slower start is the one with ramps at the first slew, 16.7 ps. While
+# A rises to 0.9 V the 1 kohm pull-up still holds Y, and A's 0.5 fF pushes 0.5 fF x
+# 1.8 V / 16.7 ps = 54 uA through it, so Y stands 54 mV over the rail (R C = 2.5 ps
+# settles it) when the pull-up lets go. The rest of A's rise lifts Y by 0.18 V, as in
+# wakeup-6.1, to 2.034 V, and the delay at the first slew is 25 ps ln(2.034 / 0.9) =
+# 20.4 ps against the table's 15 ps: (20.4 - 15) / 2 of the allowance late.
+test wakeup-6.10 {the stand-in's delay after activity matches the hand figure, and activity_ratio is its lateness} -body {
+    lassign [run_fake [fake_library good]] code output
+    if {![regexp -line {^wakeup: S to Y fall delay at slew 0.01 ns, load index 0.0025 pF: ngspice (\S+) ps \(A=1, after 8 returns of A, \S+ ps ramps, Y from (\S+) V\)} \
+            $output -> value begin]} {
+        error "no delay item after activity in: $output"
+    }
+    list $code [expr {abs($value - 20.4) < 1.0}] [expr {abs($begin - 2.034) < 0.02}] \
+        [expr {abs([printed_figure $output activity_ratio] - (20.4 - 15) / 2.0) < 0.3}]
+} -result {0 1 1 1}
+
+test wakeup-6.11 {a library whose sleep pin has no enable arc fails the bench} -body {
+    set path [fake_library data_only "[fake_table cell_rise 0.02 0.02] [fake_table rise_transition 0.02 0.02]"]
+    write_text $path [string map {{related_pin : "S"; timing_type : "three_state_enable"; timing_sense : "positive_unate"; when : "A";} {related_pin : "A"; timing_type : "three_state_enable"; timing_sense : "negative_unate"; when : "!S";}} [read_text $path]]
+    run_fake $path
+} -match glob -result {1 {*cvg_inv_f_1 has no enable arc from its sleep pin S}}
+
+test wakeup-6.12 {a start after activity on a data pin's arc fails} -body {
+    failure {wakeup::plan cvg_inv_f_1 [list [dict create pin A edge fall output rise when "!S" \
+        delay {slews {0.01} loads {0.005} rows {{0.02}}}]] 0.002 1.8 {} {0 {{0 0}}}}
+} -result {cvg_inv_f_1 from A: only the sleep pin's arcs start after activity}
 
 test wakeup-6.6 {the deck runs ngspice on one thread} -body {
     lassign [run_fake [fake_library good]] code output

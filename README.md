@@ -288,7 +288,7 @@ both extracted from layout by `signoff extract`:
 | fo4_CELL | a FO4 chain of the cell beside one of its twin, timed from every data input | ratio in 0.80 to 1.25 at tt; kit_ratio at most 1.15 (goal) |
 | sleep_CELL | the cell asleep beside its twin, each into a kit receiver held at its controlling value, over 200 committed vectors | wrong at 0; mean_ratio and rail_ratio at most 0.5; static_ratio at most 0.98; mean_ratio at most 0.2 (goal) |
 | sweep_CELL | the cell's sleep device stepped from 0.42 um to four times the logic device, with the energy of cell, receiver and sleep-net driver over 200 vectors and the FO4 delay at each width | width_ratio in 0.5 to 2 at tt (goal) |
-| wakeup_CELL | each enable arc of the committed Liberty at five grid points (the first, fifth and last slews at the lightest load, and the third slew at the third and fifth loads), from the settled start and, on the sleep pin, each toggled start, in every side state that its `when` allows | late_ratio at most 1 and early_ratio at least -1: the slowest start's delay and slew lie within 5% or 2 ps of the table entry |
+| wakeup_CELL | each enable arc of the committed Liberty at five grid points (the first, fifth and last slews at the lightest load, and the third slew at the third and fifth loads), from the settled start and, on the sleep pin, each toggled start, in every side state that its `when` allows; and the sleep pin's arcs at the first, fifth and last slews at the lightest load and the last slew at the third load, after eight returns of the data to the floating state 2 ns apart, waking 0.3 ns after the last, with 50 ps ramps and with ramps at the first slew | late_ratio at most 1 and early_ratio at least -1: the slowest start's delay and slew lie within 5% or 2 ps of the table entry; activity_ratio at most 1: after activity, no delay or slew is later than the table by more than 5% or 2 ps |
 
 The decks are in benches/, and the Tcl post scripts there compute the figures from the
 raw measurements. benches/sweep.tcl and benches/wakeup.tcl run as commands of their

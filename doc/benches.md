@@ -68,13 +68,19 @@ cell). It runs each point in every side state that the arc's `when` allows, from
 settled start and, on the sleep pin, from each toggled start that the README's section
 on the enable arcs describes. It writes its own deck, with a switch on Y in place of
 the characteriser's pull, and takes the slowest start at each point, as the table
-does.
+does. On the sleep pin's arcs it also wakes the cell after activity, at the first, fifth
+and last slews at the lightest load and the last slew at the third load: from the
+operating point of the floating state, with no hold, the data pins step to each nearest
+driven state and back eight times, 2 ns floating between returns, and the sleep pin's
+edge starts 0.3 ns after the last return, once with 50 ps ramps and once with ramps at
+the first slew.
 
 | Figure | Meaning |
 |---|---|
 | lateness of an entry | ngspice less the table, over the allowance (5% of ngspice or 2 ps, whichever is more) |
 | late_ratio | greatest lateness over the delay and slew entries, at most 1 |
 | early_ratio | least lateness over the same entries, at least -1 |
+| activity_ratio | greatest lateness after activity, at most 1 |
 
 These figures come from `signoff run signoff/cvg.toml` in the CI run of commit 6f16b4e.
 The last column is the sleep pin's delay at 1.5 ns, with the start that set it and the
