@@ -21,15 +21,14 @@ namespace eval wakeup {
     variable release_lead 50e-12
     variable release_ramp 10e-12
 
-    # Toggled start: the data pins step to the nearest driven state at the first time,
-    # back after the driven time, and so once more; the sleep pin follows after the
-    # wait. The driven time grows with the load, so that the output reaches its rail.
+    # Toggled start, as the characteriser takes it: the output is held at the other rail
+    # through the operating point and let go before the first time, the data pins step
+    # to the nearest driven state at the first time and back after the driven time, and
+    # the sleep pin's edge starts as the return's ramp ends. The driven time grows with
+    # the load, so that the output reaches its rail.
     variable toggle_first 0.3e-9
     variable toggle_driven 0.5e-9
     variable toggle_driven_per_farad 1e5
-    variable toggle_floating 0.5e-9
-    variable toggle_ramp 50e-12
-    variable toggle_wait 1.3e-9
 
     # Starts after activity, on the sleep pin's arcs at their own grid points: from the
     # operating point of the floating state, with no hold, the data pins step to the
@@ -164,7 +163,6 @@ proc wakeup::state_text {state} {
 # activity maps a sleep pin's arc to the grid points of its starts after activity. A
 # run's group is "table" for the first and "activity" for the second.
 proc wakeup::plan {cell arcs capacitance vdd points {activity {}}} {
-    variable toggle_ramp
     variable activity_ramp
     set runs {}
     foreach {group grid_points} [list table $points activity $activity] {
@@ -187,7 +185,7 @@ proc wakeup::plan {cell arcs capacitance vdd points {activity {}}} {
                 }
                 foreach pins [arcs::nearest_driven $cell $side] {
                     if {$group eq "table"} {
-                        lappend starts [list $side toggled $pins $toggle_ramp]
+                        lappend starts [list $side toggled $pins $fastest]
                     } else {
                         foreach ramp [list $activity_ramp $fastest] {
                             lappend starts [list $side activity $pins $ramp]
@@ -227,8 +225,6 @@ proc wakeup::run {cell arc number side history toggled index column slew externa
     variable toggle_first
     variable toggle_driven
     variable toggle_driven_per_farad
-    variable toggle_floating
-    variable toggle_wait
     variable activity_returns
     variable activity_floating
     variable activity_wait
@@ -248,11 +244,14 @@ proc wakeup::run {cell arc number side history toggled index column slew externa
         set hold [list 0 1 $off 1 [expr {$off + $release_ramp}] 0]
         set start settled
     } elseif {$history in {toggled activity}} {
-        # Step the data pins to the driven state and back: twice for the toggled start,
-        # and for the start after activity as many times as it returns
+        # Step the data pins to the driven state and back: once from the settled state
+        # for the toggled start, and from the operating point as many times as the start
+        # after activity returns
         set driven [expr {$toggle_driven + $toggle_driven_per_farad * $external}]
         if {$history eq "toggled"} {
-            set spans [list $driven $toggle_floating $driven $toggle_wait]
+            set spans [list $driven $ramp]
+            set off [expr {$toggle_first - $release_lead}]
+            set hold [list 0 1 $off 1 [expr {$off + $release_ramp}] 0]
             set start "after $toggled toggled"
         } else {
             set spans {}
@@ -296,7 +295,7 @@ proc wakeup::run {cell arc number side history toggled index column slew externa
 proc wakeup::deck {cell header netlist ports runs vdd arcs} {
     set output [string tolower [cvg_cell $cell output]]
     set pins [concat [cvg_cell $cell inputs] [cvg_cell $cell sleep]]
-    set lines [list "* $cell wake-up from the settled and toggled starts"]
+    set lines [list "* $cell wake-up from the settled and toggled starts and after activity"]
     lappend lines ".include \"[file normalize $header]\"" ".include \"[file normalize $netlist]\"" ""
     lappend lines "xdut [string tolower $ports] $cell"
     lappend lines "vvgnd vgnd 0 0" "vvnb vnb 0 0" "vvpb vpb 0 $vdd" "vvpwr vpwr 0 $vdd"
@@ -321,7 +320,7 @@ proc wakeup::deck {cell header netlist ports runs vdd arcs} {
         dict for {name points} [dict get $run sources] {
             lappend lines "alter @v[string tolower $name]\[pwl\] = \[ [lmap value $points {format %.6g $value}] 1 [format %.6g [lindex $points end]] \]"
         }
-        lappend lines "alter @vcontrol\[pwl\] = \[ [dict get $run hold] 1 [lindex [dict get $run hold] end] \]"
+        lappend lines "alter @vcontrol\[pwl\] = \[ [lmap value [dict get $run hold] {format %.6g $value}] 1 [lindex [dict get $run hold] end] \]"
         lappend lines "alter vrail = [dict get $run rail]"
         lappend lines "alter cload = [format %.6g [dict get $run load]]"
         lappend lines "tran [format %.6g [dict get $run step]] [format %.6g [dict get $run stop]]\

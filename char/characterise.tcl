@@ -25,17 +25,22 @@ namespace eval characterise {
     # through the operating point and lets go just before the edge, so the stack and
     # virtual-rail nodes behind it stand where a long sleep leaves them. A pull that
     # starts inside the transient leaves them short of that level and the wake-up
-    # too fast. Toggled, on the sleep pin's arcs: the data pins step from the floating
-    # state to the nearest driven state and back twice, and each return leaves the
-    # output floating beyond its rail, from where the wake-up is slower still. The
-    # driven state lasts long enough for the load to reach its rail.
+    # too fast. Toggled, on the sleep pin's arcs: from the settled state, the data pins
+    # step to the nearest driven state and back once, with ramps at the index's first
+    # slew, and the sleep pin's edge starts as the return's ramp ends. The return
+    # couples the output past its rail and shares its charge with the nodes behind it,
+    # and from there the wake-up is slower still. Each return from the floating
+    # state's operating point lifts those nodes a little, toward the level at which
+    # the settled start holds them. One return from the settled state was found enough
+    # by stepping the count in ngspice runs of the wakeup bench's deck on the cells of
+    # commit 9cb4b50: 8 and 16 returns 2 ns apart moved no sleep-pin delay of the five
+    # cells, at the bench's four grid points after activity and at either corner, by
+    # more than 0.4% or 0.7 ps. The driven state lasts long enough for the load to
+    # reach its rail.
     variable release_start 0.05e-9
     variable release_ramp 0.03e-9
     variable toggle_first 0.3e-9
     variable toggle_driven 0.5e-9
-    variable toggle_floating 0.5e-9
-    variable toggle_ramp 50e-12
-    variable toggle_wait 1.3e-9
 
     # Hold conductance of an enable arc, and the pull of a disable arc
     variable precharge_siemens 1e-3
@@ -209,9 +214,7 @@ proc characterise::arc_run {cell vdd point} {
     variable release_ramp
     variable toggle_first
     variable toggle_driven
-    variable toggle_floating
-    variable toggle_ramp
-    variable toggle_wait
+    variable slews
     dict with point {}
 
     # Stretch the ramp so that its 20% to 80% time is the slew
@@ -223,23 +226,22 @@ proc characterise::arc_run {cell vdd point} {
     set after ""
     set save_from 0
     if {$history eq "toggled"} {
-        # Step the data pins to the driven state and back twice, then wake the cell
+        # From the settled state, step the data pins to the driven state and back once,
+        # and wake the cell as the return ends
         set driven [expr {$toggle_driven + $settle_per_farad * $load * 1e-12}]
-        set times [list $toggle_first]
-        foreach span [list $driven $toggle_floating $driven] {
-            lappend times [expr {[lindex $times end] + $span}]
-        }
+        set data_ramp [expr {[lindex $slews 0] * 1e-9 / 0.6}]
+        set times [list $toggle_first [expr {$toggle_first + $driven}]]
         foreach data $toggled {
             set level [expr {[dict get $side $data] * $vdd}]
             set other [expr {$vdd - $level}]
             set edges {}
             foreach time $times {
-                lappend edges [list $time $other $toggle_ramp]
+                lappend edges [list $time $other $data_ramp]
                 lassign [list $other $level] level other
             }
             dict set sources $data [pwl [expr {[dict get $side $data] * $vdd}] $edges]
         }
-        set start [expr {[lindex $times end] + $toggle_wait}]
+        set start [expr {[lindex $times end] + $data_ramp}]
         dict set sources $pin [pwl $from [list [list $start $to $ramp]]]
         set save_from [expr {$start - $edge_start}]
         set after ", after $toggled toggled while asleep"
@@ -259,7 +261,7 @@ proc characterise::arc_run {cell vdd point} {
     set pull0 [pwl 0 {}]
     set pull1 [pwl 0 {}]
     set current [pwl 0 {}]
-    if {$type eq "three_state_enable" && $history eq "settled"} {
+    if {$type eq "three_state_enable" && $history in {settled toggled}} {
         # Hold the floating output at the other rail from the operating point on
         set precharge [pwl $precharge_siemens [list [list $release_start 0 $release_ramp]]]
         if {$output eq "rise"} {

@@ -383,8 +383,8 @@ Found in the built library
      - Fix
      - Test or run that covers it
    * - 1
-     - Enable tables started from a pull inside the transient: settled, or after
-       data toggled asleep, wake-ups ran up to 21% and 52% slower.
+     - Enable tables started short of use: pulled inside the transient, or after two
+       data returns; wake-ups ran up to 52% slower, 13% after eight returns.
      - serious
-     - Each entry takes the slower start.
-     - Rows CELL_wakeup_late and CELL_wakeup_early; fault fast_wakeup_table.
+     - Slower of settled, and one fastest return from settled.
+     - Rows CELL_wakeup_late, _early, _activity; fault fast_wakeup_table.

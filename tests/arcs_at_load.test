@@ -375,7 +375,7 @@ test arcs_at_load-2.4 {tables just past and just inside the bar are judged as pr
 } -result {1 {delay/A-Y@S/rise 10 fF fail +5.0% 4.16} {delay/A-Y@S/fall 10 fF pass +5.0% 4.16} {slew/A-Y@S/rise 10 fF fail -5.0% 8.32} {slew/A-Y@S/fall 10 fF pass -5.0% 8.32} {delay/A-Y@S/rise 5 fF fail +14.3% 2} {delay/A-Y@S/fall 5 fF pass -14.2% 2} {slew/A-Y@S/rise 5 fF fail -7.2% 2} {slew/A-Y@S/fall 5 fF pass +7.2% 2} {worst at tt_025C_1v80: cvg_inv_f_1/tt_025C_1v80/slew/A-Y@S/rise, gap 2.01 ps of 2 ps allowed} {arcs at external load: 4 of 8 items within 5% or 2 ps}}
 
 # Enable items: the wakeup stand-in of tests/cases/wakeup, whose hand delay from S
-# after A toggled is 19.7 ps and slew 34.7 ps at 0.5 fF external (tests/wakeup.test)
+# after A toggled is 20.4 ps and slew 34.7 ps at 0.5 fF external (tests/wakeup.test)
 set slews_ns "0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5"
 set loads_pf "0.0025, 0.00316575, 0.00471794, 0.00833687, 0.0167743, 0.0364461, 0.082"
 
@@ -423,9 +423,9 @@ proc enable_case {name delay slew {include 1} {kinds {delay slew}} {extra ""}} {
 }
 
 test arcs_at_load-5.1 {an enable item runs the wakeup starts at its grid point and gives the hand figures} -body {
-    lassign [check_case [enable_case enable 19.7e-12 34.7e-12]] code output
+    lassign [check_case [enable_case enable 20.4e-12 34.7e-12]] code output
     set found [list $code]
-    foreach {kind hand} {delay 19.7 slew 34.7} {
+    foreach {kind hand} {delay 20.4 slew 34.7} {
         set line [item_line $output cvg_inv_f_1/tt_025C_1v80/$kind/S-Y@A/fall 2.5]
         regexp {ngspice (\S+) ps.* from (.*)$} $line -> ngspice from
         lappend found [string range $line 0 3] [expr {abs($ngspice - $hand) < 1.0}]
@@ -442,12 +442,12 @@ test arcs_at_load-5.2 {an enable table that is faster or slower than the wakeup 
 } -result {1 {{fail cvg_inv_f_1/tt_025C_1v80/delay/S-Y@A/fall} {fail cvg_inv_f_1/tt_025C_1v80/slew/S-Y@A/fall}} {arcs at external load: 0 of 2 items within 5% or 2 ps}}
 
 test arcs_at_load-5.3 {a deck without the cell's netlist fails its enable items} -body {
-    lassign [check_case [enable_case enable_no_netlist 19.7e-12 34.7e-12 0]] code output
+    lassign [check_case [enable_case enable_no_netlist 20.4e-12 34.7e-12 0]] code output
     list $code [lindex [lines_of $output fail] 0]
 } -result {1 {fail cvg_inv_f_1/tt_025C_1v80/delay/S-Y@A/fall: arcs1-0.sp includes no netlist of cvg_inv_f_1}}
 
 test arcs_at_load-5.4 {a lone enable item is simulated} -body {
-    lassign [check_case [enable_case enable_lone 19.7e-12 34.7e-12 1 delay]] code output
+    lassign [check_case [enable_case enable_lone 20.4e-12 34.7e-12 1 delay]] code output
     list $code [string range [item_line $output cvg_inv_f_1/tt_025C_1v80/delay/S-Y@A/fall 2.5] 0 3] \
         [count_line $output]
 } -result {0 pass {arcs at external load: 1 of 1 items within 5% or 2 ps}}
@@ -463,7 +463,7 @@ test arcs_at_load-5.5 {an enable item takes the arc of its own pin and when, bes
         lappend extra "timing () { related_pin : \"$pin\"; timing_type : \"three_state_enable\";\
             timing_sense : \"positive_unate\"; when : \"$when\"; [join $tables] }"
     }
-    lassign [check_case [enable_case enable_shared 19.7e-12 34.7e-12 1 {delay slew} [join $extra]]] \
+    lassign [check_case [enable_case enable_shared 20.4e-12 34.7e-12 1 {delay slew} [join $extra]]] \
         code output
     list $code [count_line $output]
 } -result {0 {arcs at external load: 2 of 2 items within 5% or 2 ps}}

@@ -373,17 +373,26 @@ test characterise-3.7 {a settled enable run holds Y at the other rail from the o
     list [dict get $run pull1] [dict get $run pull0] [dict get $run start] [dict get $run save_from]
 } -result {{0 1e-3 5e-11 1e-3 8e-11 0 1 0} {0 0 1 0} 0.1e-9 0}
 
-test characterise-3.8 {a toggled enable run steps A twice while asleep and wakes 1.3 ns after the last return} -body {
+# A toggled run's data ramps take the first slew, 0.01 ns, over 0.6: 16.6667 ps. A falls
+# at 0.3 ns and rises after 0.5 ns plus 0.1 ns a femtofarad of the 0.5 fF load, at 0.85 ns,
+# and S starts as that ramp ends, at 0.866667 ns.
+test characterise-3.8 {a toggled enable run holds Y at the other rail from the operating point, steps A once while asleep and wakes as its return ends} -body {
     set run [planned_enable S toggled 0 0]
-    list [dict get $run sources A] [dict get $run sources S] [dict get $run pull1] \
+    list [dict get $run sources A] [dict get $run sources S] [dict get $run pull1] [dict get $run pull0] \
         [format %.6g [dict get $run save_from]] [string match "*, after A toggled while asleep" [dict get $run label]]
-} -result {{0 1.8 3e-10 1.8 3.5e-10 0.0 8.5e-10 0.0 9e-10 1.8 1.35e-09 1.8 1.4e-09 0.0 1.9e-09 0.0 1.95e-09 1.8 1 1.8} {0 0 3.2e-09 0 3.21667e-09 1.8 1 1.8} {0 0 1 0} 3.1e-09 1}
+} -result {{0 1.8 3e-10 1.8 3.16667e-10 0.0 8.5e-10 0.0 8.66667e-10 1.8 1 1.8} {0 0 8.66667e-10 0 8.83333e-10 1.8 1 1.8} {0 1e-3 5e-11 1e-3 8e-11 0 1 0} {0 0 1 0} 7.66667e-10 1}
 
 test characterise-3.9 {the driven state of a toggled run lasts as long as its load needs to settle} -body {
     set light [planned_enable S toggled 0 0]
     set heavy [planned_enable S toggled 0 6]
     format %.6g [expr {[dict get $heavy start] - [dict get $light start]}]
-} -result 1.59e-08
+} -result 7.95e-09
+
+test characterise-3.10 {a toggled run's data ramps take the first slew of the index at every slew} -body {
+    set first_slew [planned_enable S toggled 0 0]
+    set last_slew [planned_enable S toggled 6 0]
+    list [lrange [dict get $first_slew sources A] 2 5] [lrange [dict get $last_slew sources A] 2 5]
+} -result {{3e-10 1.8 3.16667e-10 0.0} {3e-10 1.8 3.16667e-10 0.0}}
 
 test characterise-3.2 {a delay run gives its delay, slew and energy} -body {
     set figures [characterise::measure $inverter $corner $fast $good_run]

@@ -29,7 +29,7 @@ proc fake_table {name first last {others {}}} {
 }
 
 # Hand figures of the stand-in at the bench's other grid points, in ns (see wakeup-6.7)
-set good_delays {{4 0} 0.0197 {2 2} 0.0351 {2 4} 0.1188}
+set good_delays {{4 0} 0.0204 {2 2} 0.0362 {2 4} 0.1207}
 set good_slews {{4 0} 0.0347 {2 2} 0.0654 {2 4} 0.2325}
 
 # Write a library of the stand-in inverter with one S enable arc
@@ -39,7 +39,7 @@ set good_slews {{4 0} 0.0347 {2 2} 0.0654 {2 4} 0.2325}
 proc fake_library {name {tables ""} {arc_extra ""} {capacitance 0.002}} {
     global scratch
     if {$tables eq ""} {
-        set tables "[fake_table cell_fall 0.015 0.0197 $::good_delays]\
+        set tables "[fake_table cell_fall 0.015 0.0204 $::good_delays]\
             [fake_table fall_transition 0.0347 0.0347 $::good_slews]"
     }
     set path [file join $scratch $name.lib]
@@ -258,9 +258,12 @@ test wakeup-5.10 {a bench run outside signoff fails} -body {
 } -match glob -result {1 {*SIGNOFF_DIR does not name the run folder}}
 
 # The stand-in by hand: R C = 10 kohm x 2.5 fF = 25 ps. Settled, Y falls from 1.8 V
-# through 0.9 V after 25 ps ln 2 = 17.3 ps. After A toggles, A rises from 0.9 V to
-# 1.8 V with Y floating and lifts Y by 0.9 V x 0.5 / 2.5 = 0.18 V, so the delay is
-# 25 ps ln(1.98 / 0.9) = 19.7 ps. The slew is 25 ps ln 4 = 34.7 ps from either start.
+# through 0.9 V after 25 ps ln 2 = 17.3 ps. When A returns to 1 with a ramp of
+# 0.01 ns / 0.6 = 16.7 ps, the 1 kohm pull-up still holds Y until A reaches 0.9 V, and
+# A's 0.5 fF pushes 0.5 fF x 1.8 V / 16.7 ps = 54 uA through it: Y stands
+# 54 mV (1 - exp(-8.33 ps / 2.5 ps)) = 52 mV over the rail when the pull-up lets go.
+# The rest of A's rise lifts Y by 0.9 V x 0.5 / 2.5 = 0.18 V to 2.032 V, so the delay
+# is 25 ps ln(2.032 / 0.9) = 20.4 ps. The slew is 25 ps ln 4 = 34.7 ps from either start.
 test wakeup-6.1 {the stand-in's wake-up delay and slew match the hand figures, and the toggled start is the slower} -body {
     lassign [run_fake [fake_library good]] code output
     set found [list $code]
@@ -269,17 +272,18 @@ test wakeup-6.1 {the stand-in's wake-up delay and slew match the hand figures, a
                 $output -> value label begin]} {
             error "no $figure item at $slew ns in: $output"
         }
-        lappend found [expr {abs($value - ($figure eq "delay" ? 19.7 : 34.7)) < 1.0}] $label \
-            [expr {abs($begin - 1.98) < 0.05}]
+        lappend found [expr {abs($value - ($figure eq "delay" ? 20.4 : 34.7)) < 1.0}] $label \
+            [expr {abs($begin - 2.032) < 0.02}]
     }
-    lappend found [expr {abs([printed_figure $output late_ratio] - (19.7 - 15) / 2.0) < 0.3}] \
+    lappend found [expr {abs([printed_figure $output late_ratio] - (20.4 - 15) / 2.0) < 0.3}] \
         [expr {abs([printed_figure $output early_ratio] - (34.7 - 34.7) / 2.0) < 0.3}]
 } -result {0 1 {A=1, after A toggled} 1 1 {A=1, after A toggled} 1 1 {A=1, after A toggled} 1 1 1}
 
 # Settled by hand at a slew of 0.01 ns and the third load point, 4.718 fF: 2.718 fF
-# external, 4.718 fF in all, R C = 47.18 ps and the delay R C ln 2 = 32.7 ps; after the
-# toggle A lifts Y by 0.9 V x 0.5 / 4.718 = 0.095 V, and the delay is
-# 47.18 ps ln(1.895 / 0.9) = 35.1 ps
+# external, 4.718 fF in all, R C = 47.18 ps and the delay R C ln 2 = 32.7 ps. After the
+# toggle Y stands 54 mV (1 - exp(-8.33 ps / 4.718 ps)) = 44.8 mV over the rail when the
+# pull-up lets go, and A lifts it by 0.9 V x 0.5 / 4.718 = 0.095 V more, to 1.940 V:
+# the delay is 47.18 ps ln(1.940 / 0.9) = 36.2 ps
 test wakeup-6.3 {a session at a chosen grid point simulates that load} -body {
     set folder [file join $scratch session]
     file mkdir $folder
@@ -289,7 +293,7 @@ test wakeup-6.3 {a session at a chosen grid point simulates that load} -body {
         set history [expr {[dict get $item figure] eq "delay" ? [dict get $item history] : "either"}]
         list [dict get $item figure] [dict get $item index] [dict get $item column] $history \
             [expr {abs([dict get $item ngspice] - \
-            ([dict get $item figure] eq "delay" ? 35.1e-12 : 47.18e-12 * log(4))) < 1e-12}]
+            ([dict get $item figure] eq "delay" ? 36.2e-12 : 47.18e-12 * log(4))) < 1e-12}]
     }
 } -result {{delay 0 2 toggled 1} {slew 0 2 either 1}}
 
@@ -300,34 +304,39 @@ test wakeup-6.4 {a grid point past the table fails} -body {
 } -result {cvg_inv_f_1 from S has no grid point 7, 0}
 
 # Each of the 18 runs sets the rail: 5 settled, 5 toggled and 8 after activity
-test wakeup-6.2 {the settled start holds Y at its rail until just before the edge} -body {
+test wakeup-6.2 {the settled and toggled starts hold Y at its rail until just before their first edge, and the starts after activity do not} -body {
     lassign [run_fake [fake_library good]] code output
     set deck [read_text [file join $scratch run_good wakeup.sp]]
     list $code [regexp -all -line {^alter @vcontrol\[pwl\] = \[ 0 1 1.5e-10 1 1.6e-10 0 1 0 \]$} $deck] \
+        [regexp -all -line {^alter @vcontrol\[pwl\] = \[ 0 1 2.5e-10 1 2.6e-10 0 1 0 \]$} $deck] \
+        [regexp -all -line {^alter @vcontrol\[pwl\] = \[ 0 0 1 0 \]$} $deck] \
         [regexp -all -line {^alter vrail = 1.8$} $deck]
-} -result {0 5 18}
+} -result {0 5 5 8 18}
 
-test wakeup-6.5 {a toggled run steps A to 0 and back twice, 0.55 ns driven and 0.5 ns floating, and wakes 1.3 ns later} -body {
+test wakeup-6.5 {a toggled run holds Y until 0.25 ns, steps A to 0 and back once, 0.55 ns driven, and wakes as the return ends} -body {
     set arc [dict create pin S edge rise output fall]
-    set run [wakeup::run cvg_inv_f_1 $arc 0 {A 1} toggled A 0 0 1e-11 0.5e-15 1.8 50e-12]
+    set run [wakeup::run cvg_inv_f_1 $arc 0 {A 1} toggled A 0 0 1e-11 0.5e-15 1.8 20e-12]
     list [lmap value [dict get $run sources A] {format %.4g $value}] \
-        [lmap value [dict get $run sources S] {format %.4g $value}] [dict get $run hold] \
-        [format %.4g [dict get $run begin]] [dict get $run rail]
-} -result {{0 1.8 3e-10 1.8 3.5e-10 0 8.5e-10 0 9e-10 1.8 1.35e-09 1.8 1.4e-09 0 1.9e-09 0 1.95e-09 1.8} {0 0 3.2e-09 0 3.217e-09 1.8} {0 0} 3.2e-09 1.8}
+        [lmap value [dict get $run sources S] {format %.4g $value}] \
+        [lmap value [dict get $run hold] {format %.4g $value}] [format %.4g [dict get $run begin]] \
+        [dict get $run rail]
+} -result {{0 1.8 3e-10 1.8 3.2e-10 0 8.5e-10 0 8.7e-10 1.8} {0 0 8.7e-10 0 8.867e-10 1.8} {0 1 2.5e-10 1 2.6e-10 0} 8.7e-10 1.8}
 
 # By hand at the third slew, as in wakeup-6.1 and 6.3. At the third load point, 4.718 fF
-# in all, the toggled delay is 47.18 ps ln(1.895 / 0.9) = 35.1 ps and the slew
-# 47.18 ps ln 4 = 65.4 ps. At the fifth, 16.774 fF in all, R C = 167.74 ps, A lifts Y
-# by 0.9 V x 0.5 / 16.774 = 0.027 V, the delay is 167.74 ps ln(1.827 / 0.9) = 118.8 ps
-# and the slew 167.74 ps ln 4 = 232.5 ps. At the fifth slew and first load the delay is
-# 19.7 ps, as at the first slew, because the stand-in switches at the input's 50%. Its
-# switch closes at the first time step past that point, so on a slow input its delay
-# can lie up to one 2 ps step over the hand figure (20.8 ps at the fifth slew).
+# in all, the toggled delay is 47.18 ps ln(1.940 / 0.9) = 36.2 ps and the slew
+# 47.18 ps ln 4 = 65.4 ps. At the fifth, 16.774 fF in all, R C = 167.74 ps: Y stands
+# 54 mV (1 - exp(-8.33 ps / 16.774 ps)) = 21.1 mV over the rail when the pull-up lets
+# go, A lifts it by 0.9 V x 0.5 / 16.774 = 0.027 V more, to 1.848 V, the delay is
+# 167.74 ps ln(1.848 / 0.9) = 120.7 ps and the slew 167.74 ps ln 4 = 232.5 ps. At the
+# fifth slew and first load the delay is 20.4 ps, as at the first slew, because the
+# stand-in switches at the input's 50%. Its switch closes at the first time step past
+# that point, so on a slow input its delay can lie up to one 2 ps step over the hand
+# figure.
 test wakeup-6.7 {the bench's other grid points match the hand figures} -body {
     lassign [run_fake [fake_library good]] code output
     set found [list $code]
-    foreach {figure slew load hand} {delay 0.282311 0.0025 19.7 delay 0.0531329 0.00471794 35.1
-            slew 0.0531329 0.00471794 65.4 delay 0.0531329 0.0167743 118.8
+    foreach {figure slew load hand} {delay 0.282311 0.0025 20.4 delay 0.0531329 0.00471794 36.2
+            slew 0.0531329 0.00471794 65.4 delay 0.0531329 0.0167743 120.7
             slew 0.0531329 0.0167743 232.5} {
         set pattern "^wakeup: S to Y fall $figure at slew $slew ns, load index $load pF: ngspice (\\S+) ps"
         set values [regexp -all -inline -line $pattern $output]
@@ -365,19 +374,16 @@ test wakeup-6.9 {the bench runs each sleep-pin start after activity with 50 ps r
     list $code [lsort -unique $labels] [llength $labels] $found
 } -result {0 {16.7 50} 8 {0.01 0.0025 0.282311 0.0025 1.5 0.0025 1.5 0.00471794}}
 
-# After activity the slower start is the one with ramps at the first slew, 16.7 ps. While
-# A rises to 0.9 V the 1 kohm pull-up still holds Y, and A's 0.5 fF pushes 0.5 fF x
-# 1.8 V / 16.7 ps = 54 uA through it, so Y stands 54 mV over the rail (R C = 2.5 ps
-# settles it) when the pull-up lets go. The rest of A's rise lifts Y by 0.18 V, as in
-# wakeup-6.1, to 2.034 V, and the delay at the first slew is 25 ps ln(2.034 / 0.9) =
-# 20.4 ps against the table's 15 ps: (20.4 - 15) / 2 of the allowance late.
+# After activity the slower start is the one with ramps at the first slew, and Y stands
+# at 2.032 V, as after the toggled start of wakeup-6.1: the delay at the first slew is
+# 20.4 ps against the table's 15 ps, (20.4 - 15) / 2 of the allowance late.
 test wakeup-6.10 {the stand-in's delay after activity matches the hand figure, and activity_ratio is its lateness} -body {
     lassign [run_fake [fake_library good]] code output
     if {![regexp -line {^wakeup: S to Y fall delay at slew 0.01 ns, load index 0.0025 pF: ngspice (\S+) ps \(A=1, after 8 returns of A, \S+ ps ramps, Y from (\S+) V\)} \
             $output -> value begin]} {
         error "no delay item after activity in: $output"
     }
-    list $code [expr {abs($value - 20.4) < 1.0}] [expr {abs($begin - 2.034) < 0.02}] \
+    list $code [expr {abs($value - 20.4) < 1.0}] [expr {abs($begin - 2.032) < 0.02}] \
         [expr {abs([printed_figure $output activity_ratio] - (20.4 - 15) / 2.0) < 0.3}]
 } -result {0 1 1 1}
 
@@ -391,6 +397,21 @@ test wakeup-6.12 {a start after activity on a data pin's arc fails} -body {
     failure {wakeup::plan cvg_inv_f_1 [list [dict create pin A edge fall output rise when "!S" \
         delay {slews {0.01} loads {0.005} rows {{0.02}}}]] 0.002 1.8 {} {0 {{0 0}}}}
 } -result {cvg_inv_f_1 from A: only the sleep pin's arcs start after activity}
+
+# The slowest input ramp, 1.5 ns / 0.6 = 2.5 ns, crosses 50% 1.25 ns after it starts
+test wakeup-6.13 {each run's measured times run from the start of its sleep edge, after a 19 ns start too} -body {
+    lassign [run_fake [fake_library good]] code output
+    set inside 0
+    set count 0
+    foreach line [split [string trim [read_text [file join $scratch run_good wakeup_raw.txt]]] \n] {
+        lassign $line word number input middle
+        incr count
+        if {$input > 0 && $input <= 1.26e-9 && $middle > $input && $middle < $input + 1e-9} {
+            incr inside
+        }
+    }
+    list $code $count $inside
+} -result {0 18 18}
 
 test wakeup-6.6 {the deck runs ngspice on one thread} -body {
     lassign [run_fake [fake_library good]] code output

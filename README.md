@@ -229,12 +229,18 @@ start, a pull holds the output at that rail through the operating point and lets
 sleep leaves them. A pull that starts inside the transient leaves them short of that
 level, and the wake-up faster than in use. The sleep pin's arcs add a toggled start,
 because in use the floating output reaches the opposite rail through the cell's own
-data. The data pins step from the floating state to each nearest driven state and back
-twice, and the sleep pin's edge follows 1.3 ns after the last return. The driven state
-lasts 0.5 ns plus 0.1 ns for each femtofarad of load, so that the load reaches its
-rail. Each return couples the output past its rail, and from there the wake-up is
-slower than from the rail. The energy comes from the settled start. The wakeup bench
-(see Benches) re-simulates both starts against the tables.
+data, which may leave and return many times while the cell sleeps. Each return to the
+floating state couples the output past its rail and shares its charge with the stack
+and virtual-rail nodes, lifting them a little further each time, and from there the
+wake-up is slower than from the rail. The tables take the end of that history: the
+toggled start begins as the settled one does, with those nodes where the pull leaves
+them, then the data pins step to each nearest driven state and back once, with ramps at
+the first slew of the index (0.01 ns), and the sleep pin's edge starts as the return's
+ramp ends. The driven state lasts 0.5 ns plus 0.1 ns for each femtofarad of load, so
+that the load reaches its rail. A slower data ramp couples the output less, and a later
+wake-up finds it lower. The energy comes from the settled start. The wakeup bench (see
+Benches) re-simulates both starts against the tables, and the wake-up after eight
+returns from the floating state's operating point against the sleep pin's tables.
 
 A floating output is never driven by anything else in a gated design, so a disable arc
 is measured under a weak pull: a current of 5 uA times the drive that pulls the output
@@ -257,7 +263,7 @@ fourth slew and load of cvg_inv_f_1 at ss, 104.31 ps against 103.72 ps, in
 tests/opensta_reading.test in the CI run of commit e832563).
 
 `signoff`'s arcs check simulates a table's load index as an external load, so it loads
-Y once more with its own capacitance and finds 140 of the 152 delay and slew items too
+Y once more with its own capacitance and finds 139 of the 152 delay and slew items too
 fast by 5.6% to 61%. Its enable runs also pull Y to the other rail inside the
 transient, so they start short of the settled and toggled states that the tables take.
 Those items stand in signoff/pending as 'tool:' rows, and scripts/arcs_at_load.tcl
