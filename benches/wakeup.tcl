@@ -334,7 +334,7 @@ proc wakeup::deck {cell header netlist ports runs vdd arcs} {
         lappend lines "meas tran t_second when v($output)=[expr {$second * $vdd}] $direction=1 td=$begin"
         lappend lines "meas tran v_begin find v($output) at=$begin"
         lappend lines "meas tran v_end find v($output) at=[format %.6g [expr {[dict get $run stop] - [dict get $run step]}]]"
-        # Times from the edge's start keep their digits after a long start
+        # Measure times from the edge's start, so that a long start keeps their digits
         foreach name {in out first second} {
             lappend lines "let r_$name = t_$name - $begin"
         }

@@ -303,6 +303,24 @@ test wakeup-6.4 {a grid point past the table fails} -body {
     failure {wakeup::session cvg_inv_f_1 $group $header $fake 1.8 $folder {0 {{7 0}}}}
 } -result {cvg_inv_f_1 from S has no grid point 7, 0}
 
+test wakeup-6.14 {a grid point past the last load fails, and the last load does not} -body {
+    set folder [file join $scratch session]
+    set group [lindex [liberty_read::read_cells [fake_library session] cvg_inv_f_1] 0]
+    lassign [wakeup::enable_arcs $group cvg_inv_f_1] capacitance arcs
+    list [failure {wakeup::plan cvg_inv_f_1 $arcs $capacitance 1.8 {0 {{0 7}}}}] \
+        [llength [wakeup::plan cvg_inv_f_1 $arcs $capacitance 1.8 {0 {{0 6}}}]]
+} -result {{cvg_inv_f_1 from S has no grid point 0, 7} 2}
+
+test wakeup-6.16 {an unknown start fails and names it} -body {
+    failure {wakeup::run cvg_inv_f_1 {pin S edge rise output fall} 0 {A 1} recent {} 0 0 1e-11 0.5e-15 1.8 0}
+} -result {no start recent}
+
+test wakeup-6.15 {a falling sleep edge, a header cell's, ramps its pin from the supply to 0} -body {
+    set arc [dict create pin S_B edge fall output rise]
+    set run [wakeup::run cvg_nor2_h_1 $arc 0 {A 0 B 0} settled {} 0 0 1.2e-10 0.5e-15 1.8 0]
+    list [lmap value [dict get $run sources S_B] {format %.4g $value}] [dict get $run rail]
+} -result {{0 1.8 2e-10 1.8 4e-10 0} 0}
+
 # Each of the 18 runs sets the rail: 5 settled, 5 toggled and 8 after activity
 test wakeup-6.2 {the settled and toggled starts hold Y at its rail until just before their first edge, and the starts after activity do not} -body {
     lassign [run_fake [fake_library good]] code output

@@ -232,7 +232,7 @@ because in use the floating output reaches the opposite rail through the cell's 
 data, which may leave and return many times while the cell sleeps. Each return to the
 floating state couples the output past its rail and shares its charge with the stack
 and virtual-rail nodes, lifting them a little further each time, and from there the
-wake-up is slower than from the rail. The tables take the end of that history: the
+wake-up is slower than from the rail. The tables take the end of that history. The
 toggled start begins as the settled one does, with those nodes where the pull leaves
 them, then the data pins step to each nearest driven state and back once, with ramps at
 the first slew of the index (0.01 ns), and the sleep pin's edge starts as the return's
@@ -263,8 +263,8 @@ fourth slew and load of cvg_inv_f_1 at ss, 104.31 ps against 103.72 ps, in
 tests/opensta_reading.test in the CI run of commit e832563).
 
 `signoff`'s arcs check simulates a table's load index as an external load, so it loads
-Y once more with its own capacitance and finds 139 of the 152 delay and slew items too
-fast by 5.6% to 61%. Its enable runs also pull Y to the other rail inside the
+Y once more with its own capacitance and, in the CI run of commit 68d2cce, found 139 of
+the 152 delay and slew items too fast by 5.6% to 61%. Its enable runs also pull Y to the other rail inside the
 transient, so they start short of the settled and toggled states that the tables take.
 Those items stand in signoff/pending as 'tool:' rows, and scripts/arcs_at_load.tcl
 stands in for them. For a combinational item it reruns `signoff`'s own saved arcs deck

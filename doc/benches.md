@@ -82,31 +82,36 @@ the first slew.
 | early_ratio | least lateness over the same entries, at least -1 |
 | activity_ratio | greatest lateness after activity, at most 1 |
 
-These figures come from `signoff run signoff/cvg.toml` in the CI run of commit 6f16b4e.
-The last column is the sleep pin's delay at 1.5 ns, with the start that set it and the
-level Y stood at when the edge began.
+These figures come from `signoff run signoff/cvg.toml` in the CI run of commit 68d2cce.
+The last two columns are the sleep pin's delay at 1.5 ns and the lightest load, with the
+start that set it and the level Y stood at when the edge began.
 
-| Cell | Corner | late_ratio | early_ratio | Sleep pin delay at 1.5 ns, ngspice and table (ps) | Slowest start |
-|---|---|---|---|---|---|
-| cvg_inv_f_1 | tt_025C_1v80 | 0.026 | -0.091 | -59.25, -59.21 | after A toggled, Y from 2.183 V |
-| cvg_inv_f_1 | ss_100C_1v60 | 0.018 | -0.141 | 106.6, 106.7 | after A toggled, Y from 1.928 V |
-| cvg_nand2_f_1 | tt_025C_1v80 | 0.014 | -0.069 | 116.4, 116.5 | after B toggled, Y from 2.076 V |
-| cvg_nand2_f_1 | ss_100C_1v60 | 0.085 | -0.055 | 361.2, 361.4 | after B toggled, Y from 1.852 V |
-| cvg_a21oi_f_1 | tt_025C_1v80 | 0.009 | -0.072 | 159.0, 159.0 | after A1 toggled, Y from 1.977 V |
-| cvg_a21oi_f_1 | ss_100C_1v60 | 0.005 | -0.044 | 437.9, 438.0 | after A1 toggled, Y from 1.772 V |
-| cvg_nor2_h_1 | tt_025C_1v80 | 0.011 | -0.078 | 364.3, 364.4 | after B toggled, Y from -0.359 V |
-| cvg_nor2_h_1 | ss_100C_1v60 | 0.094 | -0.041 | 498.4, 496.6 | after B toggled, Y from -0.341 V |
-| cvg_o21ai_h_1 | tt_025C_1v80 | 0.006 | -0.034 | 395.5, 395.6 | after A2 toggled, Y from -0.192 V |
-| cvg_o21ai_h_1 | ss_100C_1v60 | 0.096 | -0.017 | 538.6, 536.5 | after A2 toggled, Y from -0.175 V |
+| Cell | Corner | late_ratio | early_ratio | activity_ratio | Sleep pin delay at 1.5 ns, ngspice and table (ps) | Slowest start |
+|---|---|---|---|---|---|---|
+| cvg_inv_f_1 | tt_025C_1v80 | 0.022 | -0.129 | -0.020 | -38.79, -38.53 | after A toggled, Y from 2.344 V |
+| cvg_inv_f_1 | ss_100C_1v60 | 0.018 | -0.141 | -0.050 | 131.0, 131.1 | after A toggled, Y from 2.083 V |
+| cvg_nand2_f_1 | tt_025C_1v80 | 0.014 | -0.080 | -0.018 | 139.4, 140.0 | after A toggled, Y from 2.225 V |
+| cvg_nand2_f_1 | ss_100C_1v60 | 0.085 | -0.055 | -0.014 | 389.0, 389.4 | after A toggled, Y from 1.967 V |
+| cvg_a21oi_f_1 | tt_025C_1v80 | 0.009 | -0.072 | 0.004 | 180.5, 180.7 | after A1 toggled, Y from 2.011 V |
+| cvg_a21oi_f_1 | ss_100C_1v60 | 0.005 | -0.044 | 0.027 | 441.6, 441.8 | after A1 toggled, Y from 1.775 V |
+| cvg_nor2_h_1 | tt_025C_1v80 | 0.011 | -0.078 | -0.016 | 369.9, 370.1 | after B toggled, Y from -0.455 V |
+| cvg_nor2_h_1 | ss_100C_1v60 | 0.094 | -0.041 | 0.060 | 504.4, 502.7 | after B toggled, Y from -0.410 V |
+| cvg_o21ai_h_1 | tt_025C_1v80 | 0.006 | -0.034 | -0.003 | 400.1, 400.4 | after A2 toggled, Y from -0.187 V |
+| cvg_o21ai_h_1 | ss_100C_1v60 | 0.096 | -0.017 | 0.097 | 542.0, 540.2 | after A2 toggled, Y from -0.139 V |
 
 Every entry lies within 0.15 of its allowance. On the sleep pin a toggled start sets
-the delay at every point of this run, because each return of the data couples Y past
-its rail, by 0.05 V to 0.38 V, least at the fifth load. The data pins' enable arcs
-have only the settled start, since no data toggle leaves Y at the other rail while the
-sleep pin holds the cell asleep. The bench's deck and code are its own, but it takes
-the characteriser's two starts, so it shows that the tables follow those starts and
-not that no other history wakes the cell later. tests/wakeup.test checks the bench on
-a behavioural stand-in whose delays are worked by hand.
+the delay at each of the bench's five points in this run. The data pins' enable arcs have only
+the settled start, since no data toggle leaves Y at the other rail while the sleep pin
+holds the cell asleep. After activity the latest wake-up lies within 0.1 of its
+allowance. At the three slews of the lightest load, eight returns from the operating
+point wake the footer cells 0.8 ps to 13.4 ps before their toggled start, except
+cvg_a21oi_f_1 at ss, where they wake up to 0.2 ps after it; they wake the header cells
+from 1.1 ps before to 0.1 ps after it. cvg_inv_f_1 at tt, for one, wakes at 1.5 ns in
+-47.98 ps after activity, 9.5 ps before its table. The bench's deck and code are its
+own, and its toggled start is the characteriser's. Of other histories it shows only
+the activity runs, eight returns at two edge rates with one floating time and one
+wait. tests/wakeup.test checks the bench on a behavioural stand-in whose delays are
+worked by hand.
 
 ## Figures of the drawn cells
 
