@@ -155,6 +155,38 @@ proc wakeup::state_text {state} {
     return [join $words " "]
 }
 
+# Starts of one arc in one group, each {side history toggled ramp}
+#
+# The tables' group takes the settled start in every side state and, on the sleep pin,
+# each toggled start; the activity group takes the sleep pin's starts after activity
+# with both data ramps. A toggled start's data ramps at the table's first slew.
+proc wakeup::starts {cell arc group} {
+    variable activity_ramp
+    set sleep [expr {[dict get $arc pin] eq [cvg_cell $cell sleep]}]
+    if {$group eq "activity" && !$sleep} {
+        error "$cell from [dict get $arc pin]: only the sleep pin's arcs start after activity"
+    }
+    set fastest [expr {[lindex [dict get $arc delay slews] 0] * 1e-9 / 0.6}]
+    set result {}
+    foreach side [sides $cell $arc] {
+        if {$group eq "table"} {
+            lappend result [list $side settled {} 0]
+        }
+        if {!$sleep} {
+            continue
+        }
+        foreach pins [arcs::nearest_driven $cell $side] {
+            if {$group eq "table"} {
+                lappend result [list $side toggled $pins $fastest]
+            } else {
+                lappend result [list $side activity $pins $activity_ramp] \
+                    [list $side activity $pins $fastest]
+            }
+        }
+    }
+    return $result
+}
+
 # Plan every run: each arc's grid points and side states from the settled start and,
 # where the sleep pin wakes the cell, from each toggled start; then the sleep pin's
 # starts after activity
@@ -163,36 +195,13 @@ proc wakeup::state_text {state} {
 # activity maps a sleep pin's arc to the grid points of its starts after activity. A
 # run's group is "table" for the first and "activity" for the second.
 proc wakeup::plan {cell arcs capacitance vdd points {activity {}}} {
-    variable activity_ramp
     set runs {}
     foreach {group grid_points} [list table $points activity $activity] {
         dict for {number grid} $grid_points {
             set arc [lindex $arcs $number]
-            set sleep [expr {[dict get $arc pin] eq [cvg_cell $cell sleep]}]
-            if {$group eq "activity" && !$sleep} {
-                error "$cell from [dict get $arc pin]: only the sleep pin's arcs start after activity"
-            }
             set slews [dict get $arc delay slews]
             set loads [dict get $arc delay loads]
-            set fastest [expr {[lindex $slews 0] * 1e-9 / 0.6}]
-            set starts {}
-            foreach side [sides $cell $arc] {
-                if {$group eq "table"} {
-                    lappend starts [list $side settled {} 0]
-                }
-                if {!$sleep} {
-                    continue
-                }
-                foreach pins [arcs::nearest_driven $cell $side] {
-                    if {$group eq "table"} {
-                        lappend starts [list $side toggled $pins $fastest]
-                    } else {
-                        foreach ramp [list $activity_ramp $fastest] {
-                            lappend starts [list $side activity $pins $ramp]
-                        }
-                    }
-                }
-            }
+            set starts [starts $cell $arc $group]
             foreach point $grid {
                 lassign $point index column
                 if {$index >= [llength $slews] || $column >= [llength $loads]} {
@@ -215,13 +224,20 @@ proc wakeup::plan {cell arcs capacitance vdd points {activity {}}} {
     return $runs
 }
 
+# Control of the switch that holds the output from the operating point and lets go
+# just before an edge
+proc wakeup::hold_until {edge} {
+    variable release_lead
+    variable release_ramp
+    set off [expr {$edge - $release_lead}]
+    return [list 0 1 $off 1 [expr {$off + $release_ramp}] 0]
+}
+
 # Sources, hold and timing of one run
 #
 # history is settled, toggled or activity, and ramp the data pins' ramp in seconds.
 proc wakeup::run {cell arc number side history toggled index column slew external vdd ramp} {
     variable settled_edge
-    variable release_lead
-    variable release_ramp
     variable toggle_first
     variable toggle_driven
     variable toggle_driven_per_farad
@@ -240,8 +256,7 @@ proc wakeup::run {cell arc number side history toggled index column slew externa
     set hold {0 0}
     if {$history eq "settled"} {
         set begin $settled_edge
-        set off [expr {$begin - $release_lead}]
-        set hold [list 0 1 $off 1 [expr {$off + $release_ramp}] 0]
+        set hold [hold_until $begin]
         set start settled
     } elseif {$history in {toggled activity}} {
         # Step the data pins to the driven state and back: once from the settled state
@@ -250,8 +265,7 @@ proc wakeup::run {cell arc number side history toggled index column slew externa
         set driven [expr {$toggle_driven + $toggle_driven_per_farad * $external}]
         if {$history eq "toggled"} {
             set spans [list $driven $ramp]
-            set off [expr {$toggle_first - $release_lead}]
-            set hold [list 0 1 $off 1 [expr {$off + $release_ramp}] 0]
+            set hold [hold_until $toggle_first]
             set start "after $toggled toggled"
         } else {
             set spans {}
