@@ -41,6 +41,12 @@ namespace eval wakeup {
     variable activity_wait 0.3e-9
     variable activity_ramp 50e-12
 
+    # Starts with the inputs together, on the sleep pin's arcs at the first and last slews
+    # at the lightest load and the last slew at the third load: the toggled start and
+    # the start after eight returns with 50 ps ramps, each from every driven state, with
+    # all the data pins that differ from the side state stepping on the same edges
+    variable together_points {{0 0} {6 0} {6 2}}
+
     # Time after the input ramp for the output to settle, and the share of the supply
     # within which it must end at its rail
     variable settle 1.5e-9
@@ -147,6 +153,14 @@ proc wakeup::sides {cell arc} {
     return $result
 }
 
+# Pins that step together, in words
+proc wakeup::pins_text {pins} {
+    if {[llength $pins] < 2} {
+        return [join $pins]
+    }
+    return "[join [lrange $pins 0 end-1] {, }] and [lindex $pins end]"
+}
+
 proc wakeup::state_text {state} {
     set words {}
     dict for {pin value} $state {
@@ -159,11 +173,16 @@ proc wakeup::state_text {state} {
 #
 # The tables' group takes the settled start in every side state and, on the sleep pin,
 # each toggled start; the activity group takes the sleep pin's starts after activity
-# with both data ramps. A toggled start's data ramps at the table's first slew.
+# to each nearest driven state with both data ramps; the together group takes the sleep
+# pin's toggled start and start after activity with 50 ps ramps, to every driven state.
+# A toggled start's data ramps at the table's first slew.
 proc wakeup::starts {cell arc group} {
     variable activity_ramp
     set sleep [expr {[dict get $arc pin] eq [cvg_cell $cell sleep]}]
-    if {$group eq "activity" && !$sleep} {
+    if {$group ni {table activity together}} {
+        error "no group $group"
+    }
+    if {$group ne "table" && !$sleep} {
         error "$cell from [dict get $arc pin]: only the sleep pin's arcs start after activity"
     }
     set fastest [expr {[lindex [dict get $arc delay slews] 0] * 1e-9 / 0.6}]
@@ -173,6 +192,13 @@ proc wakeup::starts {cell arc group} {
             lappend result [list $side settled {} 0]
         }
         if {!$sleep} {
+            continue
+        }
+        if {$group eq "together"} {
+            foreach pins [arcs::driven $cell $side] {
+                lappend result [list $side toggled $pins $fastest] \
+                    [list $side activity $pins $activity_ramp]
+            }
             continue
         }
         foreach pins [arcs::nearest_driven $cell $side] {
@@ -189,14 +215,16 @@ proc wakeup::starts {cell arc group} {
 
 # Plan every run: each arc's grid points and side states from the settled start and,
 # where the sleep pin wakes the cell, from each toggled start; then the sleep pin's
-# starts after activity
+# starts after activity, and its starts with the inputs together
 #
 # points maps an arc's place in arcs to its grid points, each {slew load} by index, and
-# activity maps a sleep pin's arc to the grid points of its starts after activity. A
-# run's group is "table" for the first and "activity" for the second.
-proc wakeup::plan {cell arcs capacitance vdd points {activity {}}} {
+# activity and together map a sleep pin's arc to the grid points of the starts of
+# those groups. A run's groups are "table" for the first, "activity" for the second
+# and "together" for the third; a run that two groups share is planned once, with both.
+proc wakeup::plan {cell arcs capacitance vdd points {activity {}} {together {}}} {
     set runs {}
-    foreach {group grid_points} [list table $points activity $activity] {
+    set planned [dict create]
+    foreach {group grid_points} [list table $points activity $activity together $together] {
         dict for {number grid} $grid_points {
             set arc [lindex $arcs $number]
             set slews [dict get $arc delay slews]
@@ -214,9 +242,20 @@ proc wakeup::plan {cell arcs capacitance vdd points {activity {}}} {
                 }
                 foreach start $starts {
                     lassign $start side history toggled ramp
+                    set key [list $number $index $column {*}$start]
+                    if {[dict exists $planned $key]} {
+                        set place [dict get $planned $key]
+                        set run [lindex $runs $place]
+                        if {$group ni [dict get $run groups]} {
+                            dict lappend run groups $group
+                        }
+                        lset runs $place $run
+                        continue
+                    }
+                    dict set planned $key [llength $runs]
                     lappend runs [dict replace [run $cell $arc $number $side $history $toggled \
                         $index $column [expr {[lindex $slews $index] * 1e-9}] \
-                        [expr {$external * 1e-12}] $vdd $ramp] group $group]
+                        [expr {$external * 1e-12}] $vdd $ramp] groups [list $group]]
                 }
             }
         }
@@ -266,13 +305,13 @@ proc wakeup::run {cell arc number side history toggled index column slew externa
         if {$history eq "toggled"} {
             set spans [list $driven $ramp]
             set hold [hold_until $toggle_first]
-            set start "after $toggled toggled"
+            set start "after [pins_text $toggled] toggled"
         } else {
             set spans {}
             for {set count 1} {$count <= $activity_returns} {incr count} {
                 lappend spans $driven [expr {$count < $activity_returns ? $activity_floating : $activity_wait}]
             }
-            set start [format "after %d returns of %s, %.3g ps ramps" $activity_returns $toggled \
+            set start [format "after %d returns of %s, %.3g ps ramps" $activity_returns [pins_text $toggled] \
                 [expr {$ramp * 1e12}]]
         }
         set time $toggle_first
@@ -409,16 +448,18 @@ proc wakeup::lateness {table ngspice} {
 #
 # Returns the items, each a dict of group, arc, figure, index, column, table, ngspice,
 # the slowest run's side, history, start and label, the output's level at its edge, and
-# lateness, in plan order.
+# lateness, in the order of the runs that first meet each group, arc, figure and point.
 proc wakeup::compare {arcs runs figures} {
     set slowest [dict create]
     foreach run $runs measured $figures {
-        foreach figure {delay slew} {
-            set key [list [dict get $run group] [dict get $run arc] $figure [dict get $run index] \
-                [dict get $run column]]
-            set value [dict get $measured $figure]
-            if {![dict exists $slowest $key] || $value > [lindex [dict get $slowest $key] 0]} {
-                dict set slowest $key [list $value $run [dict get $measured begin]]
+        foreach group [dict get $run groups] {
+            foreach figure {delay slew} {
+                set key [list $group [dict get $run arc] $figure [dict get $run index] \
+                    [dict get $run column]]
+                set value [dict get $measured $figure]
+                if {![dict exists $slowest $key] || $value > [lindex [dict get $slowest $key] 0]} {
+                    dict set slowest $key [list $value $run [dict get $measured begin]]
+                }
             }
         }
     }
@@ -439,19 +480,22 @@ proc wakeup::compare {arcs runs figures} {
 #
 # group is the cell's Liberty group, and points maps an arc's place in the Liberty's
 # enable arcs to its grid points, or is "all" for the bench's own points on every arc
-# and the starts after activity on the sleep pin's arcs.
+# and the starts after activity and with the inputs together on the sleep pin's arcs.
 # Returns the arcs and the compared items.
 proc wakeup::session {cell group header netlist vdd folder points} {
     lassign [enable_arcs $group $cell] capacitance arcs
     set activity [dict create]
+    set together [dict create]
     if {$points eq "all"} {
         variable bench_points
         variable activity_points
+        variable together_points
         set points [dict create]
         for {set number 0} {$number < [llength $arcs]} {incr number} {
             dict set points $number $bench_points
             if {[dict get [lindex $arcs $number] pin] eq [cvg_cell $cell sleep]} {
                 dict set activity $number $activity_points
+                dict set together $number $together_points
             }
         }
         if {[dict size $activity] == 0} {
@@ -469,7 +513,7 @@ proc wakeup::session {cell group header netlist vdd folder points} {
         error "$cell in $netlist has ports $ports, not [cvg_ports $cell]"
     }
 
-    set runs [plan $cell $arcs $capacitance $vdd $points $activity]
+    set runs [plan $cell $arcs $capacitance $vdd $points $activity $together]
     puts "wakeup: $cell, [llength [lsort -unique [concat [dict keys $points] [dict keys $activity]]]] enable arcs,\
         [llength $runs] runs in one session"
     flush stdout
@@ -508,14 +552,14 @@ proc wakeup::main {cell {liberty ""}} {
         $folder all] arcs items
 
     # Print each item, the latest and the earliest of the tables' starts, and the latest
-    # after activity
+    # after activity and with the inputs together
     set extremes [dict create]
     foreach item $items {
         set arc [lindex $arcs [dict get $item arc]]
         set slew [lindex [dict get $arc delay slews] [dict get $item index]]
         set load [lindex [dict get $arc delay loads] [dict get $item column]]
-        puts [format "wakeup: %s to %s %s %s at slew %s ns, load index %s pF: ngspice %.4g ps (%s, %s from %.3f V), table %.4g ps, %.2f of the allowance late" \
-            [dict get $arc pin] [cvg_cell $cell output] [dict get $arc output] [dict get $item figure] \
+        puts [format "wakeup: %s, %s to %s %s %s at slew %s ns, load index %s pF: ngspice %.4g ps (%s, %s from %.3f V), table %.4g ps, %.2f of the allowance late" \
+            [dict get $item group] [dict get $arc pin] [cvg_cell $cell output] [dict get $arc output] [dict get $item figure] \
             $slew $load [expr {[dict get $item ngspice] * 1e12}] [dict get $item label] \
             [cvg_cell $cell output] [dict get $item begin] \
             [expr {[dict get $item table] * 1e12}] [dict get $item lateness]]
@@ -530,6 +574,7 @@ proc wakeup::main {cell {liberty ""}} {
     figures::print late_ratio [lindex [dict get $extremes table] 0]
     figures::print early_ratio [lindex [dict get $extremes table] 1]
     figures::print activity_ratio [lindex [dict get $extremes activity] 0]
+    figures::print together_ratio [lindex [dict get $extremes together] 0]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -58,12 +58,15 @@ proc arcs::asleep_level {cell} {
     return [expr {[cvg_cell $cell kind] eq "footer" ? 0 : 1}]
 }
 
-# Data pins to step from a floating state to each nearest driven state, asleep
-proc arcs::nearest_driven {cell side} {
+# Data pins to step from a floating state to each driven state, asleep
+#
+# Each item lists the inputs that differ between the floating state side and one
+# driven state, in the order of the cell's inputs; the items run from the fewest pins
+# to the most, and in the order of the states among equals.
+proc arcs::driven {cell side} {
     set inputs [cvg_cell $cell inputs]
     set asleep [dict create [cvg_cell $cell sleep] [asleep_level $cell]]
     set found {}
-    set least ""
     foreach state [states $inputs] {
         if {[output_level $cell [dict merge $state $asleep]] eq "Z"} {
             continue
@@ -74,18 +77,29 @@ proc arcs::nearest_driven {cell side} {
                 lappend pins $input
             }
         }
-        if {$least eq "" || [llength $pins] < $least} {
-            set least [llength $pins]
-            set found {}
-        }
-        if {[llength $pins] == $least} {
-            lappend found $pins
-        }
+        lappend found $pins
     }
     if {[llength $found] == 0} {
         error "$cell has no driven state asleep"
     }
-    return $found
+    return [lsort -command arcs::by_count $found]
+}
+
+proc arcs::by_count {first second} {
+    return [expr {[llength $first] - [llength $second]}]
+}
+
+# Data pins to step from a floating state to each nearest driven state, asleep
+proc arcs::nearest_driven {cell side} {
+    set found [driven $cell $side]
+    set least [llength [lindex $found 0]]
+    set result {}
+    foreach pins $found {
+        if {[llength $pins] == $least} {
+            lappend result $pins
+        }
+    }
+    return $result
 }
 
 # Find the cell's arcs

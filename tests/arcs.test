@@ -199,4 +199,20 @@ test arcs-5.1 {the nearest driven states of floating states asleep, one pin or t
         [arcs::nearest_driven cvg_nor2_h_1 {A 0 B 0}]
 } -result {{A B} {{A1 B1} {A2 B1}} B1 B1 {{A2 B1} {A1 B1}} B1 {B A}}
 
+test arcs-5.2 {every driven state of floating states asleep, the fewest pins first} -body {
+    list [arcs::driven cvg_nand2_f_1 {A 1 B 1}] \
+        [arcs::driven cvg_a21oi_f_1 {A1 1 A2 1 B1 1}] \
+        [arcs::driven cvg_a21oi_f_1 {A1 0 A2 0 B1 1}] \
+        [arcs::driven cvg_nor2_h_1 {A 0 B 0}] \
+        [arcs::driven cvg_inv_f_1 {A 1}]
+} -result {{A B {A B}} {{A1 B1} {A2 B1} {A1 A2 B1}} {B1 {A2 B1} {A1 B1}} {B A {A B}} A}
+
+test arcs-5.3 {a cell that is never driven asleep fails} -body {
+    set saved $cvg_cells
+    dict set cvg_cells cvg_inv_f_1 three_state "!S"
+    set message [failure {arcs::driven cvg_inv_f_1 {A 1}}]
+    set cvg_cells $saved
+    set message
+} -result {cvg_inv_f_1 has no driven state asleep}
+
 cleanupTests

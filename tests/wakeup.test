@@ -5,6 +5,7 @@ source [file join $root benches wakeup.tcl]
 
 set scratch [scratch_folder wakeup]
 set fake [file join $cases wakeup fake_inv.spice]
+set fake_nand2 [file join $cases wakeup fake_nand2.spice]
 set header [file join $cases wakeup header.spice]
 set slew_index "0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5"
 set load_index "0.0025, 0.00316575, 0.00471794, 0.00833687, 0.0167743, 0.0364461, 0.082"
@@ -32,26 +33,28 @@ proc fake_table {name first last {others {}}} {
 set good_delays {{4 0} 0.0204 {2 2} 0.0362 {2 4} 0.1207}
 set good_slews {{4 0} 0.0347 {2 2} 0.0654 {2 4} 0.2325}
 
-# Write a library of the stand-in inverter with one S enable arc
+# Write a library of a stand-in with one S enable arc
 #
-# The stand-in's Y sees 1.5 fF to ground and 0.5 fF to A, so its pin is 2 fF and the
+# The stand-in inverter's Y sees 1.5 fF to ground and 0.5 fF to A, and the stand-in
+# nand2's 1 fF to ground and 0.5 fF to each of A and B, so each pin is 2 fF and the
 # first load point leaves 0.5 fF external.
-proc fake_library {name {tables ""} {arc_extra ""} {capacitance 0.002}} {
+proc fake_library {name {tables ""} {arc_extra ""} {capacitance 0.002} {cell cvg_inv_f_1}} {
     global scratch
     if {$tables eq ""} {
         set tables "[fake_table cell_fall 0.015 0.0204 $::good_delays]\
             [fake_table fall_transition 0.0347 0.0347 $::good_slews]"
     }
+    set when [join [cvg_cell $cell inputs] &]
     set path [file join $scratch $name.lib]
-    write_text $path "library (\"fake\") { time_unit : \"1ns\"; cell (\"cvg_inv_f_1\") {\
-        pin (\"Y\") { direction : \"output\"; capacitance : $capacitance; three_state : \"A&!S\";\
+    write_text $path "library (\"fake\") { time_unit : \"1ns\"; cell (\"$cell\") {\
+        pin (\"Y\") { direction : \"output\"; capacitance : $capacitance; three_state : \"$when&!S\";\
         timing () { related_pin : \"S\"; timing_type : \"three_state_enable\";\
-        timing_sense : \"positive_unate\"; when : \"A\"; $arc_extra $tables } } } }\n"
+        timing_sense : \"positive_unate\"; when : \"$when\"; $arc_extra $tables } } } }\n"
     return $path
 }
 
 # Run the bench on the stand-in in a fresh folder and return its exit code and output
-proc run_fake {library {netlist ""}} {
+proc run_fake {library {netlist ""} {cell cvg_inv_f_1}} {
     global scratch fake header env
     if {$netlist eq ""} {
         set netlist $fake
@@ -64,7 +67,7 @@ proc run_fake {library {netlist ""}} {
     dict for {name value} $settings {
         set env($name) $value
     }
-    set result [printed [run_script benches/wakeup.tcl cvg_inv_f_1 $library]]
+    set result [printed [run_script benches/wakeup.tcl $cell $library]]
     foreach name [dict keys $settings] {
         unset env($name)
     }
@@ -100,7 +103,7 @@ proc two_runs {first second {group table}} {
     set runs {}
     set figures {}
     foreach delay [list $first $second] label {settled toggled} {
-        lappend runs [dict create group $group arc 0 index 0 column 0 side {A 1} history $label \
+        lappend runs [dict create groups [list $group] arc 0 index 0 column 0 side {A 1} history $label \
             start $label label $label]
         lappend figures [dict create delay $delay slew 30e-12 begin 1.8]
     }
@@ -125,7 +128,7 @@ test wakeup-2.1 {the slower of two starts is compared, in both orders} -body {
 test wakeup-2.2 {each figure and grid point is its own item} -body {
     set runs {}
     foreach index {0 6 6} column {0 0 2} label {a b c} {
-        lappend runs [dict create group table arc 0 index $index column $column side {} \
+        lappend runs [dict create groups table arc 0 index $index column $column side {} \
             history settled start settled label $label]
     }
     set figures [list [dict create delay 1e-11 slew 2e-11 begin 1.8] \
@@ -151,6 +154,21 @@ test wakeup-2.3 {a start after activity is compared apart from the tables' start
     }
     set found
 } -result {table settled activity toggled table toggled activity settled}
+
+test wakeup-2.4 {a run that two groups share counts in each, and each group keeps its own slowest, in both orders} -body {
+    set found {}
+    foreach pair {{25e-12 20e-12} {20e-12 25e-12}} {
+        lassign [two_runs {*}$pair] runs figures
+        lset runs 0 [dict replace [lindex $runs 0] groups {table together}]
+        lset runs 1 [dict replace [lindex $runs 1] groups together]
+        foreach item [wakeup::compare $one_arc $runs $figures] {
+            if {[dict get $item figure] eq "delay"} {
+                lappend found [dict get $item group] [dict get $item label]
+            }
+        }
+    }
+    set found
+} -result {table settled together settled table settled together toggled}
 
 # Measurement files
 
@@ -268,7 +286,7 @@ test wakeup-6.1 {the stand-in's wake-up delay and slew match the hand figures, a
     lassign [run_fake [fake_library good]] code output
     set found [list $code]
     foreach {figure slew} {delay 0.01 delay 1.5 slew 0.01} {
-        if {![regexp -line "^wakeup: S to Y fall $figure at slew $slew ns, load index 0.0025 pF: ngspice (\\S+) ps \\((\[^)\]*), Y from (\\S+) V\\)" \
+        if {![regexp -line "^wakeup: table, S to Y fall $figure at slew $slew ns, load index 0.0025 pF: ngspice (\\S+) ps \\((\[^)\]*), Y from (\\S+) V\\)" \
                 $output -> value label begin]} {
             error "no $figure item at $slew ns in: $output"
         }
@@ -321,7 +339,8 @@ test wakeup-6.15 {a falling sleep edge, a header cell's, ramps its pin from the 
     list [lmap value [dict get $run sources S_B] {format %.4g $value}] [dict get $run rail]
 } -result {{0 1.8 2e-10 1.8 4e-10 0} 0}
 
-# Each of the 18 runs sets the rail: 5 settled, 5 toggled and 8 after activity
+# Each of the 19 runs sets the rail: 5 settled, 6 toggled and 8 after activity. The
+# together group shares every run but the toggled start at the last slew and third load.
 test wakeup-6.2 {the settled and toggled starts hold Y at its rail until just before their first edge, and the starts after activity do not} -body {
     lassign [run_fake [fake_library good]] code output
     set deck [read_text [file join $scratch run_good wakeup.sp]]
@@ -329,7 +348,7 @@ test wakeup-6.2 {the settled and toggled starts hold Y at its rail until just be
         [regexp -all -line {^alter @vcontrol\[pwl\] = \[ 0 1 2.5e-10 1 2.6e-10 0 1 0 \]$} $deck] \
         [regexp -all -line {^alter @vcontrol\[pwl\] = \[ 0 0 1 0 \]$} $deck] \
         [regexp -all -line {^alter vrail = 1.8$} $deck]
-} -result {0 5 5 8 18}
+} -result {0 5 6 8 19}
 
 test wakeup-6.5 {a toggled run holds Y until 0.25 ns, steps A to 0 and back once, 0.55 ns driven, and wakes as the return ends} -body {
     set arc [dict create pin S edge rise output fall]
@@ -356,7 +375,7 @@ test wakeup-6.7 {the bench's other grid points match the hand figures} -body {
     foreach {figure slew load hand} {delay 0.282311 0.0025 20.4 delay 0.0531329 0.00471794 36.2
             slew 0.0531329 0.00471794 65.4 delay 0.0531329 0.0167743 120.7
             slew 0.0531329 0.0167743 232.5} {
-        set pattern "^wakeup: S to Y fall $figure at slew $slew ns, load index $load pF: ngspice (\\S+) ps"
+        set pattern "^wakeup: table, S to Y fall $figure at slew $slew ns, load index $load pF: ngspice (\\S+) ps"
         set values [regexp -all -inline -line $pattern $output]
         if {[llength $values] == 0} {
             error "no $figure item at $slew ns, load $load in: $output"
@@ -386,7 +405,7 @@ test wakeup-6.9 {the bench runs each sleep-pin start after activity with 50 ps r
         lappend labels $ramp
     }
     set found {}
-    foreach {line slew load} [regexp -all -inline -line {^wakeup: S to Y fall delay at slew (\S+) ns, load index (\S+) pF: ngspice \S+ ps \(A=1, after 8 returns} $output] {
+    foreach {line slew load} [regexp -all -inline -line {^wakeup: activity, S to Y fall delay at slew (\S+) ns, load index (\S+) pF: ngspice \S+ ps \(A=1, after 8 returns} $output] {
         lappend found $slew $load
     }
     list $code [lsort -unique $labels] [llength $labels] $found
@@ -397,7 +416,7 @@ test wakeup-6.9 {the bench runs each sleep-pin start after activity with 50 ps r
 # 20.4 ps against the table's 15 ps, (20.4 - 15) / 2 of the allowance late.
 test wakeup-6.10 {the stand-in's delay after activity matches the hand figure, and activity_ratio is its lateness} -body {
     lassign [run_fake [fake_library good]] code output
-    if {![regexp -line {^wakeup: S to Y fall delay at slew 0.01 ns, load index 0.0025 pF: ngspice (\S+) ps \(A=1, after 8 returns of A, \S+ ps ramps, Y from (\S+) V\)} \
+    if {![regexp -line {^wakeup: activity, S to Y fall delay at slew 0.01 ns, load index 0.0025 pF: ngspice (\S+) ps \(A=1, after 8 returns of A, \S+ ps ramps, Y from (\S+) V\)} \
             $output -> value begin]} {
         error "no delay item after activity in: $output"
     }
@@ -429,7 +448,75 @@ test wakeup-6.13 {each run's measured times run from the start of its sleep edge
         }
     }
     list $code $count $inside
-} -result {0 18 18}
+} -result {0 19 19}
+
+# Starts with the inputs together
+
+# An S arc of a 7 by 7 table, as enable_arcs reads it
+proc sleep_arc {} {
+    set index {0.01 0.0230506 0.0531329 0.122474 0.282311 0.650743 1.5}
+    return [dict create pin S edge rise output fall when "A&B" \
+        delay [dict create slews $index loads {0.0025 0.003 0.0047 0.008 0.017 0.036 0.082} rows {}]]
+}
+
+# At one grid point the tables' group takes the settled start and the toggled starts
+# of A and of B, and the activity group both ramps after A and after B: 7 runs. The
+# together group shares the toggled starts of A and of B and their 50 ps starts after
+# activity, and adds A and B together, once toggled and once after activity.
+test wakeup-7.1 {the together group steps every set of inputs that leads to a driven state, and shares the runs it has in common} -body {
+    set runs [wakeup::plan cvg_nand2_f_1 [list [sleep_arc]] 0.002 1.8 {0 {{0 0}}} {0 {{0 0}}} {0 {{0 0}}}]
+    lmap run $runs {list [dict get $run start] [dict get $run groups]}
+} -result {{settled table} {{after A toggled} {table together}} {{after B toggled} {table together}} {{after 8 returns of A, 50 ps ramps} {activity together}} {{after 8 returns of A, 16.7 ps ramps} activity} {{after 8 returns of B, 50 ps ramps} {activity together}} {{after 8 returns of B, 16.7 ps ramps} activity} {{after A and B toggled} together} {{after 8 returns of A and B, 50 ps ramps} together}}
+
+test wakeup-7.2 {inputs that step together move on the same edges} -body {
+    set run [wakeup::run cvg_nand2_f_1 [sleep_arc] 0 {A 1 B 1} toggled {A B} 0 0 1e-11 0.5e-15 1.8 20e-12]
+    list [expr {[dict get $run sources A] eq [dict get $run sources B]}] \
+        [lmap value [dict get $run sources B] {format %.4g $value}] [dict get $run label]
+} -result {1 {0 1.8 3e-10 1.8 3.2e-10 0 8.5e-10 0 8.7e-10 1.8} {A=1 B=1, after A and B toggled}}
+
+test wakeup-7.3 {three inputs together are named in a list} -body {
+    set arc [dict create pin S edge rise output fall when "(A1&A2)|B1" \
+        delay [dict create slews {0.01} loads {0.005} rows {}]]
+    lmap start [wakeup::starts cvg_a21oi_f_1 $arc together] {
+        lassign $start side history toggled
+        if {$side ne {A1 1 A2 1 B1 1} || $history ne "toggled"} {
+            continue
+        }
+        wakeup::pins_text $toggled
+    }
+} -result {{A1 and B1} {A2 and B1} {A1, A2 and B1}}
+
+test wakeup-7.4 {an unknown group fails and names it} -body {
+    failure {wakeup::starts cvg_nand2_f_1 [sleep_arc] nearest}
+} -result {no group nearest}
+
+test wakeup-7.5 {a data pin's arc takes no start with the inputs together} -body {
+    failure {wakeup::plan cvg_nand2_f_1 [list [dict create pin A edge fall output rise when "B&!S" \
+        delay {slews {0.01} loads {0.005} rows {{0.02}}}]] 0.002 1.8 {} {} {0 {{0 0}}}}
+} -result {cvg_nand2_f_1 from A: only the sleep pin's arcs start after activity}
+
+# The stand-in nand2 by hand, as the inverter in wakeup-6.1: R C = 25 ps. A alone lifts
+# Y to 2.032 V and wakes in 20.4 ps. When A and B return together with ramps of
+# 16.7 ps, they push 108 uA through the 1 kohm pull-up, and Y stands
+# 108 mV (1 - exp(-8.33 ps / 2.5 ps)) = 104 mV over the rail when it lets go; the rest
+# of their rise lifts Y by 0.9 V x 1 fF / 2.5 fF = 0.36 V, to 2.264 V, and the delay is
+# 25 ps ln(2.264 / 0.9) = 23.1 ps. After eight returns with 50 ps ramps Y stands at
+# 1.8 V + 36 mV + 0.36 V = 2.196 V, and the delay is 22.3 ps, so the toggled start is
+# the slower. The table's 15 ps makes late_ratio (20.4 - 15) / 2 and together_ratio
+# (23.1 - 15) / 2.
+test wakeup-7.6 {the stand-in nand2 wakes later after A and B return together, and together_ratio is its lateness} -body {
+    lassign [run_fake [fake_library nand2 "" "" 0.002 cvg_nand2_f_1] $fake_nand2 cvg_nand2_f_1] code output
+    set found [list $code]
+    foreach {group hand level} {table 20.4 2.032 together 23.1 2.264} {
+        if {![regexp -line "^wakeup: $group, S to Y fall delay at slew 0.01 ns, load index 0.0025 pF: ngspice (\\S+) ps \\((\[^)\]*), Y from (\\S+) V\\)" \
+                $output -> value label begin]} {
+            error "no $group delay item at 0.01 ns in: $output"
+        }
+        lappend found [expr {abs($value - $hand) < 0.5}] $label [expr {abs($begin - $level) < 0.02}]
+    }
+    lappend found [expr {abs([printed_figure $output late_ratio] - (20.4 - 15) / 2.0) < 0.3}] \
+        [expr {abs([printed_figure $output together_ratio] - (23.1 - 15) / 2.0) < 0.3}]
+} -result {0 1 {A=1 B=1, after A toggled} 1 1 {A=1 B=1, after A and B toggled} 1 1 1}
 
 test wakeup-6.6 {the deck runs ngspice on one thread} -body {
     lassign [run_fake [fake_library good]] code output

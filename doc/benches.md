@@ -73,7 +73,11 @@ and last slews at the lightest load and the last slew at the third load: from th
 operating point of the floating state, with no hold, the data pins step to each nearest
 driven state and back eight times, 2 ns floating between returns, and the sleep pin's
 edge starts 0.3 ns after the last return, once with 50 ps ramps and once with ramps at
-the first slew.
+the first slew. At the first and last slews at the lightest load and the last slew at
+the third load it wakes the cell with the inputs together: the data pins step to every
+driven state, each pin that differs from the floating state on the same edge, once as
+the toggled start and once eight times from the operating point with 50 ps ramps.
+A run that two of these groups share is made once.
 
 | Figure | Meaning |
 |---|---|
@@ -81,6 +85,7 @@ the first slew.
 | late_ratio | greatest lateness over the delay and slew entries, at most 1 |
 | early_ratio | least lateness over the same entries, at least -1 |
 | activity_ratio | greatest lateness after activity, at most 1 |
+| together_ratio | greatest lateness with the inputs together, at most 1 for the cells of two or three inputs |
 
 These figures come from `signoff run signoff/cvg.toml` in the CI run of commit 68d2cce.
 The last two columns are the sleep pin's delay at 1.5 ns and the lightest load, with the
