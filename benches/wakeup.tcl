@@ -22,10 +22,10 @@ namespace eval wakeup {
     variable release_ramp 10e-12
 
     # Toggled start, as the characteriser takes it: the output is held at the other rail
-    # through the operating point and let go before the first time, the data pins step
-    # to the nearest driven state at the first time and back after the driven time, and
-    # the sleep pin's edge starts as the return's ramp ends. The driven time grows with
-    # the load, so that the output reaches its rail.
+    # through the operating point and let go before the first time, the data pins that
+    # differ from a driven state step to it together at the first time and back after
+    # the driven time, and the sleep pin's edge starts as the return's ramp ends. The
+    # driven time grows with the load, so that the output reaches its rail.
     variable toggle_first 0.3e-9
     variable toggle_driven 0.5e-9
     variable toggle_driven_per_farad 1e5
@@ -153,14 +153,6 @@ proc wakeup::sides {cell arc} {
     return $result
 }
 
-# Pins that step together, in words
-proc wakeup::pins_text {pins} {
-    if {[llength $pins] < 2} {
-        return [join $pins]
-    }
-    return "[join [lrange $pins 0 end-1] {, }] and [lindex $pins end]"
-}
-
 proc wakeup::state_text {state} {
     set words {}
     dict for {pin value} $state {
@@ -172,10 +164,10 @@ proc wakeup::state_text {state} {
 # Starts of one arc in one group, each {side history toggled ramp}
 #
 # The tables' group takes the settled start in every side state and, on the sleep pin,
-# each toggled start; the activity group takes the sleep pin's starts after activity
-# to each nearest driven state with both data ramps; the together group takes the sleep
-# pin's toggled start and start after activity with 50 ps ramps, to every driven state.
-# A toggled start's data ramps at the table's first slew.
+# the toggled start to each driven state; the activity group takes the sleep pin's
+# starts after activity to each nearest driven state with both data ramps; the together
+# group takes the sleep pin's toggled start and start after activity with 50 ps ramps,
+# to each driven state. A toggled start's data ramps at the table's first slew.
 proc wakeup::starts {cell arc group} {
     variable activity_ramp
     set sleep [expr {[dict get $arc pin] eq [cvg_cell $cell sleep]}]
@@ -190,23 +182,20 @@ proc wakeup::starts {cell arc group} {
     foreach side [sides $cell $arc] {
         if {$group eq "table"} {
             lappend result [list $side settled {} 0]
-        }
-        if {!$sleep} {
-            continue
-        }
-        if {$group eq "together"} {
+            if {$sleep} {
+                foreach pins [arcs::driven $cell $side] {
+                    lappend result [list $side toggled $pins $fastest]
+                }
+            }
+        } elseif {$group eq "activity"} {
+            foreach pins [arcs::nearest_driven $cell $side] {
+                lappend result [list $side activity $pins $activity_ramp] \
+                    [list $side activity $pins $fastest]
+            }
+        } else {
             foreach pins [arcs::driven $cell $side] {
                 lappend result [list $side toggled $pins $fastest] \
                     [list $side activity $pins $activity_ramp]
-            }
-            continue
-        }
-        foreach pins [arcs::nearest_driven $cell $side] {
-            if {$group eq "table"} {
-                lappend result [list $side toggled $pins $fastest]
-            } else {
-                lappend result [list $side activity $pins $activity_ramp] \
-                    [list $side activity $pins $fastest]
             }
         }
     }
@@ -246,9 +235,7 @@ proc wakeup::plan {cell arcs capacitance vdd points {activity {}} {together {}}}
                     if {[dict exists $planned $key]} {
                         set place [dict get $planned $key]
                         set run [lindex $runs $place]
-                        if {$group ni [dict get $run groups]} {
-                            dict lappend run groups $group
-                        }
+                        dict lappend run groups $group
                         lset runs $place $run
                         continue
                     }
@@ -305,13 +292,13 @@ proc wakeup::run {cell arc number side history toggled index column slew externa
         if {$history eq "toggled"} {
             set spans [list $driven $ramp]
             set hold [hold_until $toggle_first]
-            set start "after [pins_text $toggled] toggled"
+            set start "after [arcs::pins_text $toggled] toggled"
         } else {
             set spans {}
             for {set count 1} {$count <= $activity_returns} {incr count} {
                 lappend spans $driven [expr {$count < $activity_returns ? $activity_floating : $activity_wait}]
             }
-            set start [format "after %d returns of %s, %.3g ps ramps" $activity_returns [pins_text $toggled] \
+            set start [format "after %d returns of %s, %.3g ps ramps" $activity_returns [arcs::pins_text $toggled] \
                 [expr {$ramp * 1e12}]]
         }
         set time $toggle_first

@@ -102,6 +102,14 @@ proc arcs::nearest_driven {cell side} {
     return $result
 }
 
+# Pins that step together, in words: "A", "A and B", "A1, A2 and B1"
+proc arcs::pins_text {pins} {
+    if {[llength $pins] < 2} {
+        return [join $pins]
+    }
+    return "[join [lrange $pins 0 end-1] {, }] and [lindex $pins end]"
+}
+
 # Find the cell's arcs
 #
 # Each arc is a dict: type (combinational, three_state_enable, three_state_disable),

@@ -21,22 +21,31 @@ namespace eval characterise {
     variable recent_gap 2.4e-9
 
     # An enable arc starts asleep with its output at the other rail, and each entry
-    # takes the slower of two starts. Settled: a pull holds the output at that rail
+    # takes the slowest of its starts. Settled: a pull holds the output at that rail
     # through the operating point and lets go just before the edge, so the stack and
     # virtual-rail nodes behind it stand where a long sleep leaves them. A pull that
     # starts inside the transient leaves them short of that level and the wake-up
-    # too fast. Toggled, on the sleep pin's arcs: from the settled state, the data pins
-    # step to the nearest driven state and back once, with ramps at the index's first
-    # slew, and the sleep pin's edge starts as the return's ramp ends. The return
-    # couples the output past its rail and shares its charge with the nodes behind it,
-    # and from there the wake-up is slower still. Each return from the floating
-    # state's operating point lifts those nodes a little, toward the level at which
-    # the settled start holds them. One return from the settled state was found enough
-    # by stepping the count in ngspice runs of the wakeup bench's deck on the cells of
-    # commit 9cb4b50: 8 and 16 returns 2 ns apart moved no sleep-pin delay of the five
-    # cells, at the bench's four grid points after activity and at either corner, by
-    # more than 0.4% or 0.7 ps. The driven state lasts long enough for the load to
-    # reach its rail.
+    # too fast. Toggled, on the sleep pin's arcs, one start for each driven state of the
+    # sleeping cell: from the settled state, every data pin that differs from that
+    # driven state steps to it and back once, all on the same edges, with ramps at the
+    # index's first slew, and the sleep pin's edge starts as the return's ramp ends.
+    # The return couples the output past its rail through every input that moves and
+    # shares its charge with the nodes behind it, and from there the wake-up is slower
+    # still: two or three inputs on one edge push the output further than one. Each
+    # return from the floating state's operating point lifts those nodes a little,
+    # toward the level at which the settled start holds them. One return from the
+    # settled state was found enough by stepping the count in ngspice runs of the wakeup
+    # bench's deck. On the cells of commit 9cb4b50, 8 and 16 returns 2 ns apart to each
+    # nearest driven state moved no sleep-pin delay of the five cells, at the bench's
+    # four grid points after activity and at either corner, by more than 0.4% or 0.7 ps.
+    # On the same cells in commit 2830b98, with the inputs together from every driven
+    # state, at the first, fifth and last slews at the lightest load, the third slew at
+    # the third and fifth loads and the last slew at the third load, at either corner,
+    # 8 and 16 returns from the settled state with ramps at the first slew moved no
+    # delay of the four cells of two or three inputs by more than +0.03 ps, and 8 and 16
+    # from the operating point woke them no later than one return from the settled state
+    # to within 0.04 ps. The driven state lasts long enough for the load to reach its
+    # rail.
     variable release_start 0.05e-9
     variable release_ramp 0.03e-9
     variable toggle_first 0.3e-9
@@ -244,7 +253,7 @@ proc characterise::arc_run {cell vdd point} {
         set start [expr {[lindex $times end] + $data_ramp}]
         dict set sources $pin [pwl $from [list [list $start $to $ramp]]]
         set save_from [expr {$start - $edge_start}]
-        set after ", after $toggled toggled while asleep"
+        set after ", after [arcs::pins_text $toggled] toggled while asleep"
     } elseif {$history eq "recent"} {
         # Step the pin the other way first, then time the edge; keep only the
         # waveform from just before the timed edge, as nothing before it is measured
@@ -291,14 +300,14 @@ proc characterise::arc_run {cell vdd point} {
 
 # Starts that an arc is timed from in one side state, each {history toggled}
 #
-# toggled lists the data pins that a toggled start steps, one start for each
-# nearest driven state.
+# toggled lists the data pins that a toggled start steps together, one start for each
+# driven state.
 proc characterise::starts {cell type pin side} {
     set result [list {settled {}}]
     if {$type eq "combinational"} {
         lappend result {recent {}}
     } elseif {$type eq "three_state_enable" && $pin eq [cvg_cell $cell sleep]} {
-        foreach pins [arcs::nearest_driven $cell $side] {
+        foreach pins [arcs::driven $cell $side] {
             lappend result [list toggled $pins]
         }
     }

@@ -383,8 +383,8 @@ Found in the built library
      - Fix
      - Test or run that covers it
    * - 1
-     - Enable tables started short of use, pulled inside the transient or after two
-       data returns. Wake-ups ran up to 52% slower, 13% after eight returns.
+     - Enable tables started short of use: pulled in the transient, after two returns,
+       or one input of several returning together; up to 52% fast.
      - serious
-     - Slower of settled, and one fastest return after it.
-     - Rows CELL_wakeup_late, _early, _activity; fault fast_wakeup_table.
+     - Slowest of settled and each driven state's return.
+     - Rows CELL_wakeup_late, _early, _activity, _together; fault fast_wakeup_table.

@@ -38,7 +38,8 @@ proc fake_measured {cell {changes {}}} {
                     [lindex $sides [expr {$side - 1}]]]
                 for {set slew 0} {$slew < 7} {incr slew} {
                     for {set load 0} {$load < $columns} {incr load} {
-                        foreach history [lmap start $starts {lindex $start 0}] {
+                        foreach start $starts {
+                            lassign $start history toggled
                             set run [dict create kind $type arc $number pin [dict get $arc pin] \
                                 edge $edge output $direction side $side history $history \
                                 slew_index $slew load_index $load]
@@ -47,7 +48,8 @@ proc fake_measured {cell {changes {}}} {
                                 dict set figures energy_j 1e-14
                             }
                             set key [list $number $direction $side $slew $load]
-                            foreach key [list $key [concat $key $history]] {
+                            foreach key [list $key [concat $key $history] \
+                                    [concat $key $history [list $toggled]]] {
                                 if {[dict exists $changes $key]} {
                                     set figures [dict merge $figures [dict get $changes $key]]
                                 }
@@ -227,12 +229,12 @@ set nand2 cvg_nand2_f_1
 set nand2_sleep [arc_number $nand2 three_state_enable S]
 set nand2_data [arc_number $nand2 three_state_enable A]
 
-test characterise-2.15 {a sleep pin's enable arc starts settled and after each nearest toggle, a data pin's settled only} -body {
+test characterise-2.15 {a sleep pin's enable arc starts settled and after the toggle to each driven state, a data pin's settled only} -body {
     list [characterise::starts $nand2 three_state_enable S {A 1 B 1}] \
         [characterise::starts $nand2 three_state_enable A {B 1 S 0}] \
         [characterise::starts $nand2 combinational A {B 1 S 1}] \
         [characterise::starts $nand2 three_state_disable S {A 1 B 1}]
-} -result {{{settled {}} {toggled A} {toggled B}} {{settled {}}} {{settled {}} {recent {}}} {{settled {}}}}
+} -result {{{settled {}} {toggled A} {toggled B} {toggled {A B}}} {{settled {}}} {{settled {}} {recent {}}} {{settled {}}}}
 
 test characterise-2.17 {an enable delay takes the slower of the settled and toggled starts, in both orders} -body {
     set found {}
@@ -265,7 +267,28 @@ test characterise-2.19 {a missing toggled run fails and names it} -body {
         lappend measured $run $figures
     }
     characterise::summarise $nand2 $corner $measured
-} -returnCodes error -match glob -result {*cvg_nand2_f_1*1 of 2 toggled runs for arc three_state_enable S fall, slew 4, load 2}
+} -returnCodes error -match glob -result {*cvg_nand2_f_1*2 of 3 toggled runs for arc three_state_enable S fall, slew 4, load 2}
+
+test characterise-2.20 {an enable delay takes the slowest of the toggled starts, in both orders} -body {
+    set found {}
+    foreach {one both} {3e-10 2e-10 2e-10 3e-10} {
+        set changes {}
+        dict set changes [list $nand2_sleep fall 1 0 0 toggled A] [dict create delay_s $one slew_s 7e-11]
+        dict set changes [list $nand2_sleep fall 1 0 0 toggled {A B}] [dict create delay_s $both slew_s 8e-11]
+        set result [characterise::summarise $nand2 $corner [fake_measured $nand2 $changes]]
+        lappend found {*}[rounded [list [lindex [table $result $nand2_sleep fall delay_s] 0 0] \
+            [lindex [table $result $nand2_sleep fall slew_s] 0 0]]]
+    }
+    set found
+} -result {3e-10 8e-11 3e-10 8e-11}
+
+test characterise-2.21 {a toggled run with two pins steps them together and names them} -body {
+    set run [characterise::arc_run $nand2 1.8 [dict create arc $nand2_sleep type three_state_enable \
+        pin S edge rise output fall side {A 1 B 1} side_number 1 history toggled toggled {A B} \
+        slew 0.01 slew_index 0 load 0.0005 load_index 0]]
+    list [expr {[dict get $run sources A] eq [dict get $run sources B]}] [dict get $run sources B] \
+        [string match "*, after A and B toggled while asleep" [dict get $run label]]
+} -result {1 {0 1.8 3e-10 1.8 3.16667e-10 0.0 8.5e-10 0.0 8.66667e-10 1.8 1 1.8} 1}
 
 # Runs of cvg_inv_f_1 and hand-made run files
 set inverter cvg_inv_f_1

@@ -460,13 +460,13 @@ proc sleep_arc {} {
 }
 
 # At one grid point the tables' group takes the settled start and the toggled starts
-# of A and of B, and the activity group both ramps after A and after B: 7 runs. The
-# together group shares the toggled starts of A and of B and their 50 ps starts after
-# activity, and adds A and B together, once toggled and once after activity.
+# of A, of B, and of A and B together, and the activity group both ramps after A and
+# after B: 8 runs. The together group shares the three toggled starts and the 50 ps
+# starts after activity of A and of B, and adds A and B together after activity.
 test wakeup-7.1 {the together group steps every set of inputs that leads to a driven state, and shares the runs it has in common} -body {
     set runs [wakeup::plan cvg_nand2_f_1 [list [sleep_arc]] 0.002 1.8 {0 {{0 0}}} {0 {{0 0}}} {0 {{0 0}}}]
     lmap run $runs {list [dict get $run start] [dict get $run groups]}
-} -result {{settled table} {{after A toggled} {table together}} {{after B toggled} {table together}} {{after 8 returns of A, 50 ps ramps} {activity together}} {{after 8 returns of A, 16.7 ps ramps} activity} {{after 8 returns of B, 50 ps ramps} {activity together}} {{after 8 returns of B, 16.7 ps ramps} activity} {{after A and B toggled} together} {{after 8 returns of A and B, 50 ps ramps} together}}
+} -result {{settled table} {{after A toggled} {table together}} {{after B toggled} {table together}} {{after A and B toggled} {table together}} {{after 8 returns of A, 50 ps ramps} {activity together}} {{after 8 returns of A, 16.7 ps ramps} activity} {{after 8 returns of B, 50 ps ramps} {activity together}} {{after 8 returns of B, 16.7 ps ramps} activity} {{after 8 returns of A and B, 50 ps ramps} together}}
 
 test wakeup-7.2 {inputs that step together move on the same edges} -body {
     set run [wakeup::run cvg_nand2_f_1 [sleep_arc] 0 {A 1 B 1} toggled {A B} 0 0 1e-11 0.5e-15 1.8 20e-12]
@@ -482,7 +482,7 @@ test wakeup-7.3 {three inputs together are named in a list} -body {
         if {$side ne {A1 1 A2 1 B1 1} || $history ne "toggled"} {
             continue
         }
-        wakeup::pins_text $toggled
+        arcs::pins_text $toggled
     }
 } -result {{A1 and B1} {A2 and B1} {A1, A2 and B1}}
 
@@ -495,28 +495,38 @@ test wakeup-7.5 {a data pin's arc takes no start with the inputs together} -body
         delay {slews {0.01} loads {0.005} rows {{0.02}}}]] 0.002 1.8 {} {} {0 {{0 0}}}}
 } -result {cvg_nand2_f_1 from A: only the sleep pin's arcs start after activity}
 
-# The stand-in nand2 by hand, as the inverter in wakeup-6.1: R C = 25 ps. A alone lifts
-# Y to 2.032 V and wakes in 20.4 ps. When A and B return together with ramps of
+test wakeup-7.7 {a data pin's arc takes only the settled start in the tables' group} -body {
+    set runs [wakeup::plan cvg_nand2_f_1 [list [dict create pin A edge fall output rise when "B&!S" \
+        delay {slews {0.01} loads {0.005} rows {{0.02}}}]] 0.002 1.8 {0 {{0 0}}}]
+    lmap run $runs {list [dict get $run label] [dict get $run groups]}
+} -result {{{B=1 S=0, settled} table}}
+
+# The stand-in nand2 by hand, as the inverter in wakeup-6.1: R C = 25 ps. A or B alone
+# lifts Y to 2.032 V and wakes in 20.4 ps. When A and B return together with ramps of
 # 16.7 ps, they push 108 uA through the 1 kohm pull-up, and Y stands
 # 108 mV (1 - exp(-8.33 ps / 2.5 ps)) = 104 mV over the rail when it lets go; the rest
 # of their rise lifts Y by 0.9 V x 1 fF / 2.5 fF = 0.36 V, to 2.264 V, and the delay is
 # 25 ps ln(2.264 / 0.9) = 23.1 ps. After eight returns with 50 ps ramps Y stands at
 # 1.8 V + 36 mV + 0.36 V = 2.196 V, and the delay is 22.3 ps, so the toggled start is
-# the slower. The table's 15 ps makes late_ratio (20.4 - 15) / 2 and together_ratio
-# (23.1 - 15) / 2.
-test wakeup-7.6 {the stand-in nand2 wakes later after A and B return together, and together_ratio is its lateness} -body {
+# the slower. The tables' group and the together group both take A and B together,
+# and the table's 15 ps makes late_ratio and together_ratio (23.1 - 15) / 2; the
+# activity group, which steps A or B alone, makes activity_ratio (20.4 - 15) / 2.
+test wakeup-7.6 {the stand-in nand2 wakes later after A and B return together, and the tables' group and together_ratio take that start} -body {
     lassign [run_fake [fake_library nand2 "" "" 0.002 cvg_nand2_f_1] $fake_nand2 cvg_nand2_f_1] code output
     set found [list $code]
-    foreach {group hand level} {table 20.4 2.032 together 23.1 2.264} {
+    foreach {group hand level} {table 23.1 2.264 together 23.1 2.264 activity 20.4 2.032} {
         if {![regexp -line "^wakeup: $group, S to Y fall delay at slew 0.01 ns, load index 0.0025 pF: ngspice (\\S+) ps \\((\[^)\]*), Y from (\\S+) V\\)" \
                 $output -> value label begin]} {
             error "no $group delay item at 0.01 ns in: $output"
         }
-        lappend found [expr {abs($value - $hand) < 0.5}] $label [expr {abs($begin - $level) < 0.02}]
+        lappend found [expr {abs($value - $hand) < 0.5}] [regsub {of [AB],} $label {of A or B,}] \
+            [expr {abs($begin - $level) < 0.02}]
     }
-    lappend found [expr {abs([printed_figure $output late_ratio] - (20.4 - 15) / 2.0) < 0.3}] \
-        [expr {abs([printed_figure $output together_ratio] - (23.1 - 15) / 2.0) < 0.3}]
-} -result {0 1 {A=1 B=1, after A toggled} 1 1 {A=1 B=1, after A and B toggled} 1 1 1}
+    foreach {figure hand} {late_ratio 23.1 together_ratio 23.1 activity_ratio 20.4} {
+        lappend found [expr {abs([printed_figure $output $figure] - ($hand - 15) / 2.0) < 0.3}]
+    }
+    set found
+} -result {0 1 {A=1 B=1, after A and B toggled} 1 1 {A=1 B=1, after A and B toggled} 1 1 {A=1 B=1, after 8 returns of A or B, 16.7 ps ramps} 1 1 1 1}
 
 test wakeup-6.6 {the deck runs ngspice on one thread} -body {
     lassign [run_fake [fake_library good]] code output

@@ -223,24 +223,28 @@ in which A2 had risen 2.5 ns earlier, 6.4% over the table. The table now holds
 | three_state_disable | asleep after the edge | delay to a move of 10% of the supply |
 
 An enable arc starts with the cell asleep and its floating output at the opposite
-rail, and each delay and slew entry takes the slower of two starts. In the settled
-start, a pull holds the output at that rail through the operating point and lets go
-20 ps before the edge, so the stack and virtual-rail nodes behind it stand where a long
+rail, and each delay and slew entry takes the slowest of its starts. In the settled
+start, a pull holds the output at that rail through the operating point and lets go 20
+ps before the edge, so the stack and virtual-rail nodes behind it stand where a long
 sleep leaves them. A pull that starts inside the transient leaves them short of that
 level, and the wake-up faster than in use. The sleep pin's arcs add a toggled start,
 because in use the floating output reaches the opposite rail through the cell's own
-data, which may leave and return many times while the cell sleeps. Each return to the
-floating state couples the output past its rail and shares its charge with the stack
-and virtual-rail nodes, lifting them a little further each time, and from there the
-wake-up is slower than from the rail. The tables take the end of that history. The
-toggled start begins as the settled one does, with those nodes where the pull leaves
-them, then the data pins step to each nearest driven state and back once, with ramps at
-the first slew of the index (0.01 ns), and the sleep pin's edge starts as the return's
-ramp ends. The driven state lasts 0.5 ns plus 0.1 ns for each femtofarad of load, so
-that the load reaches its rail. A slower data ramp couples the output less, and a later
-wake-up finds it lower. The energy comes from the settled start. The wakeup bench (see
-Benches) re-simulates both starts against the tables, and the wake-up after eight
-returns from the floating state's operating point against the sleep pin's tables.
+data, which may leave and return many times while the cell sleeps, often several
+inputs on one edge. Each return to the floating state couples the output past its rail
+through every input that moves, and shares its charge with the stack and virtual-rail
+nodes, lifting them a little further each time, and from there the wake-up is slower
+than from the rail. The tables take the end of that history from every driven state of
+the sleeping cell. There is one toggled start for each driven state: it begins as the
+settled one does, with those nodes where the pull leaves them, then every data pin
+that differs from that driven state steps to it and back once, all on the same edges,
+with ramps at the first slew of the index (0.01 ns), and the sleep pin's edge starts
+as the return's ramp ends. For cvg_nand2_f_1 with A=B=1 the starts step A, B, and A
+and B together. The driven state lasts 0.5 ns plus 0.1 ns for each femtofarad of load,
+so that the load reaches its rail. A slower data ramp couples the output less, and a
+later wake-up finds it lower. The energy comes from the settled start. The wakeup
+bench (see Benches) re-simulates both starts against the tables, the wake-up with the
+inputs together, and the wake-up after eight returns from the floating state's
+operating point against the sleep pin's tables.
 
 A floating output is never driven by anything else in a gated design, so a disable arc
 is measured under a weak pull: a current of 5 uA times the drive that pulls the output
@@ -294,7 +298,7 @@ both extracted from layout by `signoff extract`:
 | fo4_CELL | a FO4 chain of the cell beside one of its twin, timed from every data input | ratio in 0.80 to 1.25 at tt; kit_ratio at most 1.15 (goal) |
 | sleep_CELL | the cell asleep beside its twin, each into a kit receiver held at its controlling value, over 200 committed vectors | wrong at 0; mean_ratio and rail_ratio at most 0.5; static_ratio at most 0.98; mean_ratio at most 0.2 (goal) |
 | sweep_CELL | the cell's sleep device stepped from 0.42 um to four times the logic device, with the energy of cell, receiver and sleep-net driver over 200 vectors and the FO4 delay at each width | width_ratio in 0.5 to 2 at tt (goal) |
-| wakeup_CELL | each enable arc of the committed Liberty at five grid points (the first, fifth and last slews at the lightest load, and the third slew at the third and fifth loads), from the settled start and, on the sleep pin, each toggled start, in every side state that its `when` allows; and the sleep pin's arcs at the first, fifth and last slews at the lightest load and the last slew at the third load, after eight returns of the data to the floating state 2 ns apart, waking 0.3 ns after the last, with 50 ps ramps and with ramps at the first slew | late_ratio at most 1 and early_ratio at least -1: the slowest start's delay and slew lie within 5% or 2 ps of the table entry; activity_ratio at most 1: after activity, no delay or slew is later than the table by more than 5% or 2 ps |
+| wakeup_CELL | each enable arc of the committed Liberty at five grid points (the first, fifth and last slews at the lightest load, and the third slew at the third and fifth loads), from the settled start and, on the sleep pin, each toggled start, in every side state that its `when` allows; and the sleep pin's arcs at the first, fifth and last slews at the lightest load and the last slew at the third load, after eight returns of the data from each nearest driven state to the floating state 2 ns apart, waking 0.3 ns after the last, with 50 ps ramps and with ramps at the first slew; and the sleep pin's arcs at the first and last slews at the lightest load and the last slew at the third load with the inputs together, from every driven state, as the toggled start and after eight such returns with 50 ps ramps | late_ratio at most 1 and early_ratio at least -1: the slowest start's delay and slew lie within 5% or 2 ps of the table entry; activity_ratio at most 1: after activity, no delay or slew is later than the table by more than 5% or 2 ps; together_ratio at most 1 for the cells of two or three inputs: the same with the inputs together |
 
 The decks are in benches/, and the Tcl post scripts there compute the figures from the
 raw measurements. benches/sweep.tcl and benches/wakeup.tcl run as commands of their
