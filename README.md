@@ -267,7 +267,7 @@ fourth slew and load of cvg_inv_f_1 at ss, 104.31 ps against 103.72 ps, in
 tests/opensta_reading.test in the CI run of commit e832563).
 
 `signoff`'s arcs check simulates a table's load index as an external load, so it loads
-Y once more with its own capacitance and, in the CI run of commit 68d2cce, found 139 of
+Y once more with its own capacitance and, in the CI run of commit 1ce410d, found 137 of
 the 152 delay and slew items too fast by 5.6% to 61%. Its enable runs also pull Y to the other rail inside the
 transient, so they start short of the settled and toggled states that the tables take.
 Those items stand in signoff/pending as 'tool:' rows, and scripts/arcs_at_load.tcl
@@ -277,9 +277,9 @@ it runs the wakeup bench's deck at the item's grid point, from the settled and t
 starts, with the models and netlist of `signoff`'s deck. It measures the delay and
 slew at the library's thresholds and holds every delay and slew item, listed or not,
 to the same 5% or 2 ps either way. tests/arcs_at_load.test runs it after
-`signoff run`, and in the CI run of commit e832563 all 152 items passed, the closest at
-17% of its allowance (cvg_nor2_h_1's B to Y fall slew at tt, 2.35 ps off against 14 ps
-allowed).
+`signoff run`. All 152 items passed in the CI runs of commits e832563 and 1ce410d; in
+the first the closest lay at 17% of its allowance (cvg_nor2_h_1's B to Y fall slew at
+tt, 2.35 ps off against 14 ps allowed).
 
 Internal energy is the supply energy of a transition less leakage and, on a rising
 output, the load's C V^2. The output pin's capacitance is the charge over swing with

@@ -87,36 +87,37 @@ A run that two of these groups share is made once.
 | activity_ratio | greatest lateness after activity, at most 1 |
 | together_ratio | greatest lateness with the inputs together, at most 1 for the cells of two or three inputs |
 
-These figures come from `signoff run signoff/cvg.toml` in the CI run of commit 68d2cce.
+These figures come from `signoff run signoff/cvg.toml` in the CI run of commit 1ce410d.
 The last two columns are the sleep pin's delay at 1.5 ns and the lightest load, with the
 start that set it and the level Y stood at when the edge began.
 
-| Cell | Corner | late_ratio | early_ratio | activity_ratio | Sleep pin delay at 1.5 ns, ngspice and table (ps) | Slowest start |
-|---|---|---|---|---|---|---|
-| cvg_inv_f_1 | tt_025C_1v80 | 0.022 | -0.129 | -0.020 | -38.79, -38.53 | after A toggled, Y from 2.344 V |
-| cvg_inv_f_1 | ss_100C_1v60 | 0.018 | -0.141 | -0.050 | 131.0, 131.1 | after A toggled, Y from 2.083 V |
-| cvg_nand2_f_1 | tt_025C_1v80 | 0.014 | -0.080 | -0.018 | 139.4, 140.0 | after A toggled, Y from 2.225 V |
-| cvg_nand2_f_1 | ss_100C_1v60 | 0.085 | -0.055 | -0.014 | 389.0, 389.4 | after A toggled, Y from 1.967 V |
-| cvg_a21oi_f_1 | tt_025C_1v80 | 0.009 | -0.072 | 0.004 | 180.5, 180.7 | after A1 toggled, Y from 2.011 V |
-| cvg_a21oi_f_1 | ss_100C_1v60 | 0.005 | -0.044 | 0.027 | 441.6, 441.8 | after A1 toggled, Y from 1.775 V |
-| cvg_nor2_h_1 | tt_025C_1v80 | 0.011 | -0.078 | -0.016 | 369.9, 370.1 | after B toggled, Y from -0.455 V |
-| cvg_nor2_h_1 | ss_100C_1v60 | 0.094 | -0.041 | 0.060 | 504.4, 502.7 | after B toggled, Y from -0.410 V |
-| cvg_o21ai_h_1 | tt_025C_1v80 | 0.006 | -0.034 | -0.003 | 400.1, 400.4 | after A2 toggled, Y from -0.187 V |
-| cvg_o21ai_h_1 | ss_100C_1v60 | 0.096 | -0.017 | 0.097 | 542.0, 540.2 | after A2 toggled, Y from -0.139 V |
+| Cell | Corner | late_ratio | early_ratio | activity_ratio | together_ratio | Sleep pin delay at 1.5 ns, ngspice and table (ps) | Slowest start |
+|---|---|---|---|---|---|---|---|
+| cvg_inv_f_1 | tt_025C_1v80 | 0.022 | -0.129 | -0.019 | -0.003 | -38.79, -38.53 | after A toggled, Y from 2.344 V |
+| cvg_inv_f_1 | ss_100C_1v60 | 0.018 | -0.141 | -0.050 | 0.004 | 131.0, 131.1 | after A toggled, Y from 2.083 V |
+| cvg_nand2_f_1 | tt_025C_1v80 | 0.014 | -0.069 | -0.018 | -0.009 | 151.0, 151.2 | after A and B toggled, Y from 2.404 V |
+| cvg_nand2_f_1 | ss_100C_1v60 | 0.085 | -0.055 | -0.014 | 0.002 | 400.6, 400.7 | after A and B toggled, Y from 2.141 V |
+| cvg_a21oi_f_1 | tt_025C_1v80 | 0.009 | -0.072 | 0.004 | 0.005 | 198.9, 199.6 | after A1 and A2 toggled, Y from 2.103 V |
+| cvg_a21oi_f_1 | ss_100C_1v60 | 0.005 | -0.044 | 0.003 | 0.002 | 467.8, 468.5 | after A1 and A2 toggled, Y from 1.853 V |
+| cvg_nor2_h_1 | tt_025C_1v80 | 0.011 | -0.078 | -0.111 | -0.001 | 371.3, 371.3 | after A and B toggled, Y from -0.611 V |
+| cvg_nor2_h_1 | ss_100C_1v60 | 0.092 | -0.041 | -0.059 | 0.089 | 508.4, 506.5 | after A and B toggled, Y from -0.588 V |
+| cvg_o21ai_h_1 | tt_025C_1v80 | 0.006 | -0.062 | -0.003 | -0.003 | 418.0, 418.8 | after A1 and A2 toggled, Y from -0.277 V |
+| cvg_o21ai_h_1 | ss_100C_1v60 | 0.095 | -0.017 | 0.087 | 0.095 | 568.7, 567.3 | after A1 and A2 toggled, Y from -0.209 V |
 
-Every entry lies within 0.15 of its allowance. On the sleep pin a toggled start sets
-the delay at each of the bench's five points in this run. The data pins' enable arcs have only
-the settled start, since no data toggle leaves Y at the other rail while the sleep pin
-holds the cell asleep. After activity the latest wake-up lies within 0.1 of its
-allowance. At the three slews of the lightest load, eight returns from the operating
-point wake the footer cells 0.8 ps to 13.4 ps before their toggled start, except
-cvg_a21oi_f_1 at ss, where they wake up to 0.2 ps after it; they wake the header cells
-from 1.1 ps before to 0.1 ps after it. cvg_inv_f_1 at tt, for one, wakes at 1.5 ns in
--47.98 ps after activity, 9.5 ps before its table. The bench's deck and code are its
-own, and its toggled start is the characteriser's. Of other histories it shows only
-the activity runs, eight returns at two edge rates with one floating time and one
-wait. tests/wakeup.test checks the bench on a behavioural stand-in whose delays are
-worked by hand.
+Every entry lies within 0.15 of its allowance. On the sleep pin of each cell of two or
+three inputs the slowest start at 1.5 ns is the toggled start with two inputs together.
+The data pins' enable arcs have only the settled start, since no data toggle leaves Y
+at the other rail while the sleep pin holds the cell asleep. After activity and with
+the inputs together the latest wake-up lies within 0.1 of its allowance. At the three
+slews of the lightest load, eight returns from the operating point to each nearest
+driven state wake the cells 0.8 ps to 30.5 ps before the slowest of the tables'
+starts. At the first and last of those slews, eight returns with the inputs together
+wake no cell later than its slowest toggled start. cvg_inv_f_1 at tt, for one, wakes
+at 1.5 ns in -47.98 ps after activity, 9.5 ps before its table. The bench's deck and
+code are its own, and its toggled starts are the characteriser's. Of other histories
+it shows only the activity runs, eight returns at two edge rates with one floating
+time and one wait. tests/wakeup.test checks the bench on behavioural stand-ins of an
+inverter and a nand2 whose delays are worked by hand.
 
 ## Figures of the drawn cells
 

@@ -63,19 +63,19 @@ Liberty and the project's Liberty of one corner and the flow's SPEF. The flow
 extracts that SPEF with OpenRCX and the platform's rules, and the same parasitics
 serve both corners. The flow itself sized the kit cells against the typical Liberty
 alone. The table comes from timing.tcl run on the block that `make` built in the CI
-run of commit 68d2cce, with that commit's Liberty.
+run of commit 1ce410d, with that commit's Liberty.
 
 | Corner | Worst path | Arrival | Slack |
 |---|---|---|---|
-| tt_025C_1v80 | a[7] to gt | 1.194 ns | 1.306 ns |
-| ss_100C_1v60 | a[7] to gt | 2.310 ns | 0.190 ns |
+| tt_025C_1v80 | a[7] to gt | 1.208 ns | 1.292 ns |
+| ss_100C_1v60 | a[7] to gt | 2.333 ns | 0.167 ns |
 
 At both corners the worst path is a wake-up path: a[7] changes eq_bit[7] and e76, so
 ne_hi falls, u_ng_lo wakes through its S_B enable arc, and gt follows through u_q_top,
 u_gt and the output buffer. The script also reports the worst wake-up path through
 every gated cell and fails when one is missing. At ss the closest is u_ng_lo with
-0.190 ns of slack, and the furthest is u_g6 with 0.636 ns. The flow's own report
-(6_finish.rpt) gives a worst slack of 1.31 ns at tt.
+0.167 ns of slack, and the furthest is u_g6 with 0.649 ns. The flow's own report
+(6_finish.rpt) gives a worst slack of 1.29 ns at tt.
 
 ## Simulation
 
