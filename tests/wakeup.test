@@ -528,6 +528,21 @@ test wakeup-7.6 {the stand-in nand2 wakes later after A and B return together, a
     set found
 } -result {0 1 {A=1 B=1, after A and B toggled} 1 1 {A=1 B=1, after A and B toggled} 1 1 {A=1 B=1, after 8 returns of A or B, 16.7 ps ramps} 1 1 1 1}
 
+# A table on time at the first and last slews, 23 ps, and late only at the fifth slew,
+# which the together group does not run: late_ratio is about (23.1 - 15) / 2, and
+# together_ratio no more than (23.1 - 23) / 2 at its own three points
+test wakeup-7.8 {the together group runs at its three grid points and together_ratio takes only its own items} -body {
+    set library [fake_library nand2_points "[fake_table cell_fall 0.023 0.023 {{4 0} 0.015}]\
+        [fake_table fall_transition 0.0347 0.0347 $::good_slews]" "" 0.002 cvg_nand2_f_1]
+    lassign [run_fake $library $fake_nand2 cvg_nand2_f_1] code output
+    set points {}
+    foreach {line slew load} [regexp -all -inline -line {^wakeup: together, S to Y fall delay at slew (\S+) ns, load index (\S+) pF} $output] {
+        lappend points $slew $load
+    }
+    list $code $points [expr {[printed_figure $output late_ratio] > 3}] \
+        [expr {[printed_figure $output together_ratio] < 0.3}]
+} -result {0 {0.01 0.0025 1.5 0.0025 1.5 0.00471794} 1 1}
+
 test wakeup-6.6 {the deck runs ngspice on one thread} -body {
     lassign [run_fake [fake_library good]] code output
     set deck [read_text [file join $scratch run_good wakeup.sp]]
