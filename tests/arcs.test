@@ -207,12 +207,13 @@ test arcs-5.2 {every driven state of floating states asleep, the fewest pins fir
         [arcs::driven cvg_inv_f_1 {A 1}]
 } -result {{A B {A B}} {{A1 B1} {A2 B1} {A1 A2 B1}} {B1 {A2 B1} {A1 B1}} {B A {A B}} A}
 
-test arcs-5.3 {a cell that is never driven asleep fails} -body {
+test arcs-5.3 {a cell that is never driven asleep fails} -setup {
     set saved $cvg_cells
     dict set cvg_cells cvg_inv_f_1 three_state "!S"
-    set message [failure {arcs::driven cvg_inv_f_1 {A 1}}]
+} -body {
+    failure {arcs::driven cvg_inv_f_1 {A 1}}
+} -cleanup {
     set cvg_cells $saved
-    set message
 } -result {cvg_inv_f_1 has no driven state asleep}
 
 cleanupTests

@@ -271,10 +271,10 @@ test characterise-2.19 {a missing toggled run fails and names it} -body {
 
 test characterise-2.20 {an enable delay takes the slowest of the toggled starts, in both orders} -body {
     set found {}
-    foreach {one both} {3e-10 2e-10 2e-10 3e-10} {
+    foreach {one both one_slew both_slew} {3e-10 2e-10 7e-11 8e-11 2e-10 3e-10 8e-11 7e-11} {
         set changes {}
-        dict set changes [list $nand2_sleep fall 1 0 0 toggled A] [dict create delay_s $one slew_s 7e-11]
-        dict set changes [list $nand2_sleep fall 1 0 0 toggled {A B}] [dict create delay_s $both slew_s 8e-11]
+        dict set changes [list $nand2_sleep fall 1 0 0 toggled A] [dict create delay_s $one slew_s $one_slew]
+        dict set changes [list $nand2_sleep fall 1 0 0 toggled {A B}] [dict create delay_s $both slew_s $both_slew]
         set result [characterise::summarise $nand2 $corner [fake_measured $nand2 $changes]]
         lappend found {*}[rounded [list [lindex [table $result $nand2_sleep fall delay_s] 0 0] \
             [lindex [table $result $nand2_sleep fall slew_s] 0 0]]]
