@@ -224,8 +224,8 @@ in which A2 had risen 2.5 ns earlier, 6.4% over the table. The table now holds
 
 An enable arc starts with the cell asleep and its floating output at the opposite
 rail, and each delay and slew entry takes the slowest of its starts. In the settled
-start, a pull holds the output at that rail through the operating point and lets go 20
-ps before the edge, so the stack and virtual-rail nodes behind it stand where a long
+start, a pull holds the output at that rail through the operating point and lets go
+20 ps before the edge, so the stack and virtual-rail nodes behind it stand where a long
 sleep leaves them. A pull that starts inside the transient leaves them short of that
 level, and the wake-up faster than in use. The sleep pin's arcs add a toggled start,
 because in use the floating output reaches the opposite rail through the cell's own
@@ -268,8 +268,9 @@ tests/opensta_reading.test in the CI run of commit e832563).
 
 `signoff`'s arcs check simulates a table's load index as an external load, so it loads
 Y once more with its own capacitance and, in the CI run of commit 1ce410d, found 137 of
-the 152 delay and slew items too fast by 5.6% to 61%. Its enable runs also pull Y to the other rail inside the
-transient, so they start short of the settled and toggled states that the tables take.
+the 152 delay and slew items too fast by 5.6% to 61%. Its enable runs also pull Y to
+the other rail inside the transient, so they start short of the settled and toggled
+states that the tables take.
 Those items stand in signoff/pending as 'tool:' rows, and scripts/arcs_at_load.tcl
 stands in for them. For a combinational item it reruns `signoff`'s own saved arcs deck
 with only the load of the item's runs lowered by Y's capacitance. For an enable item
